@@ -1,0 +1,57 @@
+"""The whole macro on its pins, held in one ngspice session, for the command benches."""
+from pathlib import Path
+
+from terpico.spice import Session, corner_value, signoff_inputs
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "fixture.spice"
+CTRL_BITS = 5
+SEL_BITS = 6
+
+
+def deck(ctrl_code, sel_code, trim):
+    header, netlist, _ = signoff_inputs()
+    fixture = FIXTURE.read_text().replace(".include circuits/terpico.spice",
+                                          f".include {ROOT / 'circuits' / 'terpico.spice'}")
+    return "\n".join([
+        "* Terpico command bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".param ctrl_code={ctrl_code} sel_code={sel_code} trim={trim}",
+        "Vsupply vdd 0 {vdd}",
+        fixture,
+        ".end",
+        ""])
+
+
+class Macro:
+    """Terpico in one session: codes are set by altering the pin sources, never by parameters,
+    because the part must keep its mismatch draw for the whole search."""
+
+    def __init__(self, name, ctrl_code=16, sel_code=32, trim=0):
+        _, _, folder = signoff_inputs()
+        self.vdd = corner_value("VDD")
+        self.vtrim = corner_value("VTRIM")
+        self.session = Session(deck(ctrl_code, sel_code, trim), folder, name)
+        self.codes = {"ctrl": ctrl_code, "sel": sel_code}
+
+    def set_code(self, pin, code):
+        bits = CTRL_BITS if pin == "ctrl" else SEL_BITS
+        if not 0 <= code < 1 << bits:
+            raise ValueError(f"{pin} code {code} out of range")
+        for bit in range(bits):
+            self.session.alter(f"v{pin}{bit}", self.vdd * ((code >> bit) & 1))
+        self.codes[pin] = code
+
+    def tester(self, on):
+        level = self.vtrim if on else 0.0
+        self.session.alter("vtrim", level)
+        self.session.alter("vtrim_en", level)
+        self.session.command([f"alter ibias dc = {1e-6 if on else 0.0:g}"])
+
+    def read(self, celsius, probes):
+        self.session.temperature(celsius)
+        return self.session.op(probes)
+
+    def close(self):
+        self.session.close()

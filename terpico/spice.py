@@ -1,0 +1,126 @@
+"""One ngspice process held open for a whole search, so a mismatch part keeps its draw."""
+import math
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+SENTINEL = 1e30
+FAILURE_PATTERNS = (
+    re.compile(r"\berror\b", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"stepping failed", re.IGNORECASE),
+    re.compile(r"transient op", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"no convergence", re.IGNORECASE),
+)
+READ = re.compile(r"^READ (\S+) (\S+)$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_inputs():
+    """The header and cell netlist that signoff hands a command bench, and its run folder."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} does not exist")
+    return header, netlist, folder
+
+
+def corner_value(name):
+    try:
+        return float(os.environ[f"SIGNOFF_{name}"])
+    except KeyError:
+        raise SimulationError(f"SIGNOFF_{name} is not set") from None
+
+
+class Session:
+    """ngspice in pipe mode. Every read starts from a sentinel and every command batch is
+    checked for errors and convergence fallbacks, so a failed point can never pass as an old one."""
+
+    def __init__(self, deck, folder, name="session"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.batches = 0
+        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        startup = self.command(["set num_threads=1"])
+        self.check(startup, "loading the deck")
+
+    def command(self, lines):
+        self.batches += 1
+        mark = f"MARK {self.batches}"
+        self.process.stdin.write("\n".join(lines + [f"echo {mark}"]) + "\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SimulationError(f"ngspice ended during: {'; '.join(lines)}")
+            self.log.write(line)
+            if line.strip() == mark:
+                return output
+            output.append(line.rstrip())
+
+    @staticmethod
+    def check(output, what):
+        for line in output:
+            text = line.split("->", 1)[-1] if line.startswith("ngspice") else line
+            for pattern in FAILURE_PATTERNS:
+                if pattern.search(text):
+                    raise SimulationError(f"{what}: {line.strip()}")
+
+    def alter(self, source, value):
+        self.check(self.command([f"alter {source} dc = {value:.9g}"]), f"alter {source}")
+
+    def temperature(self, celsius):
+        self.check(self.command([f"option temp = {celsius:g}"]), f"temperature {celsius}")
+
+    def op(self, probes):
+        """Runs an operating point and returns {name: value} for probes given as {name: expression}."""
+        lines = ["destroy all"] + [f"let {name} = {SENTINEL:g}" for name in probes] + ["op"]
+        for name, expression in probes.items():
+            lines += [f"let {name} = {expression}", f"echo READ {name} $&{name}"]
+        output = self.command(lines)
+        self.check(output, "operating point")
+        if not any(line.strip() == "No. of Data Rows : 1" for line in output):
+            raise SimulationError("operating point returned no data row")
+        values = {}
+        for line in output:
+            match = READ.match(line.strip())
+            if match:
+                if match.group(1) in values:
+                    raise SimulationError(f"{match.group(1)} was read twice")
+                values[match.group(1)] = float(match.group(2))
+        for name in probes:
+            value = values.get(name)
+            if value is None or not math.isfinite(value) or abs(value) >= SENTINEL / 10:
+                raise SimulationError(f"{name} ({probes[name]}) was not read")
+        return values
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=60)
+        self.log.close()
+        if self.process.returncode not in (0, None):
+            raise SimulationError(f"ngspice exited with {self.process.returncode}")
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
