@@ -7,15 +7,18 @@ import subprocess
 from pathlib import Path
 
 SENTINEL = 1e30
+# Gmin and source stepping may fail on the way to a solution that the next aid then finds,
+# so only the end of that chain counts: an abort, or the transient fallback.
 FAILURE_PATTERNS = (
     re.compile(r"\berror\b", re.IGNORECASE),
     re.compile(r"singular matrix", re.IGNORECASE),
-    re.compile(r"stepping failed", re.IGNORECASE),
     re.compile(r"transient op", re.IGNORECASE),
+    re.compile(r"aborted", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"no convergence", re.IGNORECASE),
 )
-READ = re.compile(r"^READ (\S+) (\S+)$")
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n"
+READ = re.compile(r"^(\w+) = (\S+)$")
 
 
 class SimulationError(RuntimeError):
@@ -54,11 +57,14 @@ class Session:
         self.deck.write_text(deck)
         self.log = open(self.folder / f"{name}.log", "w")
         self.batches = 0
-        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder,
+        # ngspice reads .spiceinit from its working folder before the deck, which is the only
+        # place where the thread count and the kit's compatibility mode take effect.
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, env=environment,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
-        startup = self.command(["set num_threads=1"])
-        self.check(startup, "loading the deck")
+        self.check(self.command(["echo loaded"]), "loading the deck")
 
     def command(self, lines):
         self.batches += 1
@@ -93,7 +99,7 @@ class Session:
         """Runs an operating point and returns {name: value} for probes given as {name: expression}."""
         lines = ["destroy all"] + [f"let {name} = {SENTINEL:g}" for name in probes] + ["op"]
         for name, expression in probes.items():
-            lines += [f"let {name} = {expression}", f"echo READ {name} $&{name}"]
+            lines += [f"let {name} = {expression}", f"print {name}"]
         output = self.command(lines)
         self.check(output, "operating point")
         if not any(line.strip() == "No. of Data Rows : 1" for line in output):
@@ -101,7 +107,7 @@ class Session:
         values = {}
         for line in output:
             match = READ.match(line.strip())
-            if match:
+            if match and match.group(1) in probes:
                 if match.group(1) in values:
                     raise SimulationError(f"{match.group(1)} was read twice")
                 values[match.group(1)] = float(match.group(2))

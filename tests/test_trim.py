@@ -1,0 +1,440 @@
+import math
+
+import pytest
+
+from terpico.trim import (
+    CTRL_CODES,
+    SEL_CODES,
+    TC_SEL,
+    TEMP_HIGH_C,
+    TEMP_LOW_C,
+    TrimError,
+    choose_ctrl,
+    choose_sel,
+    tc_differences,
+    trim_from_table,
+)
+
+
+# MODEL
+# The TC zero sits at ctrl 13.3 and vcore rises 1.5 mV a code, so at 250 mV the
+# answer is ctrl 13, sel 19 (379.5 mV * 84/128 = 249.046875 mV). At sel 32 the
+# tc figure is -1.2 mV * 97/128.
+def vcore(temperature, ctrl):
+    return 360.0 + 1.5 * ctrl + 0.1 * (ctrl - 13.3) * (temperature - 25.0)
+
+
+def vbuf(temperature, ctrl, sel):
+    return vcore(temperature, ctrl) * (65 + sel) / 128
+
+
+def model_rows(temperatures=(TEMP_LOW_C, TEMP_HIGH_C)):
+    return [
+        (temperature, ctrl, sel, vbuf(temperature, ctrl, sel))
+        for temperature in temperatures
+        for ctrl in CTRL_CODES
+        for sel in SEL_CODES
+    ]
+
+
+def nearest_sel(readings, target):
+    """Exhaustive reference for choose_sel."""
+    return min(SEL_CODES, key=lambda sel: (abs(readings[sel] - target), sel))
+
+
+def filled(differences, rest=50.0):
+    """All 32 codes, the given ones as stated and every other at rest mV."""
+    table = {ctrl: rest + ctrl for ctrl in CTRL_CODES}
+    table.update(differences)
+    return table
+
+
+def reversed_dict(mapping):
+    return dict(reversed(list(mapping.items())))
+
+
+# KNOWN ANSWERS
+def test_model_answer():
+    result = trim_from_table(model_rows())
+    assert result.ctrl == 13
+    assert result.sel == 19
+    assert result.reading_mv == pytest.approx(249.046875, abs=1e-9)
+    assert result.residual_mv == pytest.approx(-0.953125, abs=1e-9)
+    assert result.tc_mv == pytest.approx(-1.2 * 97 / 128, abs=1e-9)
+
+
+def test_model_answer_matches_exhaustive_search():
+    differences = {ctrl: vbuf(65.0, ctrl, TC_SEL) - vbuf(25.0, ctrl, TC_SEL) for ctrl in CTRL_CODES}
+    ctrl = min(CTRL_CODES, key=lambda code: abs(differences[code]))
+    readings = {sel: vbuf(25.0, ctrl, sel) for sel in SEL_CODES}
+    result = trim_from_table(model_rows())
+    assert (result.ctrl, result.sel) == (ctrl, nearest_sel(readings, 250.0))
+
+
+def test_level_step_is_taken_at_25c():
+    # The same codes read at 65 C give sel 20, so a swapped temperature shows
+    readings_hot = {sel: vbuf(65.0, 13, sel) for sel in SEL_CODES}
+    assert nearest_sel(readings_hot, 250.0) == 20
+    assert trim_from_table(model_rows()).sel == 19
+
+
+def test_swapped_temperature_labels():
+    swapped = [(90.0 - temperature, ctrl, sel, mv) for temperature, ctrl, sel, mv in model_rows()]
+    result = trim_from_table(swapped)
+    assert result.ctrl == 13
+    assert result.sel == 20
+    assert result.tc_mv == pytest.approx(1.2 * 97 / 128, abs=1e-9)
+
+
+def test_target_is_used():
+    result = trim_from_table(model_rows(), target_mv=200.0)
+    assert (result.ctrl, result.sel) == (13, 2)
+    assert result.residual_mv == pytest.approx(379.5 * 67 / 128 - 200.0, abs=1e-9)
+
+    result = trim_from_table(model_rows(), target_mv=125.0)
+    assert result.sel == 0
+    assert result.residual_mv == pytest.approx(379.5 * 65 / 128 - 125.0, abs=1e-9)
+
+
+def test_sign_of_difference_does_not_change_ctrl():
+    differences = {ctrl: 4.0 * (ctrl - 13.3) for ctrl in CTRL_CODES}
+    negated = {ctrl: -value for ctrl, value in differences.items()}
+    assert choose_ctrl(differences) == 13
+    assert choose_ctrl(negated) == 13
+
+
+def test_tc_differences_are_hot_minus_cold():
+    low = {ctrl: 100.0 for ctrl in CTRL_CODES}
+    high = {ctrl: 100.0 + ctrl for ctrl in CTRL_CODES}
+    assert tc_differences(low, high)[5] == 5.0
+    assert tc_differences(high, low)[5] == -5.0
+
+
+def test_scaled_differences_keep_ctrl():
+    differences = {ctrl: 4.0 * (ctrl - 20.6) for ctrl in CTRL_CODES}
+    assert choose_ctrl(differences) == 21
+    assert choose_ctrl({ctrl: 2 * value for ctrl, value in differences.items()}) == 21
+    assert choose_ctrl({ctrl: value / 2 for ctrl, value in differences.items()}) == 21
+
+
+def test_table_order_does_not_matter():
+    assert trim_from_table(list(reversed(model_rows()))) == trim_from_table(model_rows())
+
+
+# CTRL TIES
+CTRL_TIES = [
+    (12, 20, 12),                                  # equal distance, lower wins
+    (15, 17, 15),
+    (14, 19, 14),                                  # nearer 16 wins
+    (13, 18, 18),                                  # nearer 16 beats lower
+    (0, 31, 31),
+    (16, 0, 16),
+    (1, 30, 30),
+]
+
+
+@pytest.mark.parametrize("first, second, expected", CTRL_TIES)
+@pytest.mark.parametrize("signs", [(1, 1), (1, -1), (-1, 1), (-1, -1)])
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_ctrl_tie(first, second, expected, signs, order):
+    differences = filled({first: signs[0] * 0.7, second: signs[1] * 0.7})
+    if order == "reverse":
+        differences = reversed_dict(differences)
+    assert choose_ctrl(differences) == expected
+
+
+def test_ctrl_tie_from_decimal_readings():
+    first = 200.7 - 200.4
+    second = 100.3 - 100.0
+    assert first != second                         # not equal in binary
+    assert choose_ctrl(filled({10: first, 18: second})) == 18
+    assert choose_ctrl(filled({10: second, 18: first})) == 18
+
+
+def test_ctrl_near_tie_is_not_a_tie():
+    assert choose_ctrl(filled({10: 0.700000, 18: 0.700001})) == 10
+    assert choose_ctrl(filled({10: 0.700001, 18: 0.700000})) == 18
+
+
+def test_ctrl_all_equal_gives_16():
+    assert choose_ctrl({ctrl: 3.0 for ctrl in CTRL_CODES}) == 16
+    assert choose_ctrl({ctrl: 0.0 for ctrl in CTRL_CODES}) == 16
+    assert choose_ctrl({ctrl: (-1) ** ctrl * 3.0 for ctrl in CTRL_CODES}) == 16
+
+
+# CTRL BEST AND WORST
+@pytest.mark.parametrize("best", [0, 1, 15, 16, 17, 30, 31])
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_ctrl_best_anywhere(best, order):
+    differences = {ctrl: 0.5 * (ctrl - best) + 0.01 for ctrl in CTRL_CODES}
+    if order == "reverse":
+        differences = reversed_dict(differences)
+    assert choose_ctrl(differences) == best
+
+
+@pytest.mark.parametrize("worst", [0, 16, 31])
+def test_ctrl_worst_is_never_chosen(worst):
+    differences = {ctrl: 1.0 for ctrl in CTRL_CODES}
+    differences[worst] = -1e6
+    assert choose_ctrl(differences) == (15 if worst == 16 else 16)
+    differences = {ctrl: 1e6 * (1 if ctrl == worst else 1e-9) for ctrl in CTRL_CODES}
+    assert choose_ctrl(differences) != worst
+
+
+def test_ctrl_edge_beats_centre_by_a_hair():
+    differences = {ctrl: 1.0 for ctrl in CTRL_CODES}
+    differences[0] = 1.0 - 1e-6
+    assert choose_ctrl(differences) == 0
+    differences[31] = -(1.0 - 2e-6)
+    assert choose_ctrl(differences) == 31
+
+
+# CTRL ERRORS
+@pytest.mark.parametrize("change", [
+    {"drop": 7},
+    {"drop": 0},
+    {"drop": 31},
+    {"set": (4, math.nan)},
+    {"set": (4, math.inf)},
+    {"set": (4, -math.inf)},
+    {"set": (4, None)},
+    {"set": (4, "1.0")},
+    {"set": (32, 0.0)},
+    {"set": (-1, 0.0)},
+])
+def test_ctrl_rejects_bad_mapping(change):
+    differences = {ctrl: float(ctrl) for ctrl in CTRL_CODES}
+    if "drop" in change:
+        del differences[change["drop"]]
+    else:
+        code, value = change["set"]
+        differences[code] = value
+    with pytest.raises(TrimError):
+        choose_ctrl(differences)
+
+
+def test_ctrl_rejects_empty():
+    with pytest.raises(TrimError, match="ctrl 0"):
+        choose_ctrl({})
+
+
+# SEL SEARCH
+class Recorder:
+    def __init__(self, readings):
+        self.readings = readings
+        self.calls = []
+
+    def __call__(self, sel):
+        self.calls.append(sel)
+        return self.readings[sel]
+
+
+def linear(step_mv, offset_mv):
+    return {sel: offset_mv + step_mv * sel for sel in SEL_CODES}
+
+
+@pytest.mark.parametrize("vcore_mv", [258.0, 300.0, 370.0, 412.3, 480.0, 492.0])
+@pytest.mark.parametrize("target", [190.0, 250.0, 251.3, 300.0])
+def test_sel_matches_exhaustive_search(vcore_mv, target):
+    readings = {sel: vcore_mv * (65 + sel) / 128 for sel in SEL_CODES}
+    read = Recorder(readings)
+    sel, reading = choose_sel(read, target)
+    assert sel == nearest_sel(readings, target)
+    assert reading == readings[sel]
+    assert len(read.calls) == len(set(read.calls))
+    assert len(read.calls) <= 9
+
+
+@pytest.mark.parametrize("crossing", range(1, 64))
+def test_sel_tie_goes_lower_at_every_code(crossing):
+    # 3 mV steps and the target halfway between crossing - 1 and crossing
+    readings = linear(3.0, 250.0 + 1.5 - 3.0 * crossing)
+    sel, reading = choose_sel(Recorder(readings))
+    assert sel == crossing - 1
+    assert reading == 248.5
+
+
+@pytest.mark.parametrize("exact", [0, 1, 21, 32, 62, 63])
+def test_sel_exact_hit(exact):
+    readings = linear(2.9, 250.0 - 2.9 * exact)
+    readings[exact] = 250.0
+    assert choose_sel(Recorder(readings)) == (exact, 250.0)
+
+
+def test_sel_tie_from_decimal_readings():
+    readings = linear(0.8, 249.9 - 0.8 * 21)
+    readings[21], readings[22] = 249.9, 250.7
+    assert abs(readings[22] - 250.3) < abs(readings[21] - 250.3)    # not a tie in binary
+    assert choose_sel(Recorder(readings), 250.3)[0] == 21
+
+
+@pytest.mark.parametrize("near, far, expected", [
+    (249.0, 251.000001, 21),
+    (248.999999, 251.0, 22),
+])
+def test_sel_near_tie_is_not_a_tie(near, far, expected):
+    readings = linear(2.0, 249.0 - 2.0 * 21)
+    readings[21], readings[22] = near, far
+    assert choose_sel(Recorder(readings))[0] == expected
+
+
+# SEL BEST AND WORST
+def test_sel_target_below_every_reading():
+    readings = linear(2.9, 260.0)
+    read = Recorder(readings)
+    assert choose_sel(read) == (0, 260.0)
+    assert 0 in read.calls
+
+
+def test_sel_target_above_every_reading():
+    readings = linear(2.9, 10.0)
+    read = Recorder(readings)
+    assert choose_sel(read) == (63, readings[63])
+
+
+@pytest.mark.parametrize("low_side", [True, False])
+@pytest.mark.parametrize("crossing", [1, 63])
+def test_sel_crossing_at_the_ends(crossing, low_side):
+    offset = 1.0 if low_side else 2.0              # distance below target at crossing - 1
+    readings = linear(3.0, 250.0 - offset - 3.0 * (crossing - 1))
+    expected = crossing - 1 if low_side else crossing
+    assert choose_sel(Recorder(readings))[0] == expected
+
+
+def test_sel_flat_readings_pick_lower():
+    readings = {sel: 250.0 if sel in (30, 31, 32) else (200.0 if sel < 30 else 300.0) for sel in SEL_CODES}
+    assert choose_sel(Recorder(readings))[0] == 30
+
+
+# SEL ERRORS
+def test_sel_missing_reading():
+    readings = linear(2.9, 200.0)
+    del readings[32]
+    with pytest.raises(TrimError, match="sel 32"):
+        choose_sel(Recorder(readings))
+
+
+@pytest.mark.parametrize("bad", [None, math.nan, math.inf, "250"])
+def test_sel_bad_reading(bad):
+    readings = linear(2.9, 200.0)
+    readings[32] = bad
+    with pytest.raises(TrimError):
+        choose_sel(Recorder(readings))
+
+
+def test_sel_falling_readings():
+    readings = {sel: 400.0 - 2.9 * sel for sel in SEL_CODES}
+    with pytest.raises(TrimError, match="fall"):
+        choose_sel(Recorder(readings))
+
+
+def test_sel_glitch_where_searched():
+    readings = linear(3.0, 250.0 - 3.0 * 21 - 1.0)  # crossing between 21 and 22
+    read = Recorder(dict(readings))
+    choose_sel(read)
+    assert {21, 22} <= set(read.calls)
+    readings[21] = readings[22] + 0.5
+    with pytest.raises(TrimError, match="fall"):
+        choose_sel(Recorder(readings))
+
+
+def test_sel_bad_target():
+    with pytest.raises(TrimError):
+        choose_sel(Recorder(linear(2.9, 200.0)), math.nan)
+
+
+# TABLE
+def needed_sels(ctrl=13, target=250.0):
+    read = Recorder({sel: vbuf(25.0, ctrl, sel) for sel in SEL_CODES})
+    choose_sel(read, target)
+    return set(read.calls)
+
+
+def sparse_rows():
+    rows = [(temperature, ctrl, TC_SEL, vbuf(temperature, ctrl, TC_SEL))
+            for temperature in (TEMP_LOW_C, TEMP_HIGH_C) for ctrl in CTRL_CODES]
+    rows += [(25.0, 13, sel, vbuf(25.0, 13, sel)) for sel in sorted(needed_sels()) if sel != TC_SEL]
+    return rows
+
+
+def test_sparse_table_is_enough():
+    result = trim_from_table(sparse_rows())
+    assert (result.ctrl, result.sel) == (13, 19)
+
+
+@pytest.mark.parametrize("sel", sorted(needed_sels() - {TC_SEL}))
+def test_missing_sel_reading(sel):
+    rows = [row for row in sparse_rows() if not (row[1] == 13 and row[2] == sel)]
+    with pytest.raises(TrimError, match=f"sel {sel}, which the sel search needs"):
+        trim_from_table(rows)
+
+
+@pytest.mark.parametrize("temperature", [TEMP_LOW_C, TEMP_HIGH_C])
+@pytest.mark.parametrize("ctrl", [0, 7, 31])
+def test_missing_ctrl_reading(temperature, ctrl):
+    rows = [row for row in model_rows()
+            if not (row[0] == temperature and row[1] == ctrl and row[2] == TC_SEL)]
+    with pytest.raises(TrimError, match=f"{temperature:g} C for ctrl {ctrl} "):
+        trim_from_table(rows)
+
+
+def test_temperature_tolerance():
+    rows = [(temperature + (0.4 if temperature == 25.0 else -0.4), ctrl, sel, mv)
+            for temperature, ctrl, sel, mv in model_rows()]
+    assert trim_from_table(rows).sel == 19
+
+
+@pytest.mark.parametrize("temperature", [24.4, 25.6, 45.0, 64.4, 65.6, 0.0])
+def test_temperature_out_of_tolerance(temperature):
+    rows = model_rows() + [(temperature, 0, 0, vbuf(25.0, 0, 0))]
+    with pytest.raises(TrimError, match="not within 0.5 C"):
+        trim_from_table(rows)
+
+
+def test_temperature_not_a_number():
+    with pytest.raises(TrimError, match="temperature"):
+        trim_from_table(model_rows() + [(math.nan, 0, 0, 200.0)])
+
+
+@pytest.mark.parametrize("offset", [-0.5, 0.5])
+def test_temperature_tolerance_edge(offset):
+    rows = [(temperature + offset, ctrl, sel, mv) for temperature, ctrl, sel, mv in model_rows()]
+    assert trim_from_table(rows).sel == 19
+
+
+def test_duplicate_with_same_value_is_accepted():
+    rows = model_rows()
+    rows.append(rows[10])
+    rows.append((25.2,) + rows[11][1:])
+    assert trim_from_table(rows).sel == 19
+
+
+def test_duplicate_with_another_value():
+    rows = model_rows()
+    temperature, ctrl, sel, mv = rows[10]
+    rows.append((temperature + 0.1, ctrl, sel, mv + 0.001))
+    with pytest.raises(TrimError, match="twice"):
+        trim_from_table(rows)
+
+
+@pytest.mark.parametrize("row", [
+    (25.0, 32, 0, 200.0),
+    (25.0, -1, 0, 200.0),
+    (25.0, 0, 64, 200.0),
+    (25.0, 0, -1, 200.0),
+    (25.0, 1.5, 0, 200.0),
+    (25.0, "3", 0, 200.0),
+    (25.0, True, 0, 200.0),
+    (25.0, 0, 0, math.nan),
+    (25.0, 0, 0, None),
+    (25.0, 0, 0),
+    (25.0, 0, 0, 200.0, 1),
+])
+def test_bad_row(row):
+    with pytest.raises(TrimError):
+        trim_from_table(model_rows() + [row])
+
+
+def test_whole_number_floats_are_codes():
+    rows = [(temperature, float(ctrl), float(sel), mv) for temperature, ctrl, sel, mv in model_rows()]
+    assert trim_from_table(rows) == trim_from_table(model_rows())
