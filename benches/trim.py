@@ -10,7 +10,7 @@ from terpico.bench import Macro
 from terpico.spice import SimulationError, child_cpu_seconds
 
 WINDOW_MV = 10.0
-CHECK_TEMPERATURES = [float(celsius) for celsius in range(0, 71, 10)]
+CHECK_TEMPERATURES = sorted({float(celsius) for celsius in range(0, 71, 10)} | {25.0})
 REREAD_LIMIT_MV = 1e-3
 BUFFER = {"vbuf": "v(vbuf)"}
 OUTPUT = {"vref": "v(vref)", "supply": "-i(vsupply)"}

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 UNITS = 128
-UNIT = "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+UNIT = "sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 
 
 def netlist():

@@ -7,9 +7,9 @@ TAPS = 128
 MUX_TAPS = 64
 PORTS = "vdd vss vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel4 sel5 trim_en ibias vdd_trim"
 
-# Drawn n-well of one string unit (0.84 um x 1.9 um, tap inside), in um^2 and um.
-WELL_AREA = 1.6
-WELL_PERIMETER = 5.5
+# Drawn n-well of one string unit (1.5 um x 2.0 um, tap inside), in um^2 and um.
+WELL_AREA = 3.0
+WELL_PERIMETER = 7.0
 
 
 def netlist():

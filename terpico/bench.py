@@ -40,7 +40,8 @@ class Macro:
         if not 0 <= code < 1 << bits:
             raise ValueError(f"{pin} code {code} out of range")
         for bit in range(bits):
-            self.session.alter(f"v{pin}{bit}", self.vdd * ((code >> bit) & 1))
+            self.session.check(self.session.command([f"alter e{pin}{bit} gain = {(code >> bit) & 1}"]),
+                               f"{pin} bit {bit}")
         self.codes[pin] = code
 
     def tester(self, on):
