@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
-"""Writes circuits/tap_mux.spice, the 6-bit transmission-gate tree of the level trim."""
+"""Writes circuits/tap_mux.spice, the 6-bit pMOS switch tree of the level trim."""
 
 import pathlib
 
 # PASS DEVICES
-NMOS = "sky130_fd_pr__nfet_01v8_lvt"
+# Every level is pMOS only, so the tree holds no n+ junction at all.
 PMOS = "sky130_fd_pr__pfet_01v8_lvt"
-W_PASS = 0.42
-L_NMOS = 4
-L_PMOS = 8
+W_PASS = 1            # conduction at a 0.13 V node at 0.6 V, ss, 0 C
+L_PASS_HIGH = 0.8     # n0..n31 stay above 0.19 V, so a longer L cuts off-state flow at ff, 70 C
+L_PASS_LOW = 0.5      # n32..n63 reach 0.13 V
+L_DUMMY = 2
 
-NMOS_NOTE = "lvt, carries taps below 0.35 V at 0.6 V, ss, 0 C"
-PMOS_NOTE = "lvt for taps above 0.35 V and no GIDL, long L against subthreshold at 0.6 V, 70 C"
+PASS_NOTE = "lvt, the only pMOS flavour here without GIDL at 1.8 V"
+DUMMY_NOTE = "held off, puts the tap diffusions between two gates"
 
 # SELECT INVERTERS
 NMOS_INV = "sky130_fd_pr__nfet_01v8"
@@ -28,22 +29,21 @@ def fmt(value):
     return f"{value:.4g}"
 
 
-def junctions(width, drain_shared):
-    """ad/as/pd/ps with the drain shared between two gates and the source at an end."""
-    end_area = width * END
-    end_perimeter = 2 * (width + END)
-    if drain_shared:
-        drain_area = width * SHARED / 2
-        drain_perimeter = width + SHARED
-    else:
-        drain_area, drain_perimeter = end_area, end_perimeter
-    return (f"ad={fmt(drain_area)} as={fmt(end_area)} "
-            f"pd={fmt(drain_perimeter)} ps={fmt(end_perimeter)}")
+def half(width):
+    """One gate's half of a diffusion shared with the next gate."""
+    return fmt(width * SHARED / 2), fmt(width + SHARED)
 
 
-def device(name, drain, gate, source, bulk, model, width, length, drain_shared, note=""):
+def end(width):
+    return fmt(width * END), fmt(2 * (width + END))
+
+
+def device(name, drain, gate, source, bulk, model, width, length, drain_end=False,
+           source_end=False, note=""):
+    ad, pd = end(width) if drain_end else half(width)
+    as_, ps = end(width) if source_end else half(width)
     line = (f"X{name} {drain} {gate} {source} {bulk} {model} w={width} l={length} "
-            + junctions(width, drain_shared))
+            f"ad={ad} as={as_} pd={pd} ps={ps}")
     return f"{line}   $ {note}" if note else line
 
 
@@ -54,6 +54,33 @@ def node(level, index):
     if level == 6:
         return "vref"
     return f"t{level}_{index}"
+
+
+def strip(level, bit):
+    """One row of gates: child, gate, parent, gate, child, dummy, child, ...
+
+    The lower-index child passes on sel = 1, since SEL = s picks n(63 - s). A dummy gate on
+    vdd sits between the pairs, so every diffusion but the two row ends lies between gates.
+    """
+    lines = []
+    children = 64 >> (level - 1)
+    high_half = children // 2   # children below this index carry n0..n31
+    for index in range(children // 2):
+        parent = node(level, index)
+        for side, child in enumerate((2 * index, 2 * index + 1)):
+            gate = f"selb{bit}" if side == 0 else f"sel{bit}"
+            length = L_PASS_HIGH if child < high_half else L_PASS_LOW
+            row_end = child in (0, children - 1)
+            lines.append(device(f"p{level}_{child}", parent, gate, node(level - 1, child),
+                                "vdd", PMOS, W_PASS, length, source_end=row_end,
+                                note=PASS_NOTE if (level, child) == (1, 0) else ""))
+        if index < children // 2 - 1:
+            left = node(level - 1, 2 * index + 1)
+            right = node(level - 1, 2 * index + 2)
+            lines.append(device(f"d{level}_{index}", right, "vdd", left, "vdd", PMOS,
+                                W_PASS, L_DUMMY,
+                                note=DUMMY_NOTE if (level, index) == (1, 0) else ""))
+    return lines
 
 
 def main():
@@ -68,31 +95,15 @@ def main():
     for bit in range(6):
         first = bit == 0
         lines.append(device(f"inv{bit}n", f"selb{bit}", f"sel{bit}", "vss", "vss",
-                            NMOS_INV, W_INV, L_INV, False,
+                            NMOS_INV, W_INV, L_INV, True, True,
                             "long L for sub-pA crowbar at 1.8 V, 70 C" if first else ""))
         lines.append(device(f"inv{bit}p", f"selb{bit}", f"sel{bit}", "vdd", "vdd",
-                            PMOS_INV, W_INV, L_INV, False,
+                            PMOS_INV, W_INV, L_INV, True, True,
                             "hvt, the kit has no nfet_01v8_hvt" if first else ""))
 
-    # The lower-index child passes when its bit is 1, since SEL = s picks n(63 - s).
     for level in range(1, 7):
-        bit = level - 1
-        lines += ["", f"* LEVEL {level} (SEL{bit})"]
-        for index in range(64 >> level):
-            parent = node(level, index)
-            for child, (ngate, pgate) in (
-                (2 * index, (f"sel{bit}", f"selb{bit}")),
-                (2 * index + 1, (f"selb{bit}", f"sel{bit}")),
-            ):
-                source = node(level - 1, child)
-                tag = f"{level}_{child}"
-                first = level == 1 and child == 0
-                lines.append(device(f"n{tag}", parent, ngate, source, "vss",
-                                    NMOS, W_PASS, L_NMOS, True,
-                                    NMOS_NOTE if first else ""))
-                lines.append(device(f"p{tag}", parent, pgate, source, "vdd",
-                                    PMOS, W_PASS, L_PMOS, True,
-                                    PMOS_NOTE if first else ""))
+        lines += ["", f"* LEVEL {level} (SEL{level - 1})"]
+        lines += strip(level, level - 1)
     lines += ["", ".ends", ""]
     path = pathlib.Path(__file__).with_suffix(".spice")
     path.write_text("\n".join(lines))

@@ -1,0 +1,7 @@
+# Trim bench first-point check
+
+The trim bench reads the first point (CTRL 0, SEL 32, 25 C) again at the end of each part and fails when it moved by more than 1 uV. The first tt run with 40 samples failed 5 parts by about 1.1 uV, with no mismatch redrawn.
+
+Two causes were found:
+- The reads came through `echo`, which prints six significant digits, so 1 uV was the last digit. Reads now use `print` with `numdgt` at 12.
+- At reltol = 1e-4 an operating point is only good to about 20 uV on these nodes, and a repeated point need not land on the same solution. The configuration now sets reltol = 1e-6, vntol = 1e-9 and itl1 = 1000 for every simulation.
