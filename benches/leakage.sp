@@ -9,20 +9,25 @@ Vsupply vdd 0 DC {vdd}
 * DUT
 .include benches/fixture.spice
 
+* TEMPERATURE PROBE
+Btemperature temperature 0 V=temper
+Rtemperature temperature 0 1meg
+
 .control
 set num_threads=1
-save vref xdut.n0 xdut.n40 xdut.n63
+save vref xdut.n0 xdut.n40 xdut.n63 temperature
 
 * OPERATING POINT
-* Device currents are read from the circuit after this op, so no other analysis may run
-* before the sums below. ngspice reports a pMOS id as positive from source to drain.
-option temp=70
+* The rows must set 70 C for every corner, because the tool refuses a deck that sets its
+* own temperature. The figures are withheld at any other temperature. Device currents are read from the circuit after this op, so no other
+* analysis may run before the sums below. ngspice reports a pMOS id as positive from source to drain.
 destroy all
 op
 let string_top = @m.xdut.xstring.xu0.msky130_fd_pr__pfet_01v8_lvt[id]
 let string_pa = string_top * 1e12
 let vref_mv = v(vref) * 1000
 let core_mv = v(xdut.n0) * 1000
+let select_error_uv = abs(v(vref) - v(xdut.n40)) * 1e6
 let tap_error_pct = (v(vref) / v(xdut.n0) * 128 / (65 + 23) - 1) * 100   $ SEL = 23 picks n40
 
 * N-WELL DIODES
@@ -89,6 +94,7 @@ let nwell_fa = nwell * 1e15
 let mux_out_fa = mux_out * 1e15
 let mux_in_fa = mux_in * 1e15
 let residual_fa = residual * 1e15
+echo "select_error_uv = $&select_error_uv"
 echo "vref_mv = $&vref_mv"
 echo "core_mv = $&core_mv"
 echo "tap_error_pct = $&tap_error_pct"
@@ -96,11 +102,17 @@ echo "nwell_fa = $&nwell_fa"
 echo "mux_out_fa = $&mux_out_fa"
 echo "mux_in_fa = $&mux_in_fa"
 echo "kcl_residual_fa = $&residual_fa"
-echo "string_pa = $&string_pa"
-echo "nwell_out_pct = $&nwell_out_pct"
-echo "mux_out_pct = $&mux_out_pct"
-echo "mux_in_pct = $&mux_in_pct"
-echo "string_loss_pct = $&string_loss_pct"
+let celsius = v(temperature)
+echo "temperature_c = $&celsius"
+if select_error_uv < 1000 & abs(celsius - 70) < 0.01
+  echo "string_pa = $&string_pa"
+  echo "nwell_out_pct = $&nwell_out_pct"
+  echo "mux_out_pct = $&mux_out_pct"
+  echo "mux_in_pct = $&mux_in_pct"
+  echo "string_loss_pct = $&string_loss_pct"
+else
+  echo "no figures: selection error $&select_error_uv uV at $&celsius C"
+end
 .endc
 
 .end

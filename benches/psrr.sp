@@ -11,11 +11,17 @@ Vsupply vdd 0 DC {vdd} AC 1
 
 .control
 set num_threads=1
-save vref vdd xdut.n0 vsupply#branch
+save vref vdd xdut.n0 xdut.n40 vsupply#branch
 
 * OPERATING POINT
+* An operating point that ngspice only reached by its transient fallback leaves vref far
+* from the selected tap (n40 for SEL = 23), so a selection error over 1 mV withholds the
+* figures.
 destroy all
 op
+let select_error_uv = abs(v(vref) - v(xdut.n40)) * 1e6
+echo "select_error_uv = $&select_error_uv"
+set select_error = "$&select_error_uv"
 let vref_mv = v(vref) * 1000
 let core_mv = v(xdut.n0) * 1000
 let idd_pa = -i(vsupply) * 1e12
@@ -28,7 +34,8 @@ echo "idd_pa = $&idd_pa"
 destroy all
 ac dec 10 1 100
 let points = length(frequency)
-if points = 21
+let select_error_uv = $select_error
+if points = 21 & select_error_uv < 1000
   let rejection = -db(v(vref) / v(vdd))
   let f_low = real(frequency[0])
   let f_mid = real(frequency[10])
@@ -41,7 +48,7 @@ if points = 21
   echo "psrr_db = $&psrr_db"
   echo "psrr_100hz_db = $&psrr_100hz_db"
 else
-  echo "ac sweep failed: $&points of 21 points"
+  echo "ac sweep failed: $&points of 21 points, selection error $&select_error_uv uV"
 end
 .endc
 

@@ -11,16 +11,23 @@ Vsupply vdd 0 DC {vdd}
 
 .control
 set num_threads=1
-save vref vdd xdut.n0
+save vref vdd xdut.n0 xdut.n40
 
 * SWEEP
 * 121 points, 10 mV apart. A sweep that stops early leaves a short vector, so its length is
-* checked before any figure is printed.
+* checked before any figure is printed. An operating point that ngspice only reached by its
+* transient fallback leaves vref far from the selected tap (n40 for SEL = 23), so a
+* selection error over 1 mV also withholds the figures.
 destroy all
 let points = 0
 dc Vsupply 0.6 1.8 0.01
 let points = length(v(vref))
+let select_error_uv = 1e9
 if points = 121
+  let select_error_uv = vecmax(abs(v(vref) - v(xdut.n40))) * 1e6
+  echo "select_error_uv = $&select_error_uv"
+end
+if points = 121 & select_error_uv < 1000
   let supply_low = v(vdd)[0]
   let supply_high = v(vdd)[120]
   let output = v(vref)
@@ -41,7 +48,7 @@ if points = 121
   echo "line_pct_per_v = $&line_pct_per_v"
   echo "line_max_pct_per_v = $&line_max_pct_per_v"
 else
-  echo "supply sweep failed: $&points of 121 points"
+  echo "supply sweep failed: $&points of 121 points, selection error $&select_error_uv uV"
 end
 .endc
 

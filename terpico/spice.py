@@ -16,6 +16,7 @@ FAILURE_PATTERNS = (
     re.compile(r"aborted", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"no convergence", re.IGNORECASE),
+    re.compile(r"ignored|not a valid|unknown subckt|could not find|undefined", re.IGNORECASE),
 )
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n"
 READ = re.compile(r"^(\w+) = (\S+)$")
@@ -116,6 +117,34 @@ class Session:
             if value is None or not math.isfinite(value) or abs(value) >= SENTINEL / 10:
                 raise SimulationError(f"{name} ({probes[name]}) was not read")
         return values
+
+    def sweep_temperature(self, start, stop, step, probes):
+        """A DC sweep of temperature, where each point starts from the last one's solution.
+        Returns {name: [values]} and fails unless every probe holds every point."""
+        points = int(round((stop - start) / step)) + 1
+        lines = ["destroy all"] + [f"let {name} = {SENTINEL:g}" for name in probes]
+        first = next(iter(probes.values()))
+        lines += [f"dc temp {start:g} {stop:g} {step:g}", f"let points = length({first})", "print points"]
+        for name, expression in probes.items():
+            for index in range(points):
+                lines += [f"let {name}_{index} = ({expression})[{index}]", f"print {name}_{index}"]
+        output = self.command(lines)
+        self.check(output, "temperature sweep")
+        values = {}
+        for line in output:
+            match = READ.match(line.strip())
+            if match:
+                values[match.group(1)] = float(match.group(2))
+        if values.get("points") != points:
+            raise SimulationError(f"the temperature sweep returned {values.get('points')} points, not {points}")
+        result = {}
+        for name in probes:
+            series = [values.get(f"{name}_{index}") for index in range(points)]
+            for index, value in enumerate(series):
+                if value is None or not math.isfinite(value) or abs(value) >= SENTINEL / 10:
+                    raise SimulationError(f"{name} at point {index} of the sweep was not read")
+            result[name] = series
+        return result
 
     def close(self):
         if self.process.poll() is None:

@@ -1,0 +1,158 @@
+# Terpico
+
+Terpico is a picowatt, MOS-only 250 mV voltage reference hard macro on SKY130 for the always-on
+sleep domain of a low-power radio SoC. A native nMOS subthreshold current source feeds two
+stacked diode-connected pfet_01v8_lvt. The current's rise with temperature cancels the fall of
+their gate-source voltages, and a 5-bit code (CTRL) sets that balance. A string of 128 identical
+diode-connected units divides the core node exactly, and a 6-bit transmission-gate tree (SEL)
+picks one of its upper 64 taps, so the level trim never disturbs the TC trim. A PMOS-input
+follower on a separate 1.8 V trim supply reads the output back on the tester. The method follows
+"A Picowatt CMOS Voltage Reference Using Independent TC and Output Level Calibrations" (IEEE
+TVLSI, 2025), Sections II and III.
+
+```
+ vdd ──┬──────────────────────────┐
+       │ current_source            │
+ ctrl ─┤ native units, CTRL[4:0]   │            vdd_trim  ibias  trim_en
+       │                           │                 │      │      │
+       └── core ──┬── diode_stack  │             ┌───┴──────┴──────┴──┐
+                  │   (2 x pfet)   │   tap_mux   │  readout_buffer    │
+                  └── tap_string ──┼── n0..n63 ──┤  vref ──►(+)       ├── vbuf
+                      128 units    │   SEL[5:0]  │  unity-gain Miller │
+                      to vss       │      │      └────────────────────┘
+                                   │     vref ── 2 pF cap_mim_m3_1 ── vss
+```
+
+This is a first cut: every block is a transistor netlist, nothing is drawn yet, and several
+binding rows are still missed. They are listed below and in `signoff/pending`.
+
+## Results
+
+All figures are from the schematic (transistor netlists with junction areas and estimated wire
+loads, no layout), made by `signoff run signoff/terpico.toml` on 2026-12-24 unless the row
+names another run. RESULTS_TABLE
+
+## Ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| vdd | supply | | core supply, 0.6 to 1.8 V |
+| vss | ground | | ground and substrate |
+| vref | output | vdd | reference, 2 pF on chip, at most 1 pF outside, no DC load |
+| ctrl[4:0] | input | vdd | TC trim code, static, 1 adds current |
+| sel[5:0] | input | vdd | level trim code, static, 63 selects the core node |
+| trim_en | input | vdd_trim | readout buffer enable, active high |
+| vdd_trim | supply | | 1.8 V ±10 % on the tester, 0 V in the application |
+| ibias | input | vdd_trim | 1 uA drawn out of the pin by the tester |
+| vbuf | output | vdd_trim | buffer output to the tester, 20 pF load |
+
+## Blocks
+
+| file | contents |
+|---|---|
+| circuits/current_source.spice | 4 base and 31 switched nfet_05v0_nvt units (W 0.42 um, L 3.5 um), gate on source, each under its own pfet_01v8_hvt drain switch, and five switch drivers. Written by circuits/current_source.py |
+| circuits/diode_stack.spice | two diode-connected pfet_01v8_lvt, W 2 um, L 4 um, bodies on their sources |
+| circuits/tap_string.spice | 128 diode-connected pfet_01v8_lvt, W 1 um, L 0.5 um, each body on its own source. Written by circuits/tap_string.py |
+| circuits/tap_mux.spice | 126 pfet_01v8_lvt pass gates in six levels with dummy gates between them, six select inverters. Written by circuits/tap_mux.py |
+| circuits/readout_buffer.spice | PMOS-input two-stage Miller amplifier as a follower, biased from ibias, gated by trim_en |
+| circuits/terpico.spice | top level: the leaves, the 2 pF output MIM, the 128 string n-well junctions (the kit's ps2nw model) and the wire loads. Written by circuits/terpico.py |
+
+The macro has no clocked or synthesised logic. CTRL, SEL and trim_en are static pins decoded by
+the mux tree and eleven transistor-level inverters inside the analog blocks, so the logic
+checks (a self-checking bench, a reset test in Icarus, the OpenROAD flow and a logic fault) have
+nothing to judge.
+
+## Deviations from the specification's description
+
+- The core diodes are L = 4 um, not 0.35 um. In this kit a pfet_01v8_lvt at L = 0.35 um drops
+  only about 20 mV at 200 pA, so the core would sit near 40 mV. The three attempts at 0.35 um
+  are in doc/notes/core-diode-length.md. The native keeps its gate on its source, so the
+  fallback of the plan (native gates on the stack's middle node) was not needed.
+- The mux is built from pMOS pass gates only, with wells on vdd. The first cut, with
+  transmission gates, let 10.8 pA of n+ junction leakage out of the taps at 70 C
+  (doc/notes/tap_mux-first-cut.md).
+
+## Set-up
+
+The project needs, on the PATH: `ngspice` (45), `signoff` (the sign-off command), `make`,
+`git` and Python 3.11 with pytest (`requirements.txt`). The kit is sky130A under `$PDK_ROOT`.
+`signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
+Today it ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
+
+```
+make typical      # the whole reference at 0.6 V, tt, trimmed and checked from 0 to 70 C
+make test         # unit tests and signoff run on every configuration in signoff/
+```
+
+Other targets:
+
+| target | what it runs |
+|---|---|
+| `make trim CORNER=ss SEED=17` | one mismatch part trimmed at a corner (tt, ss or ff) |
+| `make yield CORNER=ss` | 40 mismatch parts trimmed at a corner |
+| `make core` | the core bench at tt, ss and ff: Vcore against CTRL and temperature |
+| `make codes CSV=sweep.csv TARGET_MV=250` | the trim rule on a tester's readings |
+
+## Trim
+
+The tester trims in two steps through the readout buffer, with vdd_trim up, trim_en high and
+1 uA drawn out of ibias.
+
+- TC step at SEL = 32: read vbuf at 25 and 65 C for every CTRL code and keep the code with the
+  smallest difference. A tie goes to the code nearer 16, and an exact tie at equal distance to
+  the lower code.
+- Level step at 25 C with that CTRL: take the SEL whose reading is nearest 250 mV, found by
+  bisection and its neighbours. A tie goes to the lower code.
+- After every change of CTRL, SEL, temperature or trim_en the tester must wait for vref to
+  settle before reading. The length of that wait is not yet set by a simulation (listed in
+  `signoff/pending`).
+
+One module, `terpico/trim.py`, holds the rule. The trim bench imports it, and so does the
+tester front end:
+
+```
+make codes CSV=sweep.csv TARGET_MV=250
+python3 -m terpico.codes --csv sweep.csv --target-mv 250
+```
+
+The CSV has the header `temperature_c,ctrl,sel,mv` and one row a reading. The TC step needs
+SEL 32 at 25 and 65 C for every CTRL code from 0 to 31. The level step needs 25 C readings at
+the chosen CTRL for the SEL codes that the bisection visits, and a full sweep of 0 to 63 covers
+them.
+
+| output | meaning |
+|---|---|
+| ctrl_code | TC trim code |
+| sel_code | level trim code |
+| residual_mv | reading at both codes minus the target |
+| tc_mv | 65 C minus 25 C reading at the chosen CTRL, SEL 32 |
+
+A file with a bad header, field, code or temperature, or with one reading given twice with two
+values, stops the command with a one-line message and exit status 1. So does a missing reading
+that the search needs.
+
+## Verification
+
+signoff/terpico.toml includes the locked limits (signoff/terpico.limits.toml, an unchanged
+copy) and names the benches.
+
+| bench | kind | figures |
+|---|---|---|
+| trim | command (benches/trim.py), one ngspice session a part | ctrl_code, sel_code, tc_mv, error_mv, error_25c_mv, within, power_pw, string_ratio, cpu_s |
+| core | command (benches/core.py) | slope at CTRL 0, 16 and 31, 0 to 70 C spread, TC-zero code, Vcore there |
+| supply | deck, DC sweep of vdd from 0.6 to 1.8 V | line_pct_per_v |
+| psrr | deck, AC at 10 Hz | psrr_db |
+| startup | deck, 1 ms ramp, 1 pF outside, SEL 0, CTRL 31 | settle_s |
+| buffer_loop | deck, loop gain into 20 pF | phase_margin_deg |
+| buffer_offset | deck, 250 mV input | offset_mv |
+| noise | deck, .noise from 0.1 Hz to 1 kHz | noise_uv |
+| leakage | deck, 70 C | each leakage polarity over the string current |
+| tap_mux | deck, the mux alone | selection error, leakage of each polarity |
+
+The trim bench holds one part in one ngspice session and sets the codes by altering the pin
+sources, so a mismatch part keeps its draw. It reads its first point again at the end and
+fails if it moved by more than 1 uV. Every read starts from a sentinel, and any error, abort or
+transient fallback of an operating point stops the bench with a non-zero exit.
+
+Design failures and their fixes are in doc/notes/, and the review of the plan in
+doc/design_review.rst.
