@@ -2,8 +2,7 @@
 Vcore at the TC-zero code. Also prints the 0 to 70 C spread at CTRL 0, 16 and 31."""
 import sys
 
-from terpico.bench import Macro
-from terpico.spice import SimulationError
+from terpico.bench import Macro, run
 
 TC_LOW, TC_HIGH = 25.0, 65.0
 VCORE = {"vcore": "v(xdut.n0)"}
@@ -56,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SimulationError as failure:
-        print(f"core bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "core")

@@ -6,7 +6,7 @@ import sys
 import time
 
 from terpico import trim
-from terpico.bench import Macro
+from terpico.bench import Macro, run
 from terpico.spice import SimulationError, child_cpu_seconds
 
 WINDOW_MV = 10.0
@@ -84,8 +84,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, trim.TrimError) as failure:
-        print(f"trim bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "trim", (SimulationError, trim.TrimError))

@@ -73,3 +73,49 @@ First review
      - moderate
      - SEL by bisection and neighbours, 10 C steps, per-part CPU printed.
      - trim.cpu_s, wall time of .ci/run in the closing record
+
+Second review
+-------------
+
+These cases came from reading the plan and the specification after the first cut was planned.
+Each was checked with the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A slow part at 25 C is swept at 100 ms a code. The readings lag the code changes, the 25
+       and 65 C differences shrink, and the TC step lands on an end code. The DC trim bench
+       cannot show it.
+     - serious
+     - The trim procedure requires a wait after every CTRL, SEL, temperature and trim_en change.
+       Its length still needs a transient of the slow part at 25 C with the buffer on.
+     - not built yet (signoff/pending, trim_settling)
+   * - S2
+     - The kit's sf and fs corners move the native and pMOS thresholds apart. At sf the core has
+       no TC zero and Vcore nears the supply, at fs Vcore at the TC zero is 67 mV, and no SEL
+       code reaches 250 mV.
+     - serious
+     - None found yet (note skew-corners).
+     - core and trim benches at sf and fs, run outside CI (signoff/pending, skew_corners)
+   * - S3
+     - n-well and p+ junction leakage need not track on silicon, so a balance of the net hides
+       the loss of each polarity. Nodes n64 to n127 have no mux junction at all.
+     - serious
+     - Leakage is limited per polarity. The mux now has pMOS pass gates only (no n+ junction on
+       any tap), but at ss, 70 C the string n-wells still take 28 % and the mux pushes in 23 %
+       of the string current.
+     - leakage rows leakage_nwell, leakage_mux_out, leakage_mux_in at ss_cold and ff_hot, 70 C.
+       The trim with each junction doubled in turn is not built yet (signoff/pending)
+   * - S4
+     - A precharge of vref from the core node starts the output near +97 % of its error and
+       settles through the same tap, so it cannot shorten start-up.
+     - serious
+     - Not built. A core-to-vref capacitor was tried and removed (note startup-precharge).
+     - startup at ss_cold, SEL 0, 32 and 63 (signoff/pending, startup)

@@ -1,7 +1,8 @@
 """The whole macro on its pins, held in one ngspice session, for the command benches."""
+import sys
 from pathlib import Path
 
-from terpico.spice import Session, corner_value, signoff_inputs
+from terpico.spice import Session, SimulationError, corner_value, signoff_inputs
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
@@ -56,3 +57,12 @@ class Macro:
 
     def close(self):
         self.session.close()
+
+
+def run(main, name, failures=(SimulationError,)):
+    """Runs a bench's main and turns a failed simulation into a message and a non-zero exit."""
+    try:
+        sys.exit(main())
+    except failures as failure:
+        print(f"{name} bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
