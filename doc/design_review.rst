@@ -94,9 +94,10 @@ Each was checked with the shortest simulation that shows it.
        and 65 C differences shrink, and the TC step lands on an end code. The DC trim bench
        cannot show it.
      - serious
-     - The trim procedure requires a wait after every CTRL, SEL, temperature and trim_en change.
-       Its length still needs a transient of the slow part at 25 C with the buffer on.
-     - not built yet (signoff/pending, trim_settling)
+     - The trim procedure requires a 10 s wait after every CTRL, SEL, temperature and trim_en
+       change. The slow part at 25 C needs 7.8 s after trim_en rises and 8.0 s after SEL steps
+       from 32 to 16 to come within 0.1 mV.
+     - settle bench at ss, 25 C (rows settle_enable, settle_step)
    * - S2
      - The kit's sf and fs corners move the native and pMOS thresholds apart. At sf the core has
        no TC zero and Vcore nears the supply, at fs Vcore at the TC zero is 67 mV, and no SEL

@@ -1,0 +1,66 @@
+* Terpico trim settling: trim_en rises, then SEL steps from 32 to 16, buffer on
+.include circuits/terpico.spice
+
+* SUPPLIES
+Vsupply vdd 0 {vdd}
+Vtrim vdd_trim 0 {vtrim}
+
+* CTRL 22
+Ectrl0 ctrl0_drive 0 vdd 0 0
+Ectrl1 ctrl1_drive 0 vdd 0 1
+Ectrl2 ctrl2_drive 0 vdd 0 1
+Ectrl3 ctrl3_drive 0 vdd 0 0
+Ectrl4 ctrl4_drive 0 vdd 0 1
+Rctrl0 ctrl0_drive ctrl0 10k
+Rctrl1 ctrl1_drive ctrl1 10k
+Rctrl2 ctrl2_drive ctrl2 10k
+Rctrl3 ctrl3_drive ctrl3 10k
+Rctrl4 ctrl4_drive ctrl4 10k
+
+* SEL 32 TO 16 AT 20 S
+* Bit 5 falls and bit 4 rises with 1 us edges, so the tree passes through no other code.
+Esel0 sel0_drive 0 vdd 0 0
+Esel1 sel1_drive 0 vdd 0 0
+Esel2 sel2_drive 0 vdd 0 0
+Esel3 sel3_drive 0 vdd 0 0
+Bsel4 sel4_drive 0 v = v(vdd) * v(sel_step)
+Bsel5 sel5_drive 0 v = v(vdd) * (1 - v(sel_step))
+Vsel_step sel_step 0 pwl(0 0 20 0 20.000001 1)
+Rsel0 sel0_drive sel0 10k
+Rsel1 sel1_drive sel1 10k
+Rsel2 sel2_drive sel2 10k
+Rsel3 sel3_drive sel3 10k
+Rsel4 sel4_drive sel4 10k
+Rsel5 sel5_drive sel5 10k
+
+* TESTER
+* vdd_trim and the 1 uA bias are up from the start, trim_en rises at 1 ms.
+Vtrim_en trim_en_drive 0 pwl(0 0 1m 0 1.001m {vtrim})
+Rtrim_en trim_en_drive trim_en 10k
+Ibias ibias 0 1u
+Rbias ibias 0 100meg
+
+* DUT
+Xdut vdd 0 vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel4 sel5 trim_en ibias vdd_trim terpico
+Cvref vref 0 1p
+Cvbuf vbuf 0 20p
+Rvbuf vbuf 0 1g
+
+.control
+set num_threads=1
+save v(vbuf)
+tran 1m 40 0 0.1
+let points = length(v(vbuf))
+print points
+meas tran enabled find v(vbuf) at=19.9
+meas tran stepped find v(vbuf) at=39.9
+let enable_error = abs(v(vbuf) - enabled)
+let step_error = abs(v(vbuf) - stepped)
+meas tran enable_settle when enable_error=1e-4 cross=last from=1m to=19.9
+meas tran step_settle when step_error=1e-4 cross=last from=20 to=39.9
+let enable_s = enable_settle - 1m
+let step_s = step_settle - 20
+let step_mv = (stepped - enabled) * 1000
+print enable_s step_s step_mv
+.endc
+.end
