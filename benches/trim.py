@@ -2,11 +2,13 @@
 in the application (buffer off, vdd_trim at 0 V) from 0 to 70 C in 5 C steps. The whole search runs in one
 ngspice session, so a mismatch part keeps its draw, and the first reading is taken again at the
 end to prove it."""
+import argparse
+import re
 import sys
 import time
 
 from terpico import trim
-from terpico.bench import Macro, run
+from terpico.bench import ROOT, Macro, run
 from terpico.spice import SimulationError, child_cpu_seconds
 
 WINDOW_MV = 10.0
@@ -16,6 +18,30 @@ BUFFER = {"vbuf": "v(vbuf)"}
 OUTPUT = {"vref": "v(vref)", "supply": "-i(vsupply)"}
 STRING = {"unit": "abs(@m.xdut.xstring.xu0.msky130_fd_pr__pfet_01v8_lvt[id])",
           "stack": "abs(@m.xdut.xstack.xp1.msky130_fd_pr__pfet_01v8_lvt[id])"}
+
+
+JUNCTION_PARAMETERS = {"nwell": ("area", "pj"), "pplus": ("ad", "as", "pd", "ps")}
+
+
+def junction_devices(kind):
+    """Instance names, as ngspice knows them, of every junction of one kind that touches the taps."""
+    if kind == "nwell":
+        return [f"@d.xdut.dwell{unit}" for unit in range(128)]
+    names = []
+    for line in (ROOT / "circuits" / "tap_mux.spice").read_text().splitlines():
+        match = re.match(r"^(X\S+) .* sky130_fd_pr__pfet_01v8_lvt ", line)
+        if match:
+            names.append(f"@m.xdut.xmux.{match.group(1).lower()}.msky130_fd_pr__pfet_01v8_lvt")
+    return names
+
+
+def double_junctions(macro, kind):
+    """Doubles the junction area and perimeter, so the leakage, of one junction kind."""
+    for device in junction_devices(kind):
+        for parameter in JUNCTION_PARAMETERS[kind]:
+            value = macro.session.op_free_read(f"{device}[{parameter}]")
+            macro.session.check(macro.session.command([f"alter {device}[{parameter}] = {2 * value:.9g}"]),
+                                f"doubling {device}[{parameter}]")
 
 
 def buffer_mv(macro, celsius):
@@ -30,8 +56,14 @@ def tc_readings_mv(macro):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--double", choices=sorted(JUNCTION_PARAMETERS),
+                        help="double the leakage of one junction kind at the taps")
+    arguments = parser.parse_args()
     started = time.process_time()
     macro = Macro("trim", ctrl_code=0, sel_code=trim.TC_SEL, trim=1)
+    if arguments.double:
+        double_junctions(macro, arguments.double)
 
     # TC STEP
     low, high = {}, {}

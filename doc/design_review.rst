@@ -112,8 +112,10 @@ Each was checked with the shortest simulation that shows it.
      - Leakage is limited per polarity. The mux now has pMOS pass gates only (no n+ junction on
        any tap), but at ss, 70 C the string n-wells still take 28 % and the mux pushes in 23 %
        of the string current.
-     - leakage rows leakage_nwell, leakage_mux_out, leakage_mux_in at ss_cold and ff_hot, 70 C.
-       The trim with each junction doubled in turn is not built yet (signoff/pending)
+     - leakage rows leakage_nwell, leakage_mux_out, leakage_mux_in at ss_cold and ff_hot, 70 C,
+       and the trim with each junction kind doubled in turn (rows leakage_nwell_doubled,
+       leakage_pplus_doubled). At ss the doubled n-wells give 15.1 mV and the doubled p+
+       junctions 12.7 mV of worst error, so the case stays open (signoff/pending)
    * - S4
      - A precharge of vref from the core node starts the output near +97 % of its error and
        settles through the same tap, so it cannot shorten start-up.

@@ -118,6 +118,18 @@ class Session:
                 raise SimulationError(f"{name} ({probes[name]}) was not read")
         return values
 
+    def op_free_read(self, expression):
+        """Reads an instance parameter, which needs no analysis."""
+        output = self.command([f"let parameter = {SENTINEL:g}", f"let parameter = {expression}", "print parameter"])
+        self.check(output, f"reading {expression}")
+        for line in output:
+            match = READ.match(line.strip())
+            if match and match.group(1) == "parameter":
+                value = float(match.group(2))
+                if math.isfinite(value) and abs(value) < SENTINEL / 10:
+                    return value
+        raise SimulationError(f"{expression} was not read")
+
     def sweep_temperature(self, start, stop, step, probes):
         """A DC sweep of temperature, where each point starts from the last one's solution.
         Returns {name: [values]} and fails unless every probe holds every point."""

@@ -150,6 +150,8 @@ copy) and names the benches.
 | noise | deck, .noise from 0.1 Hz to 1 kHz | noise_uv |
 | leakage | deck, 70 C | each leakage polarity over the string current |
 | tap_mux | deck, the mux alone | selection error, leakage of each polarity |
+| settle | deck, slow part at 25 C, buffer on: trim_en rises, then SEL steps from 32 to 16 | enable_s, step_s |
+| trim_nwell2, trim_pplus2 | the trim bench with the string n-well or the mux p+ junctions doubled | as trim |
 
 The trim bench holds one part in one ngspice session and sets the codes by altering the pin
 sources, so a mismatch part keeps its draw. It reads its first point again at the end and
