@@ -22,17 +22,14 @@ def zero_crossing(slopes):
 def main():
     macro = Macro("core")
     vcore = {}
-    for code in range(32):
-        macro.set_code("ctrl", code)
-        for celsius in (TC_LOW, TC_HIGH):
-            vcore[code, celsius] = macro.read(celsius, VCORE)["vcore"]
+    for celsius in (0.0, TC_LOW, TC_HIGH, 70.0):
+        for code, value in enumerate(macro.sweep_code("ctrl", celsius, VCORE)["vcore"]):
+            vcore[code, celsius] = value
+    macro.close()
     spread = {}
     for code in (0, 16, 31):
-        macro.set_code("ctrl", code)
-        values = [macro.read(celsius, VCORE)["vcore"] for celsius in (0.0, 70.0)]
-        values += [vcore[code, TC_LOW], vcore[code, TC_HIGH]]
+        values = [vcore[code, celsius] for celsius in (0.0, TC_LOW, TC_HIGH, 70.0)]
         spread[code] = max(values) - min(values)
-    macro.close()
 
     slopes = [(vcore[code, TC_HIGH] - vcore[code, TC_LOW]) / (TC_HIGH - TC_LOW) for code in range(32)]
     print(f"slope_ctrl0_uv_k = {slopes[0] * 1e6:.2f}")

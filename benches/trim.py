@@ -48,11 +48,15 @@ def buffer_mv(macro, celsius):
     return macro.read(celsius, BUFFER)["vbuf"] * 1e3
 
 
-def tc_readings_mv(macro):
-    """vbuf at 25 and 65 C, the second point continued from the first."""
-    step = trim.TEMP_HIGH_C - trim.TEMP_LOW_C
-    sweep = macro.session.sweep_temperature(trim.TEMP_LOW_C, trim.TEMP_HIGH_C, step, BUFFER)["vbuf"]
-    return sweep[0] * 1e3, sweep[1] * 1e3
+def tc_readings_mv(macro, celsius):
+    """vbuf in mV for every CTRL code at one temperature, SEL 32."""
+    return [value * 1e3 for value in macro.sweep_code("ctrl", celsius, BUFFER)["vbuf"]]
+
+
+def first_reading_mv(macro):
+    """The first point of the TC step again (CTRL 0, SEL 32, 25 C), reached the same way."""
+    macro.session.temperature(trim.TEMP_LOW_C)
+    return macro.session.sweep("vctrl_code", 0, 1, 1, BUFFER)["vbuf"][0] * 1e3
 
 
 def main():
@@ -66,10 +70,8 @@ def main():
         double_junctions(macro, arguments.double)
 
     # TC STEP
-    low, high = {}, {}
-    for code in trim.CTRL_CODES:
-        macro.set_code("ctrl", code)
-        low[code], high[code] = tc_readings_mv(macro)
+    low = dict(zip(trim.CTRL_CODES, tc_readings_mv(macro, trim.TEMP_LOW_C)))
+    high = dict(zip(trim.CTRL_CODES, tc_readings_mv(macro, trim.TEMP_HIGH_C)))
     first = low[0]
     ctrl = trim.choose_ctrl(trim.tc_differences(low, high))
     macro.set_code("ctrl", ctrl)
@@ -89,9 +91,8 @@ def main():
 
     # FIRST POINT AGAIN
     macro.tester(True)
-    macro.set_code("ctrl", 0)
     macro.set_code("sel", trim.TC_SEL)
-    again, _ = tc_readings_mv(macro)
+    again = first_reading_mv(macro)
     macro.close()
     if abs(again - first) > REREAD_LIMIT_MV:
         raise SimulationError(f"the first reading moved from {first:.6f} to {again:.6f} mV: "

@@ -40,10 +40,14 @@ class Macro:
         bits = CTRL_BITS if pin == "ctrl" else SEL_BITS
         if not 0 <= code < 1 << bits:
             raise ValueError(f"{pin} code {code} out of range")
-        for bit in range(bits):
-            self.session.check(self.session.command([f"alter e{pin}{bit} gain = {(code >> bit) & 1}"]),
-                               f"{pin} bit {bit}")
+        self.session.alter(f"v{pin}_code", code)
         self.codes[pin] = code
+
+    def sweep_code(self, pin, celsius, probes):
+        """Every code of a pin at one temperature, each point continued from the one before."""
+        bits = CTRL_BITS if pin == "ctrl" else SEL_BITS
+        self.session.temperature(celsius)
+        return self.session.sweep(f"v{pin}_code", 0, (1 << bits) - 1, 1, probes)
 
     def tester(self, on):
         level = self.vtrim if on else 0.0

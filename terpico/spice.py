@@ -131,24 +131,27 @@ class Session:
         raise SimulationError(f"{expression} was not read")
 
     def sweep_temperature(self, start, stop, step, probes):
-        """A DC sweep of temperature, where each point starts from the last one's solution.
-        Returns {name: [values]} and fails unless every probe holds every point."""
+        return self.sweep("temp", start, stop, step, probes)
+
+    def sweep(self, variable, start, stop, step, probes):
+        """A DC sweep of a source or of temperature, where each point starts from the last one's
+        solution. Returns {name: [values]} and fails unless every probe holds every point."""
         points = int(round((stop - start) / step)) + 1
         lines = ["destroy all"] + [f"let {name} = {SENTINEL:g}" for name in probes]
         first = next(iter(probes.values()))
-        lines += [f"dc temp {start:g} {stop:g} {step:g}", f"let points = length({first})", "print points"]
+        lines += [f"dc {variable} {start:g} {stop:g} {step:g}", f"let points = length({first})", "print points"]
         for name, expression in probes.items():
             for index in range(points):
                 lines += [f"let {name}_{index} = ({expression})[{index}]", f"print {name}_{index}"]
         output = self.command(lines)
-        self.check(output, "temperature sweep")
+        self.check(output, f"sweep of {variable}")
         values = {}
         for line in output:
             match = READ.match(line.strip())
             if match:
                 values[match.group(1)] = float(match.group(2))
         if values.get("points") != points:
-            raise SimulationError(f"the temperature sweep returned {values.get('points')} points, not {points}")
+            raise SimulationError(f"the sweep of {variable} returned {values.get('points')} points, not {points}")
         result = {}
         for name in probes:
             series = [values.get(f"{name}_{index}") for index in range(points)]
