@@ -1,0 +1,17 @@
+# Corner crossings
+
+Each block's shortest bench was run once outside CI at the crossings that the ranges allow: slow and cold at the highest supply, fast and hot at the lowest, and passives against transistors. The passive corners came from a copy of signoff/terpico.toml in build/ with two extra corners (ss transistors with low resistance and capacitance, ff transistors with high ones). Schematic throughout.
+
+| block and bench | crossing | result |
+|---|---|---|
+| core (`core`) | ss, 0 C, 1.8 V | TC zero at CTRL 23.3, Vcore 459 mV, as at 0.6 V |
+| core (`core`) | ff, 70 C, 0.6 V | TC zero at CTRL 7.8, Vcore 309 mV |
+| whole macro (`trim`) | ss, 0 C, 1.8 V | CTRL 22, SEL 5, worst error 2.3 mV, tc 3.3 mV |
+| tap_mux (`tap_mux`) | ss, 0 C, 1.8 V | selection error up to 616 uV at SEL 0 (under 1 uV at 0.6 V) |
+| readout_buffer (`buffer_loop`) | ss, 0 C, vdd_trim 1.98 V | 69.4 deg |
+| readout_buffer (`buffer_loop`) | ff, 70 C, vdd_trim 1.62 V | 62.6 deg |
+| readout_buffer (`buffer_loop`) | ss transistors, low R and C | 62.4 deg |
+| readout_buffer (`buffer_loop`) | ff transistors, high R and C | 69.5 deg |
+| whole macro (`startup`) | ss transistors, low R and C | 50.5 s (57.1 s at ss_cold) |
+
+The mux is the one block that degrades. At 1.8 V its pMOS wells sit 1.3 V above the low taps, and the body effect raises the path resistance of the lowest taps until the p+ junction leakage from the other taps shows as a selection error. The error is under half a tap, and the trimmed part at that crossing still meets the window, so it is kept as a project row (mux_select_high_supply) with half a tap as its bound.
