@@ -121,4 +121,4 @@ Each was checked with the shortest simulation that shows it.
        settles through the same tap, so it cannot shorten start-up.
      - serious
      - Not built. A core-to-vref capacitor was tried and removed (note startup-precharge).
-     - startup at ss_cold, SEL 0, 32 and 63 (signoff/pending, startup)
+     - startup at ss_cold, SEL 0, 5, 32 and 63 (signoff/pending, startup)
