@@ -23,8 +23,10 @@ netlists:
 typical: netlists
 	signoff sim signoff/terpico.toml trim --corner tt --samples 0 --out build/typical
 
+# signoff's smallest mismatch run is two parts, so this trims the two parts of draw SEED
+# (mismatch seeds SEED * 10000 + 1 and + 2) beside the nominal part.
 trim: netlists
-	signoff sim signoff/terpico.toml trim --corner $(call corner_name,$(CORNER)) --samples 1 --seed $(SEED) \
+	signoff sim signoff/terpico.toml trim --corner $(call corner_name,$(CORNER)) --samples 2 --seed $(SEED) \
 		--out build/trim/$(CORNER)_$(SEED)
 
 yield: netlists

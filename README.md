@@ -88,7 +88,7 @@ Other targets:
 
 | target | what it runs |
 |---|---|
-| `make trim CORNER=ss SEED=17` | one mismatch part trimmed at a corner (tt, ss or ff) |
+| `make trim CORNER=ss SEED=17` | mismatch parts of draw 17 trimmed at a corner (tt, ss or ff); signoff's smallest mismatch run is two parts, and the nominal part runs beside them |
 | `make yield CORNER=ss` | 40 mismatch parts trimmed at a corner |
 | `make core` | the core bench at tt, ss and ff: Vcore against CTRL and temperature |
 | `make codes CSV=sweep.csv TARGET_MV=250` | the trim rule on a tester's readings |
