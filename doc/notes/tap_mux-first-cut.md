@@ -17,7 +17,7 @@ Every figure comes from `signoff sim signoff/terpico.toml tap_mux --corner C --s
 
 Budgets per polarity are 77 fA at ss, 70 C and 4.5 pA at ff, 70 C, at 0.6 V and at 1.8 V. The outgoing polarity meets both. The incoming polarity meets the ff budget and misses the ss budget by a factor of 19.
 
-The path resistance is the rise of vref for 10 fA injected at the 0.26 V core, through the low half (SEL = 0, n63 at 0.132 V) and the high half (SEL = 32, n31 at 0.197 V). The worst is 560 Gohm at ss, 0 C, about a twentieth of the string's 10 Tohm at its lowest tap. Below about 0.1 Gohm the figure is under the solver's resolution (reltol 1e-6 of the node voltage), so the fast corners print noise near zero.
+The path resistance is the rise of vref for 10 fA injected at the 0.26 V core, through the low half (SEL = 0, n63 at 0.132 V) and the high half (SEL = 32, n31 at 0.197 V). The worst is 560 Gohm at ss, 0 C, about a twentieth of the string's 10 Tohm at its lowest tap. Below about 0.1 Gohm the figure is under the solver's resolution, so the fast corners print noise near zero.
 
 No operating point took the transient fallback. At ss_cold and tt some codes went through dynamic gmin stepping and completed.
 
@@ -44,12 +44,12 @@ An early device sweep gave every off switch 10 fA regardless of corner or bias. 
 
 ## Operating point stopped short of the tap
 
-At ss_cold the first deck printed 1.35 mV at SEL = 62, a false solution in which the gigaohm path nodes stopped short of the tap. With reltol = 1e-4, Newton accepts a node within about 37 uV of its last value. The configuration now sets `gmin=1e-18 abstol=1e-18 reltol=1e-6 vntol=1e-9 itl1=1000` for every run, so the deck no longer has its own option line.
+At ss_cold the first deck printed 1.35 mV at SEL = 62, a false solution in which the gigaohm path nodes of the first-cut tree stopped short of the tap. With reltol = 1e-4, Newton accepts a node within about 37 uV of its last value. The configuration was moved to reltol = 1e-6 for a while, but the whole macro then failed plain, gmin and source stepping at ss, 0 C (CTRL 31, SEL 0) and fell back to a transient operating point with vref near 0 V, while reltol = 1e-4 converged at once. The configuration is back at `gmin=1e-18 abstol=1e-18 reltol=1e-4 vntol=1e-9`. With the pMOS tree the selection error at that tolerance is 0.26 uV at ss_cold with its own core (`signoff sim signoff/terpico.toml tap_mux --corner ss_cold --samples 0`), so the false solution does not return.
 
 ## Open
 
 - At 1.8 V and 70 C the pMOS body sits 1.65 V above a low tap, and a path of about 3 Gohm carries the p+ current of the selected nodes. The trimmed-core error is 104 uV at ff_hot and 197 uV at the 0.26 V core. The string's own Thevenin resistance is of the same order at that corner, so the top level sees a similar drop.
 - ff_hot with 0.6 V and a 0.49 V core gives 385 uV at SEL = 63, because the off gates then see only 0.11 V. That core lies outside the ff window (0.30 V trimmed).
-- **At 1.8 V, ss, 0 C the tree does not select reliably.** With vdd at 1.8 V the n-well reverse-biases every switch by up to 1.67 V, and a single W = 1 um, L = 0.5 um switch measures 4 Tohm at a 0.23 V node and 226 Tohm at 0.13 V. `signoff sim signoff/terpico.toml tap_mux --corner ss_cold --at vdd=1.8 --samples 0` gave a path resistance of 1079 Gohm at SEL = 32 and selection errors up to 0.40 V, with 38 operating points taken by the transient fallback, so those errors are not a valid solution either. The signoff corners do not include this case. It must be settled before this cut is adopted, for example by nMOS at the levels whose nodes stay below 0.35 V, at the cost of n+ leakage.
+- **At 1.8 V, ss, 0 C the tree selects poorly at low taps.** With vdd at 1.8 V the n-well reverse-biases every switch by up to 1.67 V, and a single W = 1 um, L = 0.5 um switch measures 4 Tohm at a 0.23 V node and 226 Tohm at 0.13 V. At the configuration's tolerance, `signoff sim signoff/terpico.toml tap_mux --corner ss_cold --at vdd=1.8 --samples 0` gives up to 616 uV at SEL = 0 with the ss core (0.46 V) and up to 35.7 mV with a 0.26 V core, which an ss part does not reach (note corner-crossings, project row mux_select_high_supply). nMOS at the levels whose nodes stay below 0.35 V would remove it, at the cost of n+ leakage.
 - The channel flow between taps through off switches is hidden by the p+ current in the meter sums, so it is not reported on its own.
 - Mismatch runs (`--samples 40`) were not made.

@@ -1,6 +1,6 @@
 # Trim rule, first cut
 
-The trim rule of architecture.md (section Trim) is held in terpico/trim.py, and terpico/codes.py applies it to a tester CSV. We ran `python3 -m pytest -q tests` from the checkout's root after each change below.
+The trim rule of the plan (architecture, section Trim) is held in terpico/trim.py, and terpico/codes.py applies it to a tester CSV. We ran `python3 -m pytest -q tests` from the checkout's root after each change below.
 
 ## Ties between decimal readings
 

@@ -4,4 +4,4 @@ The trim bench reads the first point (CTRL 0, SEL 32, 25 C) again at the end of 
 
 Two causes were found:
 - The reads came through `echo`, which prints six significant digits, so 1 uV was the last digit. Reads now use `print` with `numdgt` at 12.
-- At reltol = 1e-4 an operating point is only good to about 20 uV on these nodes, and a repeated point need not land on the same solution. The configuration now sets reltol = 1e-6, vntol = 1e-9 and itl1 = 1000 for every simulation.
+- At reltol = 1e-4 an operating point is only good to about 20 uV on these nodes, and a point reached by another path need not land on the same solution. The first point and its re-read are now both the first point of a DC sweep of the CTRL source from code 0, started the same way, so they follow the same solution path. (A tighter reltol was tried and dropped, because the whole macro then failed to converge at ss, 0 C; note tap_mux-first-cut.)
