@@ -29,8 +29,34 @@ binding rows are still missed. They are listed below and in `signoff/pending`.
 ## Results
 
 All figures are from the schematic (transistor netlists with junction areas and estimated wire
-loads, no layout), made by `signoff run signoff/terpico.toml` on 2026-12-24 unless the row
-names another run. RESULTS_TABLE
+loads, no layout). They come from `signoff run signoff/terpico.toml` as `.ci/run` ran it on a
+clean clone on 2026-12-24, except the phase margin, which `make buffer-loop` measured in the same
+run.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| power, 0.6 V, 25 C, buffer off, trimmed | at most 300 pW | 134.7 pW | tt | met |
+| output max minus min after TC trim, 0 to 70 C | at most 6 mV | 1.19, 3.89, 0.38 mV | tt, ss_cold, ff_hot | met |
+| yield, 40 mismatch parts trimmed through the buffer | at least 38 of 40 | 40 of 40 at ss_cold (worst part 9.72 mV), 40 of 40 at ff_hot (worst 3.06 mV) | ss_cold, ff_hot | met |
+| line sensitivity, 0.6 to 1.8 V, 25 C | at most 1 %/V | 0.40, 0.36, 0.47 %/V | tt, ss, ff | met |
+| PSRR at 10 Hz | at least 30 dB | 33.9, 45.6, 58.2 dB | tt, ss_cold, ff_hot | met |
+| start-up to 5 %, 1 ms ramp, 1 pF, lowest tap | at most 15 s | 57.1 s | ss_cold | missed, pending |
+| buffer phase margin into 20 pF | at least 55 deg | 66.2, 69.4, 62.6 deg | tt, ss_cold, ff_hot, one corner a run (`make buffer-loop`) | not judged by signoff, pending |
+| buffer offset sigma, 250 mV input | at most 1.5 mV | 0.75 mV (mean plus three sigma 2.32 mV) | tt, 40 samples | met |
+| string current over core current, 70 C | at most 0.1 | 0.077 | ff_hot | met |
+| trimmed output at 25 C | within 2 mV | 1.28 mV | tt | met |
+| worst error from 250 mV after trim, 0 to 70 C | at most 10 mV | 2.23, 2.93, 0.53 mV | tt, ss_cold, ff_hot | met |
+| model against the transistors | within 1 mV | no model yet | | pending |
+| output noise, 0.1 Hz to 1 kHz (stretch) | at most 80 uV rms | 21.5, 2.1, 26.9 uV | tt, ss_cold, ff_hot | met |
+| max minus min after trim (stretch) | at most 3 mV | 3.89 mV | ss_cold | missed |
+
+Other figures of the same run:
+- Core bench (CTRL swept at 0, 25, 65 and 70 C, tester off): the TC zero lies at CTRL 12.6, 23.7 and 7.8 at tt, ss and ff (0.6 V), with Vcore there at 380, 458 and 309 mV.
+- Trimmed codes of the nominal part: CTRL 12 and SEL 20 at tt, 22 and 5 at ss_cold, 8 and 38 at ff_hot. One of the 40 ss_cold parts trims to the end code, CTRL 31.
+- Leakage at 70 C over the string current: the string n-wells take 28 % and the mux pushes in 23 % at ss (string current 6.4 pA), 0.39 % and 0.31 % at ff.
+- Settling of vbuf to 0.1 mV, slow part at 25 C: 7.8 s after trim_en rises, 8.0 s after SEL steps from 32 to 16.
+- A trimmed part takes 38 to 64 s of one core.
+
 
 ## Ports
 

@@ -7,11 +7,11 @@ Each block's shortest bench was run once outside CI at the crossings that the ra
 | core (`core`) | ss, 0 C, 1.8 V | TC zero at CTRL 23.3, Vcore 459 mV, as at 0.6 V |
 | core (`core`) | ff, 70 C, 0.6 V | TC zero at CTRL 7.8, Vcore 309 mV |
 | whole macro (`trim`) | ss, 0 C, 1.8 V | CTRL 22, SEL 5, worst error 2.3 mV, tc 3.3 mV |
-| tap_mux (`tap_mux`) | ss, 0 C, 1.8 V | with the ss core (0.46 V): selection error up to 616 uV at SEL 0 (0.26 uV at 0.6 V). With a 0.26 V core, the bottom of the range, which ss parts do not reach: up to 35.7 mV, path 14 TOhm |
+| tap_mux (`tap_mux`) | ss, 0 C, 1.8 V | with the ss core (0.46 V): selection error up to 616 uV at SEL 0 (0.26 uV at 0.6 V). With a 0.26 V core, the bottom of the range, which ss parts do not reach, the operating points fall back to ngspice's transient solution, so the 35.7 mV they print is not a valid figure |
 | readout_buffer (`buffer_loop`) | ss, 0 C, vdd_trim 1.98 V | 69.4 deg |
 | readout_buffer (`buffer_loop`) | ff, 70 C, vdd_trim 1.62 V | 62.6 deg |
 | readout_buffer (`buffer_loop`) | ss transistors, low R and C | 62.4 deg |
 | readout_buffer (`buffer_loop`) | ff transistors, high R and C | 69.5 deg |
 | whole macro (`startup`) | ss transistors, low R and C | 50.5 s (57.1 s at ss_cold) |
 
-The mux is the one block that degrades. At 1.8 V its pMOS wells sit 1.3 V or more above the low taps, and the body effect raises the path resistance until the p+ junction leakage from the other taps shows as a selection error. With the core that an ss part has, the error stays under half a tap and the trimmed part at that crossing meets the window, so the case is kept as a project row (mux_select_high_supply, SEL 0 with the corner's core) with half a tap as its bound. A core as low as 0.26 V at ss, 0 C and 1.8 V would leave the mux tens of mV off. No ss part reaches that core, but an nMOS path for the low taps would remove the hazard, at the cost of n+ leakage; that choice is open.
+The mux is the one block that degrades. At 1.8 V its pMOS wells sit 1.3 V or more above the low taps, and the body effect raises the path resistance until the p+ junction leakage from the other taps shows as a selection error. With the core that an ss part has, the error stays under half a tap and the trimmed part at that crossing meets the window, so the case is kept as a project row (mux_select_high_supply, SEL 0 with the corner's core) with half a tap as its bound. With a core as low as 0.26 V at ss, 0 C and 1.8 V the mux has no converged operating point at all. No ss part reaches that core, but an nMOS path for the low taps would remove the hazard, at the cost of n+ leakage; that choice is open.
