@@ -15,4 +15,4 @@ Runs of `signoff sim signoff/terpico.toml startup --corner ss_cold --samples 0 -
 - Attempt 3 asked what an input switch on the readout buffer would buy: its 200 um2 input gate is about a third of the capacitance on vref. Without it the lowest tap still needs 44 s, so the switch was not built.
 - The string's current at ss, 0 C is bounded by the string-share row at ff, 70 C, so a stronger string is not open either.
 
-Settling from zero needs three time constants, so the lowest tap would need under about 1 TOhm behind 3 pF. The row stays pending at 57.1 s (57.2 s before the trim bench change) (best 28.7 s, attempt 2, at SEL 0 only). What is left is a precharge that follows SEL to within a few percent for a short time after power-up: a coarse divider of a few strong units, tapped by the upper SEL bits and switched to vref by a power-on pulse. That is a new block, and it goes through review before it is built.
+Settling from zero needs three time constants, so the lowest tap would need under about 1 TOhm behind 3 pF. The row stays pending at 57.1 s (57.2 s with the earlier Newton limit) (best 28.7 s, attempt 2, at SEL 0 only). What is left is a precharge that follows SEL to within a few percent for a short time after power-up: a coarse divider of a few strong units, tapped by the upper SEL bits and switched to vref by a power-on pulse. That is a new block, and it goes through review before it is built.
