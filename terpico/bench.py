@@ -6,8 +6,7 @@ from terpico.spice import Session, SimulationError, corner_value, signoff_inputs
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
-CTRL_BITS = 5
-SEL_BITS = 6
+BITS = {"ctrl": 5, "sel": 6}
 
 
 def deck(ctrl_code, sel_code, trim):
@@ -34,26 +33,22 @@ class Macro:
         self.vdd = corner_value("VDD")
         self.vtrim = corner_value("VTRIM")
         self.session = Session(deck(ctrl_code, sel_code, trim), folder, name)
-        self.codes = {"ctrl": ctrl_code, "sel": sel_code}
 
     def set_code(self, pin, code):
-        bits = CTRL_BITS if pin == "ctrl" else SEL_BITS
-        if not 0 <= code < 1 << bits:
+        if not 0 <= code < 1 << BITS[pin]:
             raise ValueError(f"{pin} code {code} out of range")
         self.session.alter(f"v{pin}_code", code)
-        self.codes[pin] = code
 
     def sweep_code(self, pin, celsius, probes):
         """Every code of a pin at one temperature, each point continued from the one before."""
-        bits = CTRL_BITS if pin == "ctrl" else SEL_BITS
         self.session.temperature(celsius)
-        return self.session.sweep(f"v{pin}_code", 0, (1 << bits) - 1, 1, probes)
+        return self.session.sweep(f"v{pin}_code", 0, (1 << BITS[pin]) - 1, 1, probes)
 
     def tester(self, on):
         level = self.vtrim if on else 0.0
         self.session.alter("vtrim", level)
         self.session.alter("vtrim_en", level)
-        self.session.command([f"alter ibias dc = {1e-6 if on else 0.0:g}"])
+        self.session.alter("ibias", 1e-6 if on else 0.0)
 
     def read(self, celsius, probes):
         self.session.temperature(celsius)

@@ -26,6 +26,23 @@ class SimulationError(RuntimeError):
     pass
 
 
+def printed_values(output):
+    """{name: value} from the lines that `print` wrote; a name printed twice is an error."""
+    values = {}
+    for line in output:
+        match = READ.match(line.strip())
+        if match:
+            if match.group(1) in values:
+                raise SimulationError(f"{match.group(1)} was read twice")
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def usable(value):
+    """A read that holds a finite number and not the sentinel that every read starts from."""
+    return value is not None and math.isfinite(value) and abs(value) < SENTINEL / 10
+
+
 def signoff_inputs():
     """The header and cell netlist that signoff hands a command bench, and its run folder."""
     try:
@@ -105,30 +122,20 @@ class Session:
         self.check(output, "operating point")
         if not any(line.strip() == "No. of Data Rows : 1" for line in output):
             raise SimulationError("operating point returned no data row")
-        values = {}
-        for line in output:
-            match = READ.match(line.strip())
-            if match and match.group(1) in probes:
-                if match.group(1) in values:
-                    raise SimulationError(f"{match.group(1)} was read twice")
-                values[match.group(1)] = float(match.group(2))
+        values = printed_values(output)
         for name in probes:
-            value = values.get(name)
-            if value is None or not math.isfinite(value) or abs(value) >= SENTINEL / 10:
+            if not usable(values.get(name)):
                 raise SimulationError(f"{name} ({probes[name]}) was not read")
-        return values
+        return {name: values[name] for name in probes}
 
     def op_free_read(self, expression):
         """Reads an instance parameter, which needs no analysis."""
         output = self.command([f"let parameter = {SENTINEL:g}", f"let parameter = {expression}", "print parameter"])
         self.check(output, f"reading {expression}")
-        for line in output:
-            match = READ.match(line.strip())
-            if match and match.group(1) == "parameter":
-                value = float(match.group(2))
-                if math.isfinite(value) and abs(value) < SENTINEL / 10:
-                    return value
-        raise SimulationError(f"{expression} was not read")
+        value = printed_values(output).get("parameter")
+        if not usable(value):
+            raise SimulationError(f"{expression} was not read")
+        return value
 
     def sweep_temperature(self, start, stop, step, probes):
         return self.sweep("temp", start, stop, step, probes)
@@ -137,26 +144,22 @@ class Session:
         """A DC sweep of a source or of temperature, where each point starts from the last one's
         solution. Returns {name: [values]} and fails unless every probe holds every point."""
         points = int(round((stop - start) / step)) + 1
-        lines = ["destroy all"] + [f"let {name} = {SENTINEL:g}" for name in probes]
+        reads = [(name, expression, index) for name, expression in probes.items() for index in range(points)]
+        lines = ["destroy all"] + [f"let {name}_{index} = {SENTINEL:g}" for name, _, index in reads]
         first = next(iter(probes.values()))
         lines += [f"dc {variable} {start:g} {stop:g} {step:g}", f"let points = length({first})", "print points"]
-        for name, expression in probes.items():
-            for index in range(points):
-                lines += [f"let {name}_{index} = ({expression})[{index}]", f"print {name}_{index}"]
+        for name, expression, index in reads:
+            lines += [f"let {name}_{index} = ({expression})[{index}]", f"print {name}_{index}"]
         output = self.command(lines)
         self.check(output, f"sweep of {variable}")
-        values = {}
-        for line in output:
-            match = READ.match(line.strip())
-            if match:
-                values[match.group(1)] = float(match.group(2))
+        values = printed_values(output)
         if values.get("points") != points:
             raise SimulationError(f"the sweep of {variable} returned {values.get('points')} points, not {points}")
         result = {}
         for name in probes:
             series = [values.get(f"{name}_{index}") for index in range(points)]
             for index, value in enumerate(series):
-                if value is None or not math.isfinite(value) or abs(value) >= SENTINEL / 10:
+                if not usable(value):
                     raise SimulationError(f"{name} at point {index} of the sweep was not read")
             result[name] = series
         return result
