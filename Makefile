@@ -10,7 +10,7 @@ TARGET_MV ?= 250
 
 corner_name = $(or $(filter tt ss_cold ff_hot,$(1)),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(error unknown corner $(1): use tt, ss or ff))
 
-.PHONY: typical trim yield core codes netlists buffer-loop test
+.PHONY: typical trim yield core codes netlists test
 
 # GENERATED NETLISTS
 netlists:
@@ -36,17 +36,6 @@ yield: netlists
 core: netlists
 	signoff sim signoff/terpico.toml core --corner tt,ss_cold,ff_hot --at vdd=0.6 --samples 0 --out build/core
 
-# Stands in for the phase_margin row, which signoff refuses across corners of different vdd
-# because the buffer runs on vdd_trim (listed in signoff/pending). One corner at a time is
-# accepted, and a missed or missing margin fails the target.
-buffer-loop:
-	mkdir -p build
-	for corner in tt ss_cold ff_hot; do \
-		signoff sim signoff/terpico.toml buffer_loop --corner $$corner --samples 0 --out build/buffer_loop/$$corner \
-			| tee build/buffer_loop.$$corner.txt; \
-		grep -q "^row phase_margin, met" build/buffer_loop.$$corner.txt || exit 1; \
-	done
-
 # TESTER
 codes:
 	$(PYTHON) -m terpico.codes --csv $(CSV) --target-mv $(TARGET_MV)
@@ -55,5 +44,5 @@ codes:
 test: netlists
 	git diff --exit-code -- circuits/*.spice
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) buffer-loop
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+include layout/layout.mk

@@ -3,13 +3,20 @@ tap_mux testbench: selection error, path resistance and leakage per polarity
 * SUPPLY
 vsup vdd 0 {vdd}
 
+* CORE OF THE CORNER
+* The source and the stack of this corner set the core, at CTRL 0 and CTRL 31 in turn, which
+* spans every core that a part of this corner can trim to. CTRL pins come from 0 or vdd.
+xsource vdd core c0 c1 c2 c3 c4 0 current_source
+xstack core mid 0 diode_stack
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+
 * TAPS
-* Tap k sits at vcore (128 - k)/128. The core source is 0.46 V at ss_cold (vtrim 1.62),
-* 0.30 V at ff_hot (vtrim 1.98) and 0.37 V otherwise, the cores at the trimmed code.
-* i(vmK) is positive when the mux draws current out of tap k and negative when it pushes
-* current into it.
-.param vcore = {vtrim < 1.7 ? 0.46 : (vtrim > 1.9 ? 0.30 : 0.37)}
-vcore core 0 {vcore}
+* Tap k sits at vcore (128 - k)/128. i(vmK) is positive when the mux draws current out of
+* tap k and negative when it pushes current into it.
 e0 s0 0 core 0 1
 vm0 s0 n0 0
 e1 s1 0 core 0 0.9921875
@@ -179,30 +186,25 @@ set num_threads=1
 op
 let supply = v(vdd)
 set high = "$&supply"
-let corecorner = v(core)
-set corecorner = "$&corecorner"
-echo "vcore_v = $corecorner"
 
 * SELECTION ERROR
 * Every op starts from an empty set of plots, so a failed op leaves no old vref to read.
-* The corner's own core first, then the ends of the tap range: a 0.49 V core (top tap
-* 0.49 V) and a 0.26 V core (bottom tap 0.132 V).
 set worst = 0
+set worst_sel0 = 0
 set failed = 0
-foreach pass 1 2 3
-  set corename = trim
-  set corevalue = $corecorner
-  if $pass = 2
-    set corename = top
-    set corevalue = 0.49
+foreach pass 0 1
+  set corename = low
+  if $pass = 1
+    set corename = high
   end
-  if $pass = 3
-    set corename = bottom
-    set corevalue = 0.26
-  end
+  let level = $pass * $high
+  alter vc0 dc = $&level
+  alter vc1 dc = $&level
+  alter vc2 dc = $&level
+  alter vc3 dc = $&level
+  alter vc4 dc = $&level
   foreach code 0 1 22 31 32 42 62 63
     destroy all
-    alter vcore dc = $corevalue
     let c = $code
     let bit0 = c - 2 * floor(c / 2)
     let bit1 = floor(c / 2) - 2 * floor(c / 4)
@@ -231,20 +233,29 @@ foreach pass 1 2 3
       if error > $worst
         set worst = "$&error"
       end
+      if $code = 0 & error > $worst_sel0
+        set worst_sel0 = "$&error"
+      end
     else
       set failed = 1
-      echo "op failed at core $corevalue, SEL $code"
+      echo "op failed at the $corename core, SEL $code"
     end
   end
+  let core_mv = v(core) * 1000
+  echo "core_{$corename}_mv = $&core_mv"
 end
 
 * PATH RESISTANCE
-* 10 fA into vref at the 0.26 V core: SEL = 0 (n63, 0.132 V, through the low half) and
-* SEL = 32 (n31, 0.197 V, the lowest tap of the high half).
+* 10 fA into vref at the corner's lowest core (CTRL 0): SEL = 0 (n63, through the low half)
+* and SEL = 32 (n31, the lowest tap of the high half).
+alter vc0 dc = 0
+alter vc1 dc = 0
+alter vc2 dc = 0
+alter vc3 dc = 0
+alter vc4 dc = 0
 set rworst = 0
 foreach code 0 32
   destroy all
-  alter vcore dc = 0.26
   let c = $code
   let level5 = floor(c / 32) * $high
   alter vs0 dc = 0
@@ -269,10 +280,11 @@ foreach code 0 32
 end
 
 * LEAKAGE AT 70 C, SEL = 32
-* Taps at the corner's own core. Each tap meter's sign decides the polarity it is counted in.
+* Taps at the corner's core at CTRL 16. Each tap meter's sign decides the polarity it is
+* counted in.
 option temp=70
 destroy all
-alter vcore dc = $corecorner
+alter vc4 dc = $high
 alter vs0 dc = 0
 alter vs1 dc = 0
 alter vs2 dc = 0
@@ -298,6 +310,7 @@ let supply_current = -i(vsup) * 1e15
 * FIGURES
 * leak_net_fa is positive when the mux takes more current out of the taps than it puts in.
 echo "select_error_uv = $worst"
+echo "select_error_sel0_uv = $worst_sel0"
 echo "path_resistance_gohm = $rworst"
 echo "leak_out_fa = $&leak_out"
 echo "leak_in_fa = $&leak_in"
