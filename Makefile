@@ -20,20 +20,20 @@ netlists:
 	$(PYTHON) circuits/terpico.py
 
 # SIMULATION
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/terpico.toml trim --corner tt --samples 0 --out build/typical
 
 # signoff's smallest mismatch run is two parts, so this trims the two parts of draw SEED
 # (mismatch seeds SEED * 10000 + 1 and + 2) beside the nominal part.
-trim: netlists
+trim: netlists layout
 	signoff sim signoff/terpico.toml trim --corner $(call corner_name,$(CORNER)) --samples 2 --seed $(SEED) \
 		--out build/trim/$(CORNER)_$(SEED)
 
-yield: netlists
+yield: netlists layout
 	signoff sim signoff/terpico.toml trim --corner $(call corner_name,$(CORNER)) --samples 40 \
 		--out build/yield/$(CORNER)
 
-core: netlists
+core: netlists layout
 	signoff sim signoff/terpico.toml core --corner tt,ss_cold,ff_hot --at vdd=0.6 --samples 0 --out build/core
 
 # TESTER
@@ -41,7 +41,7 @@ codes:
 	$(PYTHON) -m terpico.codes --csv $(CSV) --target-mv $(TARGET_MV)
 
 # CHECKS
-test: netlists
+test: netlists layout
 	git diff --exit-code -- circuits/*.spice
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

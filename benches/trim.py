@@ -9,18 +9,33 @@ import time
 
 from terpico import trim
 from terpico.bench import ROOT, Macro, run
-from terpico.spice import SimulationError, child_cpu_seconds
+from terpico.spice import SimulationError, child_cpu_seconds, signoff_inputs
 
 WINDOW_MV = 10.0
 CHECK_START, CHECK_STOP, CHECK_STEP = 0.0, 70.0, 5.0
 REREAD_LIMIT_MV = 1e-3
 BUFFER = {"vbuf": "v(vbuf)"}
 OUTPUT = {"vref": "v(vref)", "supply": "-i(vsupply)"}
-STRING = {"unit": "abs(@m.xdut.xstring.xu0.msky130_fd_pr__pfet_01v8_lvt[id])",
-          "stack": "abs(@m.xdut.xstack.xp1.msky130_fd_pr__pfet_01v8_lvt[id])"}
+STACK = "abs(@m.xdut.xstack.xp1.msky130_fd_pr__pfet_01v8_lvt[id])"
 
 
 JUNCTION_PARAMETERS = {"nwell": ("area", "pj"), "pplus": ("ad", "as", "pd", "ps")}
+
+
+def top_unit():
+    """ngspice's name for the string unit from n0 to n1. A drawn string is simulated from its
+    extraction, which renumbers the devices, so the name is found in the cell netlist."""
+    _, netlist, _ = signoff_inputs()
+    inside = False
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "tap_string"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and len(words) > 5 and words[1:5] == ["n1", "n1", "n0", "n0"]:
+            return f"@m.xdut.xstring.{words[0].lower()}.{words[5].lower().replace('sky130_fd_pr__', 'msky130_fd_pr__')}"
+    raise SimulationError("the cell netlist has no string unit from n0 to n1")
 
 
 def junction_devices(kind):
@@ -87,7 +102,7 @@ def main():
     # APPLICATION CHECK
     macro.tester(False)
     output = macro.session.sweep_temperature(CHECK_START, CHECK_STOP, CHECK_STEP, OUTPUT)
-    string = macro.read(70.0, STRING)
+    string = macro.read(70.0, {"unit": f"abs({top_unit()}[id])", "stack": STACK})
 
     # FIRST POINT AGAIN
     macro.tester(True)

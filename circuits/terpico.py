@@ -7,9 +7,10 @@ TAPS = 128
 MUX_TAPS = 64
 PORTS = "vdd vss vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel4 sel5 trim_en ibias vdd_trim"
 
-# Drawn n-well of one string unit (1.5 um x 2.0 um, tap inside), in um^2 and um.
-WELL_AREA = 3.0
-WELL_PERIMETER = 7.0
+# Drawn n-well of one string unit (1.715 um x 1.36 um, tap inside), in um^2 and um, from
+# layout/tap_string.tcl.
+WELL_AREA = 2.3324
+WELL_PERIMETER = 6.15
 
 
 def netlist():
@@ -41,11 +42,10 @@ def netlist():
         lines.append(f"Dwell{k} vss n{k} sky130_fd_pr__model__parasitic__diode_ps2nw area={WELL_AREA} pj={WELL_PERIMETER}")
     lines += ["",
               "* WIRE LOADS",
-              "* Estimates until the string is drawn: 1 fF a tap, 10 fF on the core node, 30 fF on vref.",
+              "* Estimates for the wires outside the drawn string: the core node from the source and",
+              "* the stack, and vref.",
               "Cwire_core n0 vss 10f",
               "Cwire_vref vref vss 30f"]
-    for k in range(1, TAPS):
-        lines.append(f"Cwire{k} n{k} vss 1f")
     return "\n".join(lines + [".ends", ""])
 
 
