@@ -18,6 +18,7 @@ netlists:
 	$(PYTHON) circuits/tap_string.py
 	$(PYTHON) circuits/tap_mux.py
 	$(PYTHON) circuits/terpico.py
+	$(PYTHON) benches/replica_units.py
 
 # SIMULATION
 typical: netlists layout
@@ -42,7 +43,7 @@ codes:
 
 # CHECKS
 test: netlists layout
-	git diff --exit-code -- circuits/*.spice
+	git diff --exit-code -- circuits/*.spice benches/*.spice
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 include layout/layout.mk
