@@ -66,9 +66,10 @@ echo "line_ctrl = $ctrl_code"
 echo "line_sel = $sel_code"
 
 * SWEEP
-* 25 points, 50 mV apart. A sweep that stops early leaves a short vector, and an operating
-* point that ngspice only reached by its transient fallback leaves vref far from the selected
-* tap, so either withholds the figures.
+* 25 points, 50 mV apart. A sweep that stops early leaves a short vector, which withholds the
+* figures. The selection error is printed but gates nothing here: at 1.8 V the pMOS mux does
+* leave the low taps by about a millivolt at ss, and that belongs in the line figure. A point
+* reached only by ngspice's transient fallback fails the run through the post script.
 alter vsel_code dc = $sel_code
 let index = 63 - $sel_code
 set tap = "xdut.n$&index"
@@ -80,7 +81,7 @@ if points = 25
   let select_error_uv = vecmax(abs(v(vref) - v($tap))) * 1e6
   echo "select_error_uv = $&select_error_uv"
 end
-if $failed = 0 & points = 25 & select_error_uv < 1000
+if $failed = 0 & points = 25
   let output = v(vref)
   let first = output[0]
   let last = output[24]
@@ -98,7 +99,7 @@ if $failed = 0 & points = 25 & select_error_uv < 1000
   echo "line_pct_per_v = $&line_pct_per_v"
   echo "line_max_pct_per_v = $&line_max_pct_per_v"
 else
-  echo "supply sweep failed: $&points of 25 points, selection error $&select_error_uv uV"
+  echo "supply sweep failed: $&points of 25 points"
 end
 .endc
 

@@ -122,3 +122,137 @@ Each was checked with the shortest simulation that shows it.
      - serious
      - Not built. A core-to-vref capacitor was tried and removed (note startup-precharge).
      - startup at ss_cold, SEL 0, 5, 32 and 63 (signoff/pending, startup)
+
+Review of the first cut
+-----------------------
+
+These cases were found on the landed first cut by reading its netlists, benches and the sign-off
+log, and by a 40-part ss_cold trim on a mismatch draw that CI does not use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - ss_cold, SEL 0, CTRL 31, 1 ms ramp, 1 pF outside: vref reaches 5 % after 57.1 s. The
+       string share row fixes a string of a few tens of fA at ss, 0 C.
+     - serious
+     - The start-up assist between the mux and vref (circuits/startup_assist.spice), reviewed
+       before it was built (cases A1 to A8 below).
+     - rows startup, startup_sel32, startup_sel63 and assist_idle; recorded ramps and dips
+       (note startup-assist)
+   * - F2
+     - signoff stopped the phase_margin row because the buffer runs on vtrim and the locked row
+       had no reason for it.
+     - serious
+     - The locked row now carries its reason. The stand-in make target is gone and signoff judges
+       the row at every corner.
+     - row phase_margin
+   * - F3
+     - The tap_mux bench converged only by ngspice's transient fallback, at a 0.26 V core that no
+       ss part has, at 1.8 V.
+     - serious
+     - The bench builds the corner's own core at CTRL 0 and 31, and a post script fails every deck
+       run whose log shows the fallback (note tap_mux-bench-core).
+     - rows mux_select and mux_select_high_supply, and benches/converged.py on every deck
+   * - F4
+     - An ss_cold part ran out of SEL codes, and another kept 4.8 mV of error beside a 10.3 mV
+       tap step.
+     - serious
+     - A string bench prints the largest step over the mean under mismatch. No unit met the step
+       bound without leaving the share window or multiplying the n-well leakage, and a wider
+       stack pushed the ss TC zero out of range (note string-unit, three attempts). Yield checked
+       on more draws (note yield-draws).
+     - row string_step (listed), yield rows, recorded yields
+   * - F5
+     - Every project row was stretch, so a regression in the core window or the settling passed.
+     - moderate
+     - Every project row gates. Unmet ones stand in signoff/pending under their own key.
+     - the sign-off log
+   * - F6
+     - ss, 70 C: the n-wells take and the mux pushes in a large share of the string current, and
+       the trim leaves the window with either kind doubled.
+     - moderate
+     - Measured again with the drawn wells and the assist; attempts in note leakage-attempts.
+     - rows leakage_nwell, leakage_mux_in, leakage_mux_out, leakage_nwell_doubled,
+       leakage_pplus_doubled
+   * - F7
+     - The kit's sf and fs corners move the native and pMOS thresholds apart and no SEL code
+       reaches 250 mV.
+     - moderate
+     - None yet (note skew-corners). Stated as a limit of the design.
+     - recorded sf and fs runs (signoff/pending, skew_corners)
+   * - F8
+     - supply, psrr, noise and leakage ran at the typical part's codes at every corner.
+     - moderate
+     - supply trims the nominal part inside the deck by the tester's rule. psrr, noise and
+       leakage take the worst over CTRL 0, 16 and 31 against SEL 0, 32 and 63. Each prints the
+       codes of its figure.
+     - rows line, psrr, noise (stretch), leakage rows
+
+Start-up assist review
+----------------------
+
+The assist's plan (a timer charged by a string-like leakage current, a latch, a pMOS follower
+at VSG = 0 and two switches) was given to one reviewer with the specification and the
+architecture only. Its cases were worked with its own ngspice decks on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - ss, 0 C, 0.6 V, 1 ms ramp: the detector trips near 79 mV, the pulse lasts 0.5 s and vref
+       settles in 58 s.
+     - serious
+     - Charger lengthened to L 1 (pulse about 4 s at ss, 0 C) and the follower widened, so vref
+       reaches the tap before release.
+     - row startup (2.5 s)
+   * - A2
+     - ss, 0 C, SEL 32: the follower's few-tenths-of-a-pA current slews 3 pF too slowly, and vref
+       is released at 84 %.
+     - serious
+     - Follower pair at W 40 um, L 1 um.
+     - row startup_sel32
+   * - A3
+     - Follower offset from the DIBL difference (2.4 % at SEL 0) and a mismatch sigma near 5 mV.
+     - serious
+     - L 1 and W 40 bring the systematic offset to about 2 mV and the sigma near 1.7 mV. After
+       release vref settles through the tap, so the offset costs time, not accuracy.
+     - rows startup, startup_sel32, startup_sel63 (nominal part)
+   * - A4
+     - A fall of the supply from 1.8 V couples through the follower's channel onto the tap.
+     - serious
+     - Open. A variant that parks the follower after release lost the low taps' start-up (note
+       startup-assist).
+     - recorded dip from 1.8 V, 37.0 s at SEL 0 (signoff/pending, startup_dip_high_supply)
+   * - A5
+     - ff, 70 C, 1.8 V: 3.84 pA after release against 1 pA.
+     - serious
+     - Off devices stacked and Sout made a regular nMOS stack: 1.45 pA. Four forms recorded.
+     - row assist_idle (listed at 1.45 pA)
+   * - A6
+     - ss, 70 C: Sout's n+ junction takes about 1 % of the string current out of vref.
+     - moderate
+     - Counted with the mux, whose p+ junctions push the other way.
+     - leakage rows (the selected tap's mux current includes vref's junctions)
+   * - A7
+     - ss, 0 C, 1.8 V: Smain in series with the low taps raises the post-release time constant.
+     - minor
+     - None. After release vref is already within the follower's offset of the tap.
+     - row startup
+   * - A8
+     - ss, 0 C, 1.8 V: the detector draws 10 to 60 nA while the timer crosses its threshold.
+     - minor
+     - None. The latch ends it within a few ms of release, and it flows only at power-up.
+     - assist_idle after release

@@ -1,0 +1,20 @@
+# String unit against the tap-step bound
+
+The error budget bounds the largest tap step beside the target at 1.4 times the mean step. The string bench (benches/string.sp) prints the largest of the 63 steps between the selectable taps over their mean. With the present unit (pfet_01v8_lvt, W 1 um, L 0.5 um) twenty mismatch parts at ss_cold give 2.05 to 3.57 (`signoff sim signoff/terpico.toml string --corner ss_cold --samples 20`, schematic string of the time). The row string_step stays listed with that figure.
+
+A unit works at VSG near zero, so its conductance carries exp(-dVth / (n VT)) and each step carries the unit's threshold mismatch. The bound needs about nine times the gate area. In this kit the lvt current per square also falls steeply with L, so a larger unit at the same W/L carries far less current, and a larger unit at the same current needs a much larger W.
+
+Attempts, each a copy of the string in build/probe run with the string bench at ss_cold (20 mismatch parts) and at ff_hot (nominal), core held at 0.37 V:
+
+| attempt | unit | largest step over mean, ss_cold | string current at ff, 70 C | result |
+|---|---|---|---|---|
+| present | lvt W 1, L 0.5 | 2.05 to 3.57 | 501 pA | share 0.077 |
+| 1 | lvt W 3, L 1.5 (nine times the area, same W/L) | 1.00 to 1.59, 7 of 20 over 1.4 | 68.7 pA | share near 0.011, string n-well leakage at ss, 70 C near six times the string current |
+| 2 | lvt W 10, L 1 (same current as now, 20 times the area) | 1.00 to 1.36, but 11 of 20 operating points fell back to the transient solution | 221 pA | each n-well about eight times larger, so at ss, 70 C the wells would leak about twice the string current |
+| 3 | pfet_01v8 W 9, L 0.5 (nine times the area, higher threshold) | 1.01 to 1.04, every operating point fell back | 0.044 pA | far below the share's floor, and the string stops dividing at ss |
+
+The string-share row sets the string current at ff, 70 C, and the n-well leakage grows with the unit's well. Every unit that meets the step bound either leaves the share's window or makes the wells leak more than the string carries at ss, 70 C, where the trimmed rows (tc, function, yield) already spend most of their margin. So the unit stays at W 1 um, L 0.5 um, and the step bound stays open. The yield rows meet their limits with this unit.
+
+## Centring Vcore
+
+The nominal part trims to SEL 5 at ss_cold and SEL 38 at ff_hot (trim bench, schematic). The plan asks for four sigma of the SEL spread on each side. One attempt: the stack diodes at W 3.5 um instead of 2 um (L 4 um) to lower Vcore. The core bench (`signoff sim signoff/terpico.toml core --corner tt,ss_cold,ff_hot --at vdd=0.6`) then put the TC zero at CTRL 24.3 at tt and beyond CTRL 31 at ss (slope -77 uV/K at CTRL 31), and Vcore at the TC zero rose to 390 mV at tt. The zero-TC core voltage follows the devices' threshold terms, not their width, so the stack was put back. The centring stays listed (sel_centring).
