@@ -227,20 +227,27 @@ architecture only. Its cases were worked with its own ngspice decks on the kit's
    * - A3
      - Follower offset from the DIBL difference (2.4 % at SEL 0) and a mismatch sigma near 5 mV.
      - serious
-     - L 1 and W 40 bring the systematic offset to about 2 mV and the sigma near 1.7 mV. After
-       release vref settles through the tap, so the offset costs time, not accuracy.
+     - L 1 brings the systematic offset to about 2 mV, and W 40 um divides the mismatch by two
+       against W 10 um (the kit's matching constant puts the pair near 2.4 mV, not simulated
+       here). After release vref settles through the tap, so the offset costs time, not
+       accuracy.
      - rows startup, startup_sel32, startup_sel63 (nominal part)
    * - A4
-     - A fall of the supply from 1.8 V couples through the follower's channel onto the tap.
+     - After release the follower's gate sits on the tap over a channel at vdd and couples the
+       supply onto the tap. A fall from 1.8 V kicks the tap.
      - serious
-     - Open. A variant that parks the follower after release lost the low taps' start-up (note
+     - The follower's gate is fed through an nMOS and parked at vdd after release, so its
+       channel vanishes. This also cured a PSRR of 23.4 dB at ff_hot that the first built form
+       showed. The dip from 1.8 V still misses, through the junctions on vdd (note
        startup-assist).
-     - recorded dip from 1.8 V, 37.0 s at SEL 0 (signoff/pending, startup_dip_high_supply)
+     - row psrr; recorded dip from 1.8 V, 46.1 s at SEL 0 (signoff/pending,
+       startup_dip_high_supply)
    * - A5
      - ff, 70 C, 1.8 V: 3.84 pA after release against 1 pA.
      - serious
-     - Off devices stacked and Sout made a regular nMOS stack: 1.45 pA. Four forms recorded.
-     - row assist_idle (listed at 1.45 pA)
+     - Regular, minimum devices in place of short lvt ones. Five forms recorded. Stacks cut the
+       leakage but their middle nodes broke the yield runs' convergence at ss, 0 C.
+     - row assist_idle (listed at 1.67 pA)
    * - A6
      - ss, 70 C: Sout's n+ junction takes about 1 % of the string current out of vref.
      - moderate

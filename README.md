@@ -20,11 +20,15 @@ TVLSI, 2025), Sections II and III.
                   └── tap_string ──┼── n0..n63 ──┤  vref ──►(+)       ├── vbuf
                       128 units    │   SEL[5:0]  │  unity-gain Miller │
                       to vss       │      │      └────────────────────┘
-                                   │     vref ── 2 pF cap_mim_m3_1 ── vss
+                                   │     tap ── startup_assist ── vref ── 2 pF cap_mim_m3_1 ── vss
 ```
 
-This is a first cut: every block is a transistor netlist, nothing is drawn yet, and several
-binding rows are still missed. They are listed below and in `signoff/pending`.
+A start-up assist sits between the mux output and vref. For a few seconds after power-up
+(at ss, 0 C) a pMOS follower copies the selected tap onto vref while the tap settles without
+vref's load, then lets go, so the output does not wait for 3 pF to charge through TOhm.
+
+Every block is a transistor netlist. The tap string is drawn in Magic and simulated from its
+extraction. Several rows are still missed; they are listed below and in `signoff/pending`.
 
 ## Results
 
@@ -78,10 +82,11 @@ Other figures of the same run:
 |---|---|
 | circuits/current_source.spice | 4 base and 31 switched nfet_05v0_nvt units (W 0.42 um, L 3.5 um), gate on source, each under its own pfet_01v8_hvt drain switch, and five switch drivers. Written by circuits/current_source.py |
 | circuits/diode_stack.spice | two diode-connected pfet_01v8_lvt, W 2 um, L 4 um, bodies on their sources |
-| circuits/tap_string.spice | 128 diode-connected pfet_01v8_lvt, W 1 um, L 0.5 um, each body on its own source. Written by circuits/tap_string.py |
+| circuits/tap_string.spice | 128 diode-connected pfet_01v8_lvt, W 1 um, L 0.5 um, each body on its own source. Written by circuits/tap_string.py. Drawn by layout/tap_string.tcl (128 units and two end dummies, each unit in its own 2.33 um2 n-well, 388 um by 2.2 um) and simulated from its extraction, capacitance only |
 | circuits/tap_mux.spice | 126 pfet_01v8_lvt pass gates in six levels with dummy gates between them, six select inverters. Written by circuits/tap_mux.py |
+| circuits/startup_assist.spice | timer (0.4 pF MIM charged by an lvt device at VSG = 0), detector and latch, pMOS follower at VSG = 0 (W 40 um, L 1 um), its gate parked at vdd after release, and the two switches between tap, copy and vref |
 | circuits/readout_buffer.spice | PMOS-input two-stage Miller amplifier as a follower, biased from ibias, gated by trim_en |
-| circuits/terpico.spice | top level: the leaves, the 2 pF output MIM, the 128 string n-well junctions (the kit's ps2nw model) and the wire loads. Written by circuits/terpico.py |
+| circuits/terpico.spice | top level: the leaves, the 2 pF output MIM, the 128 string n-well junctions (the kit's ps2nw model, sized from the drawn wells) and the wire loads of the core node and vref. Written by circuits/terpico.py |
 
 The macro has no clocked or synthesised logic. CTRL, SEL and trim_en are static pins decoded by
 the mux tree and eleven transistor-level inverters inside the analog blocks, so the logic
@@ -97,11 +102,15 @@ nothing to judge.
 - The mux is built from pMOS pass gates only, with wells on vdd. The first cut, with
   transmission gates, let 10.8 pA of n+ junction leakage out of the taps at 70 C
   (doc/notes/tap_mux-first-cut.md).
+- The string unit stays at W 1 um, L 0.5 um, short of the tap-step bound of the plan. A unit
+  large enough for it either leaves the string share's window or makes its n-well leak more than
+  the string carries at ss, 70 C (doc/notes/string-unit.md).
+- The mux output reaches vref through the start-up assist rather than directly.
 
 ## Set-up
 
-The project needs, on the PATH: `ngspice` (45), `signoff` (the sign-off command), `make`,
-`git` and Python 3.11 with pytest (`requirements.txt`). The kit is sky130A under `$PDK_ROOT`.
+The project needs, on the PATH: `ngspice` (45), `magic` (8.3), `signoff` (the sign-off
+command), `make`, `git` and Python 3.11 with pytest (`requirements.txt`). The kit is sky130A under `$PDK_ROOT`.
 `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
 Today it ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
 
@@ -118,6 +127,8 @@ Other targets:
 | `make yield CORNER=ss` | 40 mismatch parts trimmed at a corner |
 | `make core` | the core bench at tt, ss and ff: Vcore against CTRL and temperature |
 | `make codes CSV=sweep.csv TARGET_MV=250` | the trim rule on a tester's readings |
+| `make layout` | draws the tap string in Magic (build/layout/tap_string.gds) |
+| `make extract` | draws, checks (DRC, LVS), extracts the string, runs signoff/tap_string.toml, then the string bench and the tt trim on the extraction |
 
 ## Trim
 
@@ -168,16 +179,26 @@ copy) and names the benches.
 |---|---|---|
 | trim | command (benches/trim.py), one ngspice session a part | ctrl_code, sel_code, tc_mv, error_mv, error_25c_mv, within, power_pw, string_ratio, cpu_s |
 | core | command (benches/core.py) | slope at CTRL 0, 16 and 31, 0 to 70 C spread, TC-zero code, Vcore there |
-| supply | deck, DC sweep of vdd from 0.6 to 1.8 V | line_pct_per_v |
-| psrr | deck, AC at 10 Hz | psrr_db |
-| startup | deck, 1 ms ramp, 1 pF outside, SEL 0, CTRL 31 | settle_s |
+| supply | deck: trims the nominal part inside the deck by the tester's rule (read at vref), then sweeps vdd from 0.6 to 1.8 V | line_pct_per_v and the codes used |
+| psrr | deck, AC at 10 Hz, worst of CTRL 0, 16, 31 against SEL 0, 32, 63 | psrr_db and its codes |
+| startup | deck, 1 ms ramp, 1 pF outside, CTRL 31, SEL 0 (32 and 63 in their rows); a slower or faster ramp and a dip to 0.3 V are parameters | settle_s |
+| assist_idle | deck, the assist alone with a tap behind 1 GOhm and 3 pF, 30 s transient | supply current after release |
+| string | deck, the string alone from a 0.37 V core, mismatch parts | largest step over the mean step, worst tap against ideal division at 0 and 70 C |
 | buffer_loop | deck, loop gain into 20 pF | phase_margin_deg |
 | buffer_offset | deck, 250 mV input | offset_mv |
-| noise | deck, .noise from 0.1 Hz to 1 kHz | noise_uv |
-| leakage | deck, 70 C | each leakage polarity over the string current |
-| tap_mux | deck, the mux alone | selection error, leakage of each polarity |
+| noise | deck, .noise from 0.1 Hz to 1 kHz, worst of the nine code pairs | noise_uv and its codes |
+| leakage | deck, 70 C, worst of the nine code pairs; unit currents from replicas (benches/replica_units.py), because the extracted string renumbers its devices | each leakage polarity over the string current |
+| tap_mux | deck, the mux alone, taps from the corner's own core at CTRL 0 and 31 | selection error, leakage of each polarity |
 | settle | deck, slow part at 25 C, buffer on: trim_en rises, then SEL steps from 32 to 16 | enable_s, step_s |
 | trim_nwell2, trim_pplus2 | the trim bench with the string n-well or the mux p+ junctions doubled | as trim |
+
+signoff/tap_string.toml (kind analog) holds the drawn string to the kit's DRC, to LVS against
+circuits/tap_string.spice and to one row on the string alone (worst tap against ideal division at
+70 C). Every deck bench runs benches/converged.py after it, which fails the run when any
+operating point converged only by ngspice's transient fallback. Two planted faults are
+signoff's [[fault]] entries: a swapped select line at one mux level (tests/faults/swapped_select.patch,
+caught by the row mux_select) and two neighbouring string n-wells merged
+(tests/faults/merged_nwell.patch, caught by LVS).
 
 The trim bench holds one part in one ngspice session and sets the codes by altering the pin
 sources, so a mismatch part keeps its draw. It reads its first point again at the end and

@@ -13,27 +13,32 @@ All runs below are `signoff sim signoff/terpico.toml startup --corner ss_cold --
 | follower L 1, charger L 2 | SEL 0 settled in 5.5 s, SEL 63 in 18.0 s | the 17 s pulse, and Sout barely conducts with 0.13 V of gate drive at a 0.47 V tap, so the top tap waited for release | charger L 1 (pulse about 4 s at ss, 0 C), follower W 40, Sout W 2 |
 | Sout nfet_01v8_lvt W 2 L 0.15 | 3.9 pA after release at ff, 70 C, 1.8 V (assist_idle bench) | a short lvt nMOS with copy at 1.8 V on one side leaks through DIBL, and the single off enable device leaks about 1.9 pA | Sout as two stacked nfet_01v8 L 0.5; enable and detector pull-up stacked |
 
+| single devices after the stacks | 2 of 40 ss_cold yield parts stopped: the temperature sweep's first point needed ngspice's transient fallback (sign-off run of this change) | the middle nodes of stacks of off devices are held only by aA leakage at ss, 0 C | stacks removed; the 40-part ss_cold yield on CI's draw then ran clean |
+| copy at vdd after release | PSRR at 10 Hz fell to 23.4 dB at ff_hot (row psrr, at least 30 dB) | after release the follower's 40 um2 gate sits on the tap over a channel at vdd, about 0.34 pF from the supply to a high-impedance node | the follower's gate is fed from the tap through an nMOS (Ssense) and parked at vdd after release, so the channel vanishes: 53.1 dB |
+| Sout W 1 um | mux_out at ss, 70 C at 1.9 % (row leakage_mux_out, at most 1 %) | Sout's n+ junction takes current out of vref, which the bench counts at the selected tap | Sout a single minimum nfet_01v8 (W 0.42 um, L 0.5 um): 0.43 % |
+
 ## Idle current at ff, 70 C, 1.8 V
 
-The budget is 1 pA. Attempts, each with the assist_idle bench (`signoff sim signoff/terpico.toml assist_idle --corner ff_hot --samples 0`):
+The budget is 1 pA. Attempts, each with the assist_idle bench (`signoff sim signoff/terpico.toml assist_idle --corner ff_hot --samples 0`, or a copy of the configuration in build/ for the variants):
 
 1. Single off devices, Sout nfet_01v8_lvt: 3.88 pA.
-2. Detector pull-up and enable stacked, the follower's source cut after release by a pMOS gated from the latched timer: 0.99 pA. The cut left node copy held by leakage alone, and the start-up bench's operating point at ss, 0 C failed to converge at SEL 0 and 32 (ngspice's transient fallback also failed), so this form was dropped.
-3. As 2 without the cut, Sout as two stacked nfet_01v8: 1.45 pA at ff_hot, 0.016 pA at tt. This is the built form.
-4. A copy of 3 with a second inverter that cuts the source, parks copy at vss and drives a pMOS Sout (run from a copy of the configuration in build/): 1.51 pA, and SEL 0 then took 15.2 s because a pMOS Sout barely conducts at a 0.24 V tap at ss, 0 C. Dropped.
+2. Detector pull-up and enable stacked, the follower's source cut after release by a pMOS gated from the latched timer: 0.99 pA. The cut left node copy held by leakage alone, and the start-up bench's operating point at ss, 0 C failed at SEL 0 and 32, so this form was dropped.
+3. Stacks without the cut, Sout two stacked nfet_01v8: 1.45 pA, but the stacks' middle nodes broke two yield parts (above) and PSRR at ff_hot fell to 23.4 dB.
+4. A second inverter that cuts the source, parks copy at vss and drives a pMOS Sout: 1.51 pA, and SEL 0 then took 15.2 s because a pMOS Sout barely conducts at a 0.24 V tap at ss, 0 C. With copy at vss and an nMOS Sout instead, vref lost 20 mV at ss, 0 C to Sout's leakage at VGS = 0.
+5. The built form (single devices, gate parking): 1.67 pA at ff_hot, 0.027 pA at tt.
 
-In the built form the op breakdown puts about 0.7 pA into the hold node through the gates of the pMOS devices it turns on (their channels and wells sit at 1.8 V), and most of the rest in the stacked off devices. Thin-oxide devices at 1.8 V, 70 C, ff leak near 1 pA each whatever the logic, and the thick-oxide devices that would not are too slow at 0.6 V and break `.noise` when fully on. The row assist_idle stays listed at 1.45 pA.
+An op breakdown of the released state at ff, 70 C, 1.8 V puts about 0.7 pA into node hold through the gates of the pMOS devices it holds on (their channels and wells sit at 1.8 V), and most of the rest in the off devices with 1.8 V across them. Thin-oxide devices at 1.8 V, 70 C, ff leak near 1 pA for every static inverter whatever its sizing, and the kit's thick-oxide devices are too slow at 0.6 V and give `.noise` negative noise when fully on. The row assist_idle stays listed.
 
 ## Supply ramps and the dip
 
-Recorded runs at ss_cold, SEL 0 and CTRL 31, with the built form:
+Recorded runs at ss_cold, CTRL 31, with the built form (`--at` as shown):
 
-| case | settle to 5 % |
-|---|---|
-| 1 ms ramp to 0.6 V (row startup) | 2.5 s |
-| 10 us ramp | 2.5 s |
-| 100 ms ramp | 3.1 s |
-| dip to 0.3 V for 10 ms at 30 s, 1 ms back to 0.6 V | vref never leaves 5 % (settle 0 s) |
-| the same dip from 1.8 V (`--at vdd=1.8 --at dip_at=30`) | 37.0 s at SEL 0, 0.17 s at SEL 32 |
+| case | SEL 0 | SEL 32 | SEL 63 |
+|---|---|---|---|
+| 1 ms ramp to 0.6 V (rows startup, startup_sel32, startup_sel63) | 2.4 s | 2.2 s | 8.1 s |
+| 10 us ramp (`ramp=10u`) | 2.4 s | | |
+| 100 ms ramp (`ramp=100m`) | 2.5 s | | |
+| dip to 0.3 V for 10 ms at 30 s, 1 ms back to 0.6 V (`dip_at=30`) | vref stays within 5 % | | |
+| the same dip from 1.8 V (`vdd=1.8`, `dip_at=30`), counted from the end of the ramp back | 46.1 s | 0 s | 0.16 s |
 
-The assist does not fire again after the dip, because the latch holds the timer at vdd. At 0.6 V that does no harm: vref (3 pF behind TOhm) moves less than 1 % in 10 ms. From 1.8 V the dip misses 15 s at SEL 0. After release the follower's copy node sits at vdd, so its 40 um2 channel couples the supply step onto the tap, as the review found (A4). That case is listed in signoff/pending (startup_dip_high_supply).
+The assist does not fire again after a dip, because the latch holds the timer at vdd. At 0.6 V that does no harm: vref (3 pF behind TOhm) moves less than 1 % in 10 ms. From 1.8 V the dip misses 15 s at SEL 0. The 1.5 V fall couples through every junction on vdd (the mux wells, Smain's well) onto the taps and vref, and the low taps then recharge through the string. Parking the follower's gate did not change it (37.0 s before, 46.1 s after). The case stays listed (startup_dip_high_supply).

@@ -17,4 +17,16 @@ The string-share row sets the string current at ff, 70 C, and the n-well leakage
 
 ## Centring Vcore
 
-The nominal part trims to SEL 5 at ss_cold and SEL 38 at ff_hot (trim bench, schematic). The plan asks for four sigma of the SEL spread on each side. One attempt: the stack diodes at W 3.5 um instead of 2 um (L 4 um) to lower Vcore. The core bench (`signoff sim signoff/terpico.toml core --corner tt,ss_cold,ff_hot --at vdd=0.6`) then put the TC zero at CTRL 24.3 at tt and beyond CTRL 31 at ss (slope -77 uV/K at CTRL 31), and Vcore at the TC zero rose to 390 mV at tt. The zero-TC core voltage follows the devices' threshold terms, not their width, so the stack was put back. The centring stays listed (sel_centring).
+The nominal part trims to SEL 5 at ss_cold and SEL 38 at ff_hot (trim bench, schematic). The plan asks for four sigma of the SEL spread on each side. One attempt: the stack diodes at W 3.5 um instead of 2 um (L 4 um) to lower Vcore. The core bench (`signoff sim signoff/terpico.toml core --corner tt,ss_cold,ff_hot --at vdd=0.6`) then put the TC zero at CTRL 24.3 at tt and beyond CTRL 31 at ss (slope -77 uV/K at CTRL 31), and Vcore at the TC zero rose to 390 mV at tt. The zero-TC core voltage follows the devices' threshold terms, not their width, so the stack was put back.
+
+Two more attempts changed the diodes' length at W 2 um (copies in build/, same core bench):
+
+| stack | TC zero at tt, ss, ff (CTRL) | Vcore at the zero, tt, ss, ff |
+|---|---|---|
+| L 4 um (built) | 12.6, 23.7, 7.8 | 380, 458, 309 mV |
+| L 2 um | 28.5, none in range, 18.0 | 371, -, 298 mV |
+| L 8 um | 7.3, 14.5, 4.2 | 414, 491, 342 mV |
+
+Shorter diodes lower Vcore, but only by about 10 mV at L 2 um, and they need more current for the TC zero, which pushes the ss zero past CTRL 31. Centring needs about 36 mV lower at both ss and ff. Moving the zero back would take a larger base group in the source, and the ss to ff current ratio then no longer fits the 2.5 : 1 CTRL span with margin. That is a redesign of the core, so the centring stays listed (sel_centring).
+
+The yield on CI's draw and on draw 2 at ss_cold shows the cost: the SEL codes used spread with a sigma of 2.7 to 2.8 codes, the nominal part sits at SEL 5, and one part of draw 2 ran out at SEL 0 (note yield-draws).
