@@ -217,7 +217,7 @@ architecture only. Its cases were worked with its own ngspice decks on the kit's
      - serious
      - Charger lengthened to L 1 (pulse about 4 s at ss, 0 C) and the follower widened, so vref
        reaches the tap before release.
-     - row startup (2.5 s)
+     - row startup (2.4 s)
    * - A2
      - ss, 0 C, SEL 32: the follower's few-tenths-of-a-pA current slews 3 pF too slowly, and vref
        is released at 84 %.

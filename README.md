@@ -32,35 +32,58 @@ extraction. Several rows are still missed; they are listed below and in `signoff
 
 ## Results
 
-All figures are from the schematic (transistor netlists with junction areas and estimated wire
-loads, no layout). They come from `signoff run signoff/terpico.toml` as `.ci/run` ran it on a
-clean clone on 2026-12-24, except the phase margin, which `make buffer-loop` measured in the same
-run.
+The figures come from `signoff run signoff/terpico.toml` as `.ci/run` ran it on a clean clone on
+2026-12-24 (wall time 631 s). The blocks are transistor netlists with junction areas and
+estimated wire loads (schematic), and the tap string is its extracted layout, capacitance only.
+The string's own row comes from `signoff run signoff/tap_string.toml` in the same run.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
 | power, 0.6 V, 25 C, buffer off, trimmed | at most 300 pW | 134.7 pW | tt | met |
-| output max minus min after TC trim, 0 to 70 C | at most 6 mV | 1.19, 3.89, 0.38 mV | tt, ss_cold, ff_hot | met |
-| yield, 40 mismatch parts trimmed through the buffer | at least 38 of 40 | 40 of 40 at ss_cold (worst part 9.72 mV), 40 of 40 at ff_hot (worst 3.06 mV) | ss_cold, ff_hot | met |
-| line sensitivity, 0.6 to 1.8 V, 25 C | at most 1 %/V | 0.40, 0.36, 0.47 %/V | tt, ss, ff | met |
-| PSRR at 10 Hz | at least 30 dB | 33.9, 45.6, 58.2 dB | tt, ss_cold, ff_hot | met |
-| start-up to 5 %, 1 ms ramp, 1 pF, lowest tap | at most 15 s | 57.1 s | ss_cold | missed, pending |
-| buffer phase margin into 20 pF | at least 55 deg | 66.2, 69.4, 62.6 deg | tt, ss_cold, ff_hot, one corner a run (`make buffer-loop`) | not judged by signoff, pending |
-| buffer offset sigma, 250 mV input | at most 1.5 mV | 0.75 mV (mean plus three sigma 2.32 mV) | tt, 40 samples | met |
+| output max minus min after TC trim, 0 to 70 C | at most 6 mV | 1.16, 3.16, 0.38 mV | tt, ss_cold, ff_hot | met |
+| yield, 40 mismatch parts trimmed through the buffer | at least 38 of 40 | 40 of 40 at ss_cold (worst part 6.98 mV, SEL 1 to 11), 40 of 40 at ff_hot (worst 3.48 mV, SEL 32 to 45) | ss_cold, ff_hot | met |
+| line sensitivity, 0.6 to 1.8 V, 25 C, nominal part's trimmed codes | at most 1 %/V | 0.41, 0.22, 0.51 %/V | tt, ss_cold, ff_hot | met |
+| PSRR at 10 Hz, worst of nine code pairs | at least 30 dB | 32.9, 42.0, 53.1 dB | tt, ss_cold, ff_hot | met |
+| start-up to 5 %, 1 ms ramp, 1 pF, SEL 0 | at most 15 s | 2.43 s | ss_cold | met |
+| buffer phase margin into 20 pF | at least 55 deg | 66.2, 69.4, 62.6 deg | tt, ss_cold, ff_hot | met |
+| buffer offset sigma, 250 mV input | at most 1.5 mV | 0.75 mV | tt, 40 samples | met |
 | string current over core current, 70 C | at most 0.1 | 0.077 | ff_hot | met |
-| trimmed output at 25 C | within 2 mV | 1.28 mV | tt | met |
-| worst error from 250 mV after trim, 0 to 70 C | at most 10 mV | 2.23, 2.93, 0.53 mV | tt, ss_cold, ff_hot | met |
+| trimmed output at 25 C | within 2 mV | 1.27 mV | tt | met |
+| worst error from 250 mV after trim, 0 to 70 C | at most 10 mV | 2.24, 2.47, 0.53 mV | tt, ss_cold, ff_hot | met |
 | model against the transistors | within 1 mV | no model yet | | pending |
-| output noise, 0.1 Hz to 1 kHz (stretch) | at most 80 uV rms | 21.5, 2.1, 26.9 uV | tt, ss_cold, ff_hot | met |
-| max minus min after trim (stretch) | at most 3 mV | 3.89 mV | ss_cold | missed |
+| output noise, 0.1 Hz to 1 kHz, worst of nine code pairs (stretch) | at most 80 uV rms | 40.6, 18.8, 35.8 uV | tt, ss_cold, ff_hot | met |
+| max minus min after trim (stretch) | at most 3 mV | 3.16 mV | ss_cold | missed |
+
+Project rows of the same run:
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| start-up at SEL 32 and SEL 63 | at most 15 s | 2.25 s, 8.10 s | ss_cold | met |
+| assist current after release | at most 1 pA | 0.027, 1.67 pA | tt, ff_hot | missed at ff_hot, pending |
+| core slope at CTRL 0, negative | -5000 to 0 uV/K | -363, -430, -282 uV/K | tt, ss_cold, ff_hot | met |
+| core slope at CTRL 31, positive | 0 to 5000 uV/K | 196, 54, 288 uV/K | tt, ss_cold, ff_hot | met |
+| TC-zero code | 3 to 28 | 12.6, 23.7, 7.8 | tt, ss_cold, ff_hot | met |
+| Vcore at the TC zero | 260 to 480 mV | 380, 458, 309 mV | tt, ss_cold, ff_hot | met |
+| n-well leakage over the string current, 70 C | at most 1 % | 30.1, 0.45 % | ss_cold, ff_hot | missed at ss, pending |
+| mux leakage out of the taps, 70 C | at most 1 % | 0.43, 0.001 % | ss_cold, ff_hot | met |
+| mux leakage into the taps, 70 C | at most 1 % | 66.5, 0.46 % | ss_cold, ff_hot | missed at ss, pending |
+| trimmed error with n-wells doubled | at most 10 mV | 12.6, 0.53 mV | ss_cold, ff_hot | missed at ss, pending |
+| trimmed error with mux p+ doubled | at most 10 mV | 12.3, 0.53 mV | ss_cold, ff_hot | missed at ss, pending |
+| buffer offset, mean plus three sigma | at most 3.3 mV | 2.32 mV | tt, 40 samples | met |
+| vbuf settling after trim_en rises, after SEL 32 to 16 | at most 10 s | 7.8, 8.0 s | ss, 25 C | met |
+| mux selection error, eight codes, two cores | at most 1450 uV | 0.67, 1.18, 268 uV | tt, ss_cold, ff_hot | met |
+| mux selection error at SEL 0, 1.8 V | at most 1450 uV | 2315 uV | ss_cold | missed, pending |
+| largest tap step over mean step, 20 parts | at most 1.4 | 1.93 to 3.49 | ss_cold | missed, pending |
+| string division at 70 C (signoff/tap_string.toml, extracted) | at most 1450 uV | 0.31, 3.66, 0.04 uV | tt, ss_cold, ff_hot | met |
 
 Other figures of the same run:
-- Core bench (CTRL swept at 0, 25, 65 and 70 C, tester off): the TC zero lies at CTRL 12.6, 23.7 and 7.8 at tt, ss and ff (0.6 V), with Vcore there at 380, 458 and 309 mV.
-- Trimmed codes of the nominal part: CTRL 12 and SEL 20 at tt, 22 and 5 at ss_cold, 8 and 38 at ff_hot. One of the 40 ss_cold parts trims to the end code, CTRL 31.
-- Leakage at 70 C over the string current: the string n-wells take 28 % and the mux pushes in 23 % at ss (string current 6.4 pA), 0.39 % and 0.31 % at ff.
-- Settling of vbuf to 0.1 mV, slow part at 25 C: 7.8 s after trim_en rises, 8.0 s after SEL steps from 32 to 16.
-- A trimmed part takes 38 to 64 s of one core.
+- Trimmed codes of the nominal part: CTRL 12 and SEL 20 at tt, 22 and 5 at ss_cold, 8 and 38 at ff_hot.
+- The drawn string is 388 um by 2.24 um (868.7 um2), with 120.9 fF of wiring capacitance.
+- A trimmed part takes 35 to 55 s of one core.
 
+Recorded runs outside CI, all on the same blocks: the yield on two more mismatch draws
+(doc/notes/yield-draws.md, 39 of 40 on one ss_cold draw), supply ramps and dips
+(doc/notes/startup-assist.md) and the corner crossings (doc/notes/corner-crossings.md).
 
 ## Ports
 
@@ -87,6 +110,10 @@ Other figures of the same run:
 | circuits/startup_assist.spice | timer (0.4 pF MIM charged by an lvt device at VSG = 0), detector and latch, pMOS follower at VSG = 0 (W 40 um, L 1 um), its gate parked at vdd after release, and the two switches between tap, copy and vref |
 | circuits/readout_buffer.spice | PMOS-input two-stage Miller amplifier as a follower, biased from ibias, gated by trim_en |
 | circuits/terpico.spice | top level: the leaves, the 2 pF output MIM, the 128 string n-well junctions (the kit's ps2nw model, sized from the drawn wells) and the wire loads of the core node and vref. Written by circuits/terpico.py |
+
+The drawn string (doc/tap_string_layout.png, made by layout/plot.py):
+
+![tap string layout](doc/tap_string_layout.png)
 
 The macro has no clocked or synthesised logic. CTRL, SEL and trim_en are static pins decoded by
 the mux tree and eleven transistor-level inverters inside the analog blocks, so the logic

@@ -5,13 +5,13 @@ At ss, 70 C the string carries 5 to 7 pA. The 128 string n-wells take 22 to 30 %
 | state | trim error, ss_cold | tc | with n-wells doubled | with mux p+ doubled |
 |---|---|---|---|---|
 | first cut (estimated wells, 3.0 um2, mux output on vref) | 2.93 mV | 3.89 mV | 15.1 mV | 12.7 mV |
-| drawn wells, start-up assist in place (CI run of this change) | see README | see README | 14.0 mV | 13.7 mV |
+| drawn wells, start-up assist in place (clean-clone CI run of this change) | 2.47 mV | 3.16 mV | 12.6 mV | 12.3 mV |
 
 Runs: `signoff sim signoff/terpico.toml trim_nwell2 --corner ss_cold --samples 0` and the same for trim_pplus2, on the extracted string.
 
 ## Attempts
 
-1. Smaller wells. The drawn unit's n-well is 2.33 um2 with a 6.15 um perimeter (the tap butted against the source, the smallest that the kit's rules allow), against the 3.0 um2 and 7.0 um that the first cut estimated. With it the doubled n-well case went from 15.1 to 14.0 mV. Not enough.
+1. Smaller wells. The drawn unit's n-well is 2.33 um2 with a 6.15 um perimeter (the tap butted against the source, the smallest that the kit's rules allow), against the 3.0 um2 and 7.0 um that the first cut estimated. With it, and the assist in place, the doubled n-well case went from 15.1 to 12.6 mV (14.0 mV in a run before the assist took its final form). Not enough.
 2. Smaller mux junctions. The pass gates at W 0.42 um instead of 1 um (a copy of circuits/tap_mux.py in build/, configuration build/mux042.toml): the mux's push-in at ss, 70 C fell from 66.5 to 24.4 %, but the trimmed part got worse, 4.38 mV against 2.47 mV, because the push-in had been offsetting part of the n-well loss. Doubled n-wells gave 14.8 mV and doubled p+ 13.4 mV, both at the end code CTRL 31. Dropped.
 3. Mux wells on the core node n0 instead of vdd, which lowers every p+ junction's reverse bias from vdd minus the tap to the core minus the tap. The tap_mux bench then found no operating point without ngspice's transient fallback at ss, 0.6 V (ten points), because the tree's inner nodes have no DC path at all. Dropped (note tap_mux-bench-core).
 

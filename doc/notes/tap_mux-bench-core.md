@@ -11,4 +11,12 @@ Fix:
 
 What it showed: at 1.8 V with the ss core at CTRL 0 the lowest tap is selected with a 2315 uV error, against the half-tap bound of 1450 uV (486 uV with the core at CTRL 31). The first cut's figure of 616 uV came from the fixed 0.46 V core. The row stays listed with this figure.
 
-One fix was tried and dropped: the pass gates' n-wells on the core node n0 instead of vdd, which removes the body bias that grows with vdd. With the wells there the tree's inner nodes have no DC path at any supply, and ngspice needed the transient fallback for ten operating points at ss, 0.6 V, so the circuit was put back.
+## Attempts at the high-supply selection error
+
+Each was a copy of circuits/tap_mux.py in build/ with a copy of the configuration, run with the tap_mux bench at ss_cold (0.6 and 1.8 V) and the whole-macro leakage bench at ss_cold and ff_hot, 70 C.
+
+1. The pass gates' n-wells on the core node n0 instead of vdd, which removes the body bias that grows with vdd. The tree's inner nodes then have no DC path at any supply, and ngspice needed the transient fallback for ten operating points at ss, 0.6 V. Dropped.
+2. Every pass gate at L 0.35 um (from 0.8 um in the upper half and 0.5 um in the lower): the error at SEL 0 and 1.8 V fell to 131 uV, but at ss, 70 C and 0.6 V the off gates, whose VSG is only about -0.1 V near the core, pushed 903 % of the string current into the taps (leakage bench, mux_in_pct), and the n-well share read 152 %. Dropped.
+3. Only the lower half at L 0.35 um: 131 uV at SEL 0 and 1.8 V (worst code 424 uV), but the push-in at ss, 70 C was 243 % against 66.5 %. Dropped.
+
+A longer gate keeps the off gates quiet at 0.6 V and 70 C, and a shorter one is needed to drive the low taps against the body bias at 1.8 V and 0 C. The row stays listed.
