@@ -28,6 +28,7 @@ set num_threads=1
 set worst_nwell = -1
 set worst_out = -1
 set worst_in = -1
+set worst_residual = 0
 set failed = 0
 foreach ctrl 0 16 31
   foreach sel 0 32 63
@@ -73,6 +74,28 @@ foreach ctrl 0 16 31
       let k = k + 1
     end
 
+    * KIRCHHOFF CHECK
+    * Below n63 no mux touches the string, so the same sum must vanish there.
+    let residual = 0
+    let k = 64
+    while k < 127
+      let above = k - 1
+      set upper = "$&above"
+      set node = "$&k"
+      let delivered = i(vreplica{$upper})
+      let taken = i(vreplica{$node})
+      let diode = -@d.xdut.dwell{$node}[id]
+      let error = abs(delivered - taken - diode)
+      if error > residual
+        let residual = error
+      end
+      let k = k + 1
+    end
+    let residual_fa = residual * 1e15
+    if residual_fa > $worst_residual
+      set worst_residual = "$&residual_fa"
+    end
+
     * FIGURES OF THIS PAIR
     let nwell_pct = nwell / string_top * 100
     let out_pct = mux_out / string_top * 100
@@ -104,6 +127,7 @@ if $failed = 0
   echo "nwell_out_pct = $worst_nwell"
   echo "mux_out_pct = $worst_out"
   echo "mux_in_pct = $worst_in"
+  echo "kcl_residual_fa = $worst_residual"
   echo "worst n-well share at $nwell_codes, mux out at $out_codes, mux in at $in_codes"
 end
 .endc

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes benches/replica_units.spice: a copy of string units 0 to 63 for the leakage bench.
+"""Writes benches/replica_units.spice: a copy of string units 0 to 126 for the leakage bench.
 
 The drawn string is simulated from its extraction, whose devices are renumbered, so a bench
 cannot name a unit to read its current. Each replica is a unit of the drawn size with its
@@ -7,7 +7,7 @@ terminals driven to the voltages of its twin, and a meter in its drain reads the
 """
 from pathlib import Path
 
-UNITS = 64
+UNITS = 127   # units 0 to 63 meter the taps; 64 to 126 check Kirchhoff where no mux touches
 UNIT = "sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.265 as=0.3 pd=2.53 ps=2.6"
 
 
