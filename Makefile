@@ -10,7 +10,7 @@ TARGET_MV ?= 250
 
 corner_name = $(or $(filter tt ss_cold ff_hot,$(1)),$(if $(filter ss,$(1)),ss_cold),$(if $(filter ff,$(1)),ff_hot),$(error unknown corner $(1): use tt, ss or ff))
 
-.PHONY: typical trim yield core codes netlists test
+.PHONY: typical trim yield core codes netlists test population plots
 
 # GENERATED NETLISTS
 netlists:
@@ -36,6 +36,31 @@ yield: netlists layout
 
 core: netlists layout
 	signoff sim signoff/terpico.toml core --corner tt,ss_cold,ff_hot --at vdd=0.6 --samples 0 --out build/core
+
+# MODEL POPULATION
+# Not part of CI. The model is fitted at each corner, the blocks' mismatch spreads are taken from
+# transistor mismatch runs, and PARTS model parts are trimmed at each corner. Record the outcome
+# in doc/population.md.
+PARTS ?= 1000
+population: netlists layout
+	rm -rf build/population
+	signoff sim signoff/terpico.toml model --corner tt,ss_cold,ff_hot --at vdd=0.6 --samples 0 --out build/population/fit
+	signoff sim signoff/terpico.toml spread --corner tt,ss_cold,ff_hot --samples 10 --out build/population/spread
+	signoff sim signoff/terpico.toml buffer_offset --corner tt,ss_cold,ff_hot --samples 40 --out build/population/offset
+	openvaf models/terpico.va -o build/population/terpico.osdi
+	$(PYTHON) -m terpico.population --build build/population --parts $(PARTS)
+	$(PYTHON) doc/plots/population.py build/population
+
+# DATASHEET PLOTS
+# Each plot is drawn from the run named beside it; the runs are kept under build/plots.
+plots: netlists layout
+	signoff sim signoff/terpico.toml trim --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/trim
+	signoff sim signoff/terpico.toml core --corner tt,ss_cold,ff_hot --at vdd=0.6 --samples 0 --out build/plots/core
+	signoff sim signoff/terpico.toml psrr --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/psrr
+	signoff sim signoff/terpico.toml noise --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/noise
+	signoff sim signoff/terpico.toml startup --corner ss_cold --samples 0 --out build/plots/startup
+	signoff sim signoff/terpico.toml model --corner tt --at vdd=0.6 --samples 0 --out build/plots/model
+	$(PYTHON) doc/plots/datasheet.py
 
 # TESTER
 codes:

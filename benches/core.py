@@ -3,6 +3,7 @@ Vcore at the TC-zero code. Also prints the 0 to 70 C spread at CTRL 0, 16 and 31
 import sys
 
 from terpico.bench import Macro, run
+from terpico.spice import signoff_inputs
 
 TC_LOW, TC_HIGH = 25.0, 65.0
 VCORE = {"vcore": "v(xdut.n0)"}
@@ -26,6 +27,8 @@ def main():
         for code, value in enumerate(macro.sweep_code("ctrl", celsius, VCORE)["vcore"]):
             vcore[code, celsius] = value
     macro.close()
+    rows = ["ctrl,temperature_c,vcore_mv"] + [f"{code},{celsius:g},{value * 1e3:.4f}" for (code, celsius), value in sorted(vcore.items())]
+    (signoff_inputs()[2] / "core_curve.csv").write_text("\n".join(rows) + "\n")
     spread = {}
     for code in (0, 16, 31):
         values = [vcore[code, celsius] for celsius in (0.0, TC_LOW, TC_HIGH, 70.0)]

@@ -38,6 +38,7 @@ foreach ctrl 0 16 31
     let points = length(onoise_spectrum)
     let f_low = real(frequency[0])
     let f_high = real(frequency[points - 1])
+    wrdata noise_ctrl{$ctrl}_sel{$sel}.txt onoise_spectrum
     let spot_1hz_nv = onoise_spectrum[10] * 1e9
     let total_uv = noise2.onoise_total * 1e6
     let select_error_uv = $select_error

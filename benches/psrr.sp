@@ -38,6 +38,7 @@ foreach ctrl 0 16 31
     let select_error_uv = $select_error
     if points = 21 & select_error_uv < 1000
       let rejection = -db(v(vref) / v(vdd))
+      wrdata psrr_ctrl{$ctrl}_sel{$sel}.txt rejection
       let at_10hz = rejection[10]
       let at_1hz = rejection[0]
       echo "psrr_ctrl{$ctrl}_sel{$sel}_db = $&at_10hz"

@@ -43,6 +43,7 @@ set origin_value = "$&origin"
 
 tran 20m $&stop 0 0.5
 let error = abs(v(vref) / $final_value - 1)
+wrdata startup_vref.txt v(vref)
 let last_error = error[length(error) - 1]
 print last_error
 if last_error < 0.05

@@ -115,6 +115,8 @@ def main():
 
     temperatures = [CHECK_START + index * CHECK_STEP for index in range(len(output["vref"]))]
     vref_mv = [value * 1e3 for value in output["vref"]]
+    curve = ["temperature_c,vref_mv"] + [f"{celsius:g},{value:.4f}" for celsius, value in zip(temperatures, vref_mv)]
+    (signoff_inputs()[2] / "vref_curve.csv").write_text("\n".join(curve) + "\n")
     errors = [abs(value - trim.TARGET_MV) for value in vref_mv]
     at_25c = temperatures.index(25.0)
     error_mv = max(errors)

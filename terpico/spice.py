@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from pathlib import Path
 
 SENTINEL = 1e30
@@ -43,6 +44,33 @@ def usable(value):
     return value is not None and math.isfinite(value) and abs(value) < SENTINEL / 10
 
 
+def read_table(path, names, points):
+    """{name: [values]} from a table that wrdata wrote with wr_singlescale and wr_vecnames: a
+    header, then the scale and one column a name. Anything else fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path.name} was not written")
+    rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
+    if not rows or len(rows[0]) != len(names) + 1:
+        raise SimulationError(f"{path.name} has no header of {len(names) + 1} columns")
+    body = rows[1:]
+    if len(body) != points or any(len(row) != len(names) + 1 for row in body):
+        raise SimulationError(f"{path.name} holds {len(body)} rows, not {points} of {len(names) + 1} columns")
+    result = {}
+    for column, name in enumerate(names, start=1):
+        series = []
+        for index, row in enumerate(body):
+            try:
+                value = float(row[column])
+            except ValueError:
+                raise SimulationError(f"{name} at point {index} of {path.name} is not a number: {row[column]}") from None
+            if not usable(value):
+                raise SimulationError(f"{name} at point {index} of {path.name} was not read")
+            series.append(value)
+        result[name] = series
+    return result
+
+
 def signoff_inputs():
     """The header and cell netlist that signoff hands a command bench, and its run folder."""
     try:
@@ -68,7 +96,7 @@ class Session:
     """ngspice in pipe mode. Every read starts from a sentinel and every command batch is
     checked for errors and convergence fallbacks, so a failed point can never pass as an old one."""
 
-    def __init__(self, deck, folder, name="session"):
+    def __init__(self, deck, folder, name="session", init=()):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.deck = self.folder / f"{name}.sp"
@@ -77,7 +105,7 @@ class Session:
         self.batches = 0
         # ngspice reads .spiceinit from its working folder before the deck, which is the only
         # place where the thread count and the kit's compatibility mode take effect.
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / ".spiceinit").write_text(SPICEINIT + "".join(f"{line}\n" for line in init))
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder, env=environment,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -87,8 +115,11 @@ class Session:
     def command(self, lines):
         self.batches += 1
         mark = f"MARK {self.batches}"
-        self.process.stdin.write("\n".join(lines + [f"echo {mark}"]) + "\n")
-        self.process.stdin.flush()
+        # A long batch is written from its own thread, because ngspice answers while it reads
+        # and both pipes would otherwise fill and wait on each other.
+        text = "\n".join(lines + [f"echo {mark}"]) + "\n"
+        writer = threading.Thread(target=self._write, args=(text,), daemon=True)
+        writer.start()
         output = []
         while True:
             line = self.process.stdout.readline()
@@ -96,8 +127,13 @@ class Session:
                 raise SimulationError(f"ngspice ended during: {'; '.join(lines)}")
             self.log.write(line)
             if line.strip() == mark:
+                writer.join()
                 return output
             output.append(line.rstrip())
+
+    def _write(self, text):
+        self.process.stdin.write(text)
+        self.process.stdin.flush()
 
     @staticmethod
     def check(output, what):
@@ -163,6 +199,21 @@ class Session:
                     raise SimulationError(f"{name} at point {index} of the sweep was not read")
             result[name] = series
         return result
+
+    def sweep_table(self, variable, start, stop, step, probes):
+        """As sweep, for many probes: ngspice writes the columns to a file, because printing
+        thousands of vector elements one by one slows the session down quadratically."""
+        points = int(round((stop - start) / step)) + 1
+        table = self.folder / "sweep_table.txt"
+        table.unlink(missing_ok=True)
+        names = list(probes)
+        lines = ["destroy all", f"dc {variable} {start:g} {stop:g} {step:g}",
+                 "set wr_singlescale", "set wr_vecnames"]
+        lines += [f"let column{index} = {probes[name]}" for index, name in enumerate(names)]
+        lines.append(f"wrdata {table} " + " ".join(f"column{index}" for index in range(len(names))))
+        output = self.command(lines)
+        self.check(output, f"sweep of {variable}")
+        return read_table(table, names, points)
 
     def close(self):
         if self.process.poll() is None:

@@ -1,0 +1,134 @@
+"""Draws the datasheet's curves from the runs that `make plots` keeps under build/plots."""
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from terpico.spice import Session  # noqa: E402
+
+RUNS = Path("build/plots")
+OUT = Path("doc/plots")
+CORNERS = ["ss_cold", "tt", "ff_hot"]
+COLOURS = {"ss_cold": "tab:blue", "tt": "tab:green", "ff_hot": "tab:red"}
+
+
+def run_folder(bench, corner):
+    folders = [folder for folder in sorted((RUNS / bench / "spec" / bench).glob(f"{corner}*"))
+               if "_sample_" not in folder.name]
+    if len(folders) != 1:
+        raise SystemExit(f"expected one {bench} run at {corner} under {RUNS / bench}, found {len(folders)}")
+    return folders[0]
+
+
+def columns(path):
+    """x and y of a two-column wrdata file."""
+    xs, ys = [], []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) < 2:
+            raise SystemExit(f"{path}: unreadable line {line!r}")
+        xs.append(float(words[0]))
+        ys.append(float(words[1]))
+    return xs, ys
+
+
+def save(figure, name, source):
+    figure.text(0.99, 0.01, source, ha="right", va="bottom", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=110, metadata={"Software": "doc/plots/datasheet.py"})
+    plt.close(figure)
+
+
+def trimmed_vref():
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        rows = list(csv.DictReader(open(run_folder("trim", corner) / "vref_curve.csv")))
+        axes.plot([float(row["temperature_c"]) for row in rows], [float(row["vref_mv"]) for row in rows],
+                  marker="o", markersize=3, color=COLOURS[corner], label=corner)
+    axes.axhspan(240, 260, color="grey", alpha=0.12, label="250 mV ± 10 mV")
+    axes.set(xlabel="temperature (C)", ylabel="vref (mV)", title="Trimmed vref, nominal parts, 0.6 V")
+    axes.set_ylim(238, 262)
+    axes.legend(fontsize=7)
+    save(figure, "vref_trimmed.png", "schematic blocks, extracted string; make plots, build/plots/trim")
+
+
+def core_against_temperature():
+    figure, panels = plt.subplots(1, 3, figsize=(9, 3.2), sharey=False)
+    for axes, corner in zip(panels, CORNERS):
+        rows = list(csv.DictReader(open(run_folder("core", corner) / "core_curve.csv")))
+        for code in (0, 8, 16, 24, 31):
+            points = sorted((float(row["temperature_c"]), float(row["vcore_mv"])) for row in rows if int(row["ctrl"]) == code)
+            axes.plot(*zip(*points), marker="o", markersize=3, label=f"CTRL {code}")
+        axes.set(xlabel="temperature (C)", title=corner)
+    panels[0].set_ylabel("core voltage (mV)")
+    panels[-1].legend(fontsize=7)
+    save(figure, "core_ctrl.png", "schematic blocks; make plots, build/plots/core")
+
+
+def vref_against_sel():
+    folder = run_folder("model", "tt")
+    card = (folder / "terpico_fit.model").read_text()
+    fixture = Path("benches/fixture.spice").read_text().replace(".include circuits/terpico.spice\n", "")
+    pins = "vdd 0 vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel4 sel5 trim_en ibias vdd_trim"
+    fixture = fixture.replace(f"Xdut {pins} terpico", f"Ndut {pins} terpico_fit")
+    deck = "\n".join(["* vref against SEL", card, ".param ctrl_code=12 sel_code=0 trim=0 vdd=0.6 vtrim=1.8",
+                      "Vsupply vdd 0 {vdd}", fixture, ".end", ""])
+    session = Session(deck, RUNS / "model_sel", "sel", init=[f"osdi {(folder / 'terpico.osdi').resolve()}"])
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for celsius in (0.0, 25.0, 70.0):
+        session.temperature(celsius)
+        sweep = session.sweep_table("vsel_code", 0, 63, 1, {"vref": "v(vref)"})
+        axes.plot(range(64), [value * 1e3 for value in sweep["vref"]], label=f"{celsius:g} C")
+    session.close()
+    axes.axhline(250, color="grey", linewidth=0.6)
+    axes.set(xlabel="SEL code", ylabel="vref (mV)", title="vref against SEL, tt, CTRL 12, 0.6 V")
+    axes.legend(fontsize=7)
+    save(figure, "vref_sel.png", "model fitted at tt; make plots, build/plots/model")
+
+
+def rejection():
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        xs, ys = columns(run_folder("psrr", corner) / "psrr_ctrl16_sel32.txt")
+        axes.semilogx(xs, ys, color=COLOURS[corner], label=corner)
+    axes.axhline(30, color="grey", linewidth=0.6)
+    axes.set(xlabel="frequency (Hz)", ylabel="PSRR (dB)", title="PSRR at vref, CTRL 16, SEL 32")
+    axes.legend(fontsize=7)
+    save(figure, "psrr.png", "schematic blocks, extracted string; make plots, build/plots/psrr")
+
+
+def noise_density():
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        xs, ys = columns(run_folder("noise", corner) / "noise_ctrl16_sel32.txt")
+        axes.loglog(xs, [value * 1e6 for value in ys], color=COLOURS[corner], label=corner)
+    axes.set(xlabel="frequency (Hz)", ylabel="output noise (uV/rtHz)", title="Noise density at vref, CTRL 16, SEL 32")
+    axes.legend(fontsize=7)
+    save(figure, "noise.png", "schematic blocks, extracted string, .noise; make plots, build/plots/noise")
+
+
+def start_up():
+    xs, ys = columns(run_folder("startup", "ss_cold") / "startup_vref.txt")
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(xs, [value * 1e3 for value in ys], color=COLOURS["ss_cold"])
+    axes.set(xlabel="time (s)", ylabel="vref (mV)", title="Start-up, ss, 0 C, 1 ms ramp to 0.6 V, 1 pF, SEL 0")
+    save(figure, "startup.png", "schematic blocks, extracted string; make plots, build/plots/startup")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    trimmed_vref()
+    core_against_temperature()
+    vref_against_sel()
+    rejection()
+    noise_density()
+    start_up()
+
+
+if __name__ == "__main__":
+    main()
