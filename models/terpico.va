@@ -114,6 +114,13 @@ analog function real quartic;
     quartic = a0 + x * (a1 + x * (a2 + x * (a3 + x * a4)));
 endfunction
 
+// exp held linear above 40, so a Newton step far off the solution stays finite
+analog function real safexp;
+    input x;
+    real x;
+    safexp = (x < 40.0) ? exp(x) : exp(40.0) * (x - 39.0);
+endfunction
+
 analog function real bit;
     input level, supply;
     real level, supply;
@@ -121,10 +128,11 @@ analog function real bit;
 endfunction
 
 real vt, t, tc, vcore, vsupply, sel, count, body, body_in, lnunit, slope, isrc;
-real v_in, lnstack, istack, vunit, unit_scale, chord, incremental;
+real v_in, lnstack, istack, vunit, unit_scale, iunit, incremental;
 real cumulative, total, near, far, ideal, leak, bend, drawn, vtap, rth, istr;
 real inward_tap, inward_level, out_a, out_b, well_is, enable;
 real lcg, u1, u2, gauss, factor, offset, stack_offset, rselected;
+real c0, c1, c2, c3, c4;
 real lcg_string, bits0, bits1, bits2, bits3, bits4, weight;
 integer code_sel, selected, node, levels, span, unit, group;
 
@@ -152,16 +160,19 @@ analog begin
     // NATIVE SOURCE
     body = vcore - `CORE_REFERENCE;
     body_in = min(max(body, -0.15), 0.15);
-    lnunit = cubic(cubic(src_p00, src_p01, src_p02, src_p03, body_in),
-                   cubic(src_p10, src_p11, src_p12, src_p13, body_in),
-                   cubic(src_p20, src_p21, src_p22, src_p23, body_in),
-                   cubic(src_p30, src_p31, src_p32, src_p33, body_in), t);
+    // each power of t first: the installed OpenVAF returns wrong values for a function call
+    // nested in another call
+    c0 = cubic(src_p00, src_p01, src_p02, src_p03, body_in);
+    c1 = cubic(src_p10, src_p11, src_p12, src_p13, body_in);
+    c2 = cubic(src_p20, src_p21, src_p22, src_p23, body_in);
+    c3 = cubic(src_p30, src_p31, src_p32, src_p33, body_in);
+    lnunit = cubic(c0, c1, c2, c3, t);
     slope = cubic(src_p01 + body_in * (2 * src_p02 + 3 * src_p03 * body_in),
                   src_p11 + body_in * (2 * src_p12 + 3 * src_p13 * body_in),
                   src_p21 + body_in * (2 * src_p22 + 3 * src_p23 * body_in),
                   src_p31 + body_in * (2 * src_p32 + 3 * src_p33 * body_in), t);
     lnunit = lnunit + slope * (body - body_in)
-           + src_v1 * (vsupply - `SUPPLY) + src_v2 * pow(vsupply - `SUPPLY, 2) + src_vt * (vsupply - `SUPPLY) * t;
+           + src_v1 * (vsupply - `SUPPLY) + src_v2 * (vsupply - `SUPPLY) * (vsupply - `SUPPLY) + src_vt * (vsupply - `SUPPLY) * t;
     count = 0.0;
     for (unit = 0; unit < `SOURCE_UNITS; unit = unit + 1) begin
         factor = 1.0;
@@ -186,7 +197,7 @@ analog begin
             weight = bits4;
         count = count + factor * weight;
     end
-    isrc = count * exp(lnunit) * (1.0 - exp(-V(vdd, core) / vt));
+    isrc = count * safexp(lnunit) * (1.0 - safexp(-V(vdd, core) / vt));
 
     // DIODE STACK
     stack_offset = 0.0;
@@ -197,23 +208,24 @@ analog begin
     end
     body = vcore - stack_offset - `CORE_REFERENCE;
     v_in = min(max(body, 0.15 - `CORE_REFERENCE), 0.6 - `CORE_REFERENCE);
-    lnstack = cubic(quartic(stk_p00, stk_p01, stk_p02, stk_p03, stk_p04, v_in),
-                    quartic(stk_p10, stk_p11, stk_p12, stk_p13, stk_p14, v_in),
-                    quartic(stk_p20, stk_p21, stk_p22, stk_p23, stk_p24, v_in),
-                    quartic(stk_p30, stk_p31, stk_p32, stk_p33, stk_p34, v_in), t)
-            + pow(t, 4) * quartic(stk_p40, stk_p41, stk_p42, stk_p43, stk_p44, v_in);
+    c0 = quartic(stk_p00, stk_p01, stk_p02, stk_p03, stk_p04, v_in);
+    c1 = quartic(stk_p10, stk_p11, stk_p12, stk_p13, stk_p14, v_in);
+    c2 = quartic(stk_p20, stk_p21, stk_p22, stk_p23, stk_p24, v_in);
+    c3 = quartic(stk_p30, stk_p31, stk_p32, stk_p33, stk_p34, v_in);
+    c4 = quartic(stk_p40, stk_p41, stk_p42, stk_p43, stk_p44, v_in);
+    lnstack = cubic(c0, c1, c2, c3, t) + t * t * t * t * c4;
     slope = cubic(stk_p01 + v_in * (2 * stk_p02 + v_in * (3 * stk_p03 + 4 * stk_p04 * v_in)),
                   stk_p11 + v_in * (2 * stk_p12 + v_in * (3 * stk_p13 + 4 * stk_p14 * v_in)),
                   stk_p21 + v_in * (2 * stk_p22 + v_in * (3 * stk_p23 + 4 * stk_p24 * v_in)),
                   stk_p31 + v_in * (2 * stk_p32 + v_in * (3 * stk_p33 + 4 * stk_p34 * v_in)), t)
-          + pow(t, 4) * (stk_p41 + v_in * (2 * stk_p42 + v_in * (3 * stk_p43 + 4 * stk_p44 * v_in)));
-    istack = exp(lnstack + slope * (body - v_in)) * (1.0 - exp(-(vcore - stack_offset) / (2.0 * vt)));
+          + t * t * t * t * (stk_p41 + v_in * (2 * stk_p42 + v_in * (3 * stk_p43 + 4 * stk_p44 * v_in)));
+    istack = safexp(lnstack + slope * (body - v_in)) * (1.0 - safexp(-(vcore - stack_offset) / (2.0 * vt)));
 
     // STRING UNIT
     vunit = vcore / `TAPS;
-    unit_scale = exp(str_ln_is25 + str_t1 * tc + str_t2 * tc * tc + str_inv_n * vunit / vt);
-    chord = unit_scale * (1.0 - exp(-vunit / vt)) / vunit;
-    incremental = unit_scale / vt * (str_inv_n * (1.0 - exp(-vunit / vt)) + exp(-vunit / vt));
+    unit_scale = safexp(str_ln_is25 + str_t1 * tc + str_t2 * tc * tc + str_inv_n * vunit / vt);
+    iunit = unit_scale * (1.0 - safexp(-vunit / vt));       // one unit's current, finite at zero bias
+    incremental = unit_scale / vt * (str_inv_n * (1.0 - safexp(-vunit / vt)) + safexp(-vunit / vt));
 
     // LEAKAGE LAWS
     well_is = exp(well_ln_is25 + well_t1 * tc + well_t2 * tc * tc);
@@ -242,11 +254,11 @@ analog begin
     end
     lcg = lcg_string;
     bend = 0.0;
-    drawn = vcore * chord / total;
+    drawn = iunit * `TAPS / total;
     cumulative = 0.0;
     for (node = 0; node < `TAPS; node = node + 1) begin
         ideal = vcore * (1.0 - cumulative / total);
-        leak = well_is * (1.0 - exp(-ideal / vt));
+        leak = well_is * (1.0 - safexp(-ideal / vt));
         if (node < `MUX_TAPS) begin
             levels = 0;
             span = 2;
@@ -254,7 +266,7 @@ analog begin
                 levels = levels + 1;
                 span = span * 2;
             end
-            leak = leak - (inward_tap + levels * inward_level) * (1.0 - exp(-(vsupply - ideal) / vt));
+            leak = leak - (inward_tap + levels * inward_level) * (1.0 - safexp(-(vsupply - ideal) / vt));
             if (node == selected)
                 leak = leak + out_a + out_b * (ideal - `CORE_REFERENCE);
         end
@@ -281,7 +293,7 @@ analog begin
     // vref follows the selected tap through the tap's Thevenin resistance: the string above
     // and below it in parallel, and the stack seen through the upper part.
     rth = rselected * (total - rselected) / total / incremental
-        + pow((total - rselected) / total, 2) * 2.0 * vt / max(istack, 1e-18);
+        + (total - rselected) * (total - rselected) / (total * total) * 2.0 * vt / max(istack, 1e-18);
     I(vref, vss) <+ (V(vref, vss) - vtap) / rth;
     I(vref, vss) <+ ddt(cout * V(vref, vss));
 
@@ -295,6 +307,6 @@ analog begin
     enable = bit(V(trim_en, vss), V(vdd_trim, vss)) * bit(V(vdd_trim, vss), 2.0);
     I(vbuf, vss) <+ (V(vbuf, vss) - enable * (V(vref, vss) + offset)) / buf_rout;
     // The bias mirror's diode, so a tester's current into ibias finds its path
-    I(vdd_trim, ibias) <+ 1e-6 * exp(V(vdd_trim, ibias) / (1.4 * vt) - 20.0);
+    I(vdd_trim, ibias) <+ 1e-6 * safexp(V(vdd_trim, ibias) / (1.4 * vt) - 20.0);
 end
 endmodule
