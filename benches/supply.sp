@@ -1,4 +1,4 @@
-terpico line sensitivity, vdd swept from 0.6 to 1.8 V, at the nominal part's trimmed codes
+terpico line sensitivity, vdd swept from 0.6 to 1.8 V, and supply current from 0 to 70 C, at the nominal part's trimmed codes
 
 * CODES
 * The deck trims the part itself, by the tester's rule read at vref.
@@ -100,6 +100,28 @@ if $failed = 0 & points = 25
   echo "line_max_pct_per_v = $&line_max_pct_per_v"
 else
   echo "supply sweep failed: $&points of 25 points"
+end
+
+* SUPPLY CURRENT
+* At the same codes, from 0 to 70 C in 10 C steps at 0.6 and at 1.8 V, for the datasheet. A short
+* sweep prints nothing, which withholds these figures.
+foreach mv 600 1800
+  let volts = $mv / 1000
+  alter Vsupply dc = $&volts
+  destroy all
+  dc temp 0 70 10
+  if length(v(vref)) = 8
+    let current = -i(Vsupply) * 1e12
+    let step = 0
+    while step < 8
+      let celsius = step * 10
+      let picoamps = current[step]
+      echo "supply_pa_{$mv}mv_{$&celsius}c = $&picoamps"
+      let step = step + 1
+    end
+  else
+    echo "temperature sweep failed at $mv mV"
+  end
 end
 .endc
 

@@ -108,7 +108,7 @@ def trim_part(session, seed, vtrim):
 
 def run_corner(build, corner, parts, vdd, vtrim):
     parameters, spreads, counts = corner_parameters(build, corner)
-    folder = Path(build, "parts", corner)
+    folder = Path(build, "parts", corner).resolve()
     library = Path(build, "terpico.osdi").resolve()
     session = Session(deck(parameters, vdd, vtrim), folder, "population", init=[f"osdi {library}"])
     results = []

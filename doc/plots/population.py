@@ -15,10 +15,12 @@ COLOURS = {"ss_cold": "tab:blue", "tt": "tab:green", "ff_hot": "tab:red"}
 def main():
     build = Path(sys.argv[1] if len(sys.argv) > 1 else "build/population")
     figure, axes = plt.subplots(figsize=(5, 3.2))
+    tables = {corner: list(csv.DictReader(open(build / f"parts_{corner}.csv"))) for corner in CORNERS}
+    worst = max(float(row["error_mv"]) for rows in tables.values() for row in rows if not row["failure"])
     for corner in CORNERS:
-        rows = list(csv.DictReader(open(build / f"parts_{corner}.csv")))
+        rows = tables[corner]
         errors = [float(row["error_mv"]) for row in rows if not row["failure"]]
-        axes.hist(errors, bins=40, range=(0, 12), histtype="step", color=COLOURS[corner],
+        axes.hist(errors, bins=40, range=(0, max(12.0, worst)), histtype="step", color=COLOURS[corner],
                   label=f"{corner}: {sum(error <= 10 for error in errors)} of {len(rows)}")
     axes.axvline(10, color="grey", linewidth=0.6)
     axes.set(xlabel="worst error from 250 mV, 0 to 70 C (mV)", ylabel="parts",

@@ -136,8 +136,10 @@ nothing to judge.
 
 ## Set-up
 
-The project needs, on the PATH: `ngspice` (45), `magic` (8.3), `signoff` (the sign-off
-command), `make`, `git` and Python 3.11 with pytest (`requirements.txt`). The kit is sky130A under `$PDK_ROOT`.
+The project needs, on the PATH: `ngspice` (45), `magic` (8.3), `openvaf` (the OpenVAF
+Verilog-A compiler), `signoff` (the sign-off command), `make`, `git` and Python 3.11 with pytest
+and numpy (`requirements.txt`). `make plots` and `make population` also need matplotlib
+(`doc/plots/requirements.txt`). The kit is sky130A under `$PDK_ROOT`.
 `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
 Today it ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
 
@@ -154,6 +156,8 @@ Other targets:
 | `make yield CORNER=ss` | 40 mismatch parts trimmed at a corner |
 | `make core` | the core bench at tt, ss and ff: Vcore against CTRL and temperature |
 | `make codes CSV=sweep.csv TARGET_MV=250` | the trim rule on a tester's readings |
+| `make population PARTS=1000` | fits the model at tt, ss_cold and ff_hot, takes the mismatch spreads from transistor runs of the blocks, trims PARTS model parts at each corner (recorded in doc/population.md, not part of CI) |
+| `make plots` | the runs behind the datasheet's curves (kept under build/plots) and the PNG files in doc/plots/ |
 | `make layout` | draws the tap string in Magic (build/layout/tap_string.gds) |
 | `make extract` | draws, checks (DRC, LVS), extracts the string, runs signoff/tap_string.toml, then the string bench and the tt trim on the extraction |
 
@@ -206,7 +210,7 @@ copy) and names the benches.
 |---|---|---|
 | trim | command (benches/trim.py), one ngspice session a part | ctrl_code, sel_code, tc_mv, error_mv, error_25c_mv, within, power_pw, string_ratio, cpu_s |
 | core | command (benches/core.py) | slope at CTRL 0, 16 and 31, 0 to 70 C spread, TC-zero code, Vcore there |
-| supply | deck: trims the nominal part inside the deck by the tester's rule (read at vref), then sweeps vdd from 0.6 to 1.8 V | line_pct_per_v and the codes used |
+| supply | deck: trims the nominal part inside the deck by the tester's rule (read at vref), then sweeps vdd from 0.6 to 1.8 V, then temperature from 0 to 70 C at 0.6 and 1.8 V | line_pct_per_v, the codes used, supply current at each temperature |
 | psrr | deck, AC at 10 Hz, worst of CTRL 0, 16, 31 against SEL 0, 32, 63 | psrr_db and its codes |
 | startup | deck, 1 ms ramp, 1 pF outside, CTRL 31, SEL 0 (32 and 63 in their rows); a slower or faster ramp and a dip to 0.3 V are parameters | settle_s |
 | assist_idle | deck, the assist alone with a tap behind 1 GOhm and 3 pF, 30 s transient | supply current after release |
@@ -218,14 +222,18 @@ copy) and names the benches.
 | tap_mux | deck, the mux alone, taps from the corner's own core at CTRL 0 and 31 | selection error, leakage of each polarity |
 | settle | deck, slow part at 25 C, buffer on: trim_en rises, then SEL steps from 32 to 16 | enable_s, step_s |
 | trim_nwell2, trim_pplus2 | the trim bench with the string n-well or the mux p+ junctions doubled | as trim |
+| model | command (benches/model.py): block benches at the corner (terpico/blocks.py) give the model's parameters (terpico/model.py), OpenVAF compiles models/terpico.va, and model and transistors are swept from 0 to 70 C at CTRL 0, 16, 31 against SEL 0, 32, 63 | error_mv, each pair's error and each side's spread (model_ and transistor_ figures), fit residuals |
+| spread | deck, mismatch parts of the source, stack and string alone | ln-current sigma of a string unit and of a native unit, stack voltage at 50 pA, for the population |
 
 signoff/tap_string.toml (kind analog) holds the drawn string to the kit's DRC, to LVS against
 circuits/tap_string.spice and to one row on the string alone (worst tap against ideal division at
 70 C). Every deck bench runs benches/converged.py after it, which fails the run when any
-operating point converged only by ngspice's transient fallback. Two planted faults are
+operating point converged only by ngspice's transient fallback. Three planted faults are
 signoff's [[fault]] entries: a swapped select line at one mux level (tests/faults/swapped_select.patch,
-caught by the row mux_select) and two neighbouring string n-wells merged
-(tests/faults/merged_nwell.patch, caught by LVS).
+caught by the row mux_select), the mux inputs wired one string node down
+(tests/faults/shifted_taps.patch, caught by the model row, because the model divides at the
+tap that SEL names) and two neighbouring string n-wells merged (tests/faults/merged_nwell.patch,
+caught by LVS).
 
 The trim bench holds one part in one ngspice session and sets the codes by altering the pin
 sources, so a mismatch part keeps its draw. It reads its first point again at the end and
