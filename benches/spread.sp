@@ -30,7 +30,9 @@ Vsource score 0 0.4
 Xsource vdd score vdd vdd vdd vdd vdd 0 current_source
 
 * STACK
-Istack 0 stack 50p
+* Held at 0.4 V, where the core sits, rather than fed a fixed current: at ff, 70 C a current
+* that suits tt barely lifts the stack off its junctions' zero-bias leakage.
+Vstack stack 0 0.4
 Xstack stack smid 0 diode_stack
 
 .control
@@ -170,8 +172,15 @@ let source_log_sigma = sqrt(squares / 35 - mean * mean)
 echo "source_log_sigma = $&source_log_sigma"
 
 * STACK
-let stack_mv = v(stack) * 1000
-echo "stack_mv = $&stack_mv"
+* ln of its current at 0.4 V and that log's slope from 0.4 to 0.41 V, which turn the current's
+* spread into a spread of the stack's voltage
+let stack_log_current = ln(abs(i(Vstack)))
+alter Vstack dc = 0.41
+op
+let stack_log_current = op1.stack_log_current
+let stack_log_slope = (ln(abs(i(Vstack))) - stack_log_current) / 0.01
+echo "stack_log_current = $&stack_log_current"
+echo "stack_log_slope = $&stack_log_slope"
 .endc
 
 .end

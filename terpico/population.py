@@ -50,12 +50,13 @@ def corner_parameters(build, corner):
     vt = float(thermal_voltage(CORNERS[corner]))
     string = sample_values(Path(build, "spread"), "spread", corner, "string_log_sigma")
     source = sample_values(Path(build, "spread"), "spread", corner, "source_log_sigma")
-    stack = sample_values(Path(build, "spread"), "spread", corner, "stack_mv")
+    stack = sample_values(Path(build, "spread"), "spread", corner, "stack_log_current")
+    stack_slope = sample_values(Path(build, "spread"), "spread", corner, "stack_log_slope")
     offset = sample_values(Path(build, "offset"), "buffer_offset", corner, "offset_mv")
     spreads = {"str_sigma_vth": statistics.mean(string) * vt / parameters["str_inv_n"],
                "src_sigma_vth": statistics.mean(source) * vt / SOURCE_INVERSE_SLOPE,
                "src_inv_n": SOURCE_INVERSE_SLOPE,
-               "stk_sigma": statistics.stdev(stack) * 1e-3,
+               "stk_sigma": statistics.stdev(stack) / statistics.mean(stack_slope),
                "buf_sigma": statistics.stdev(offset) * 1e-3,
                "buf_offset": statistics.mean(offset) * 1e-3}
     parameters.update(spreads)

@@ -223,7 +223,7 @@ copy) and names the benches.
 | settle | deck, slow part at 25 C, buffer on: trim_en rises, then SEL steps from 32 to 16 | enable_s, step_s |
 | trim_nwell2, trim_pplus2 | the trim bench with the string n-well or the mux p+ junctions doubled | as trim |
 | model | command (benches/model.py): block benches at the corner (terpico/blocks.py) give the model's parameters (terpico/model.py), OpenVAF compiles models/terpico.va, and model and transistors are swept from 0 to 70 C at CTRL 0, 16, 31 against SEL 0, 32, 63 | error_mv, each pair's error and each side's spread (model_ and transistor_ figures), fit residuals |
-| spread | deck, mismatch parts of the source, stack and string alone | ln-current sigma of a string unit and of a native unit, stack voltage at 50 pA, for the population |
+| spread | deck, mismatch parts of the source, stack and string alone | ln-current sigma of a string unit and of a native unit, ln of the stack current at 0.4 V and its slope, for the population |
 
 signoff/tap_string.toml (kind analog) holds the drawn string to the kit's DRC, to LVS against
 circuits/tap_string.spice and to one row on the string alone (worst tap against ideal division at
