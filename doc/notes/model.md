@@ -40,3 +40,9 @@ Cause, three faults found one after another in a deck with the model alone:
 - a function call nested inside another call (`cubic(cubic(...), ...)`) returned a wrong value (ln I of -0.32 in place of -26.2); the installed OpenVAF does not evaluate such nesting correctly.
 
 Fix: products in place of pow, the unit's current written as Is (1 - exp(-V/VT)) (finite at zero), each inner polynomial into its own variable, and an exponential held linear above an argument of 40. The model's core voltage and vref then match the Python equations to five digits at CTRL 16, SEL 32, tt, 25 C (0.38966 V and 0.29538 V).
+
+## 7. Stack mismatch read at a fixed current
+
+Cause: the first spread bench fed the diode stack 50 pA and took the spread of its voltage. At ff, 70 C that current barely lifts the stack off its junctions' zero-bias leakage (14 mV across it), so the spread came out at 1.3 mV against 9 mV at tt and ss, and the population would have drawn ff parts with too little stack mismatch.
+
+Fix: the stack is held at 0.4 V, where the core sits, and the bench prints ln of its current and that log's slope per volt. The population draws a stack offset of sigma(ln I) over the slope (9.4 mV at ff_hot on four parts).

@@ -1,0 +1,230 @@
+# Terpico: picowatt 250 mV voltage reference on SKY130
+
+Terpico is a MOS-only voltage reference hard macro for the always-on domain of a low-power radio
+SoC. After a two-step production trim it holds 250 mV within 10 mV from 0 to 70 C on a 0.6 to
+1.8 V supply and draws 135 pW at 0.6 V and 25 C. It has no resistor, no bipolar device and no
+clock. A native nMOS subthreshold source feeds two diode-connected pfet_01v8_lvt devices, and the
+5-bit CTRL code sets the balance of their temperature coefficients. A string of 128 identical
+diode-connected units divides the core node, and the 6-bit SEL code picks one of its upper 64
+taps, so the level trim never moves the TC trim. A readout buffer on a separate trim supply lets
+the tester read the output. The method follows "A Picowatt CMOS Voltage Reference Using
+Independent TC and Output Level Calibrations" (IEEE TVLSI, 2025), Sections II and III.
+
+Every figure below names the run that made it and says where it comes from:
+- schematic: the blocks as transistor netlists with junction areas and estimated wire loads,
+  with the tap string taken from its extracted layout (capacitance only);
+- extracted: the drawn tap string alone, from its extraction;
+- model: the Verilog-A model in models/terpico.va with parameters fitted at the corner.
+
+The CI run is `.ci/run` on a clean clone on 2026-12-24, which runs `signoff run` on
+signoff/terpico.toml and signoff/tap_string.toml. Sign-off ends SIGNOFF OPEN, because the rows
+listed under Limits are not met.
+
+## Block diagram
+
+```
+ vdd ──┬──────────────────────────┐
+       │ current_source            │
+ ctrl ─┤ native units, CTRL[4:0]   │            vdd_trim  ibias  trim_en
+       │                           │                 │      │      │
+       └── core ──┬── diode_stack  │             ┌───┴──────┴──────┴──┐
+                  │   (2 x pfet)   │   tap_mux   │  readout_buffer    │
+                  └── tap_string ──┼── n0..n63 ──┤  vref ──►(+)       ├── vbuf
+                      128 units    │   SEL[5:0]  │  unity-gain Miller │
+                      to vss       │      │      └────────────────────┘
+                                   │     tap ── startup_assist ── vref ── 2 pF cap_mim_m3_1 ── vss
+```
+
+The start-up assist copies the selected tap onto vref for a few seconds after power-up, then
+isolates itself. The 2 pF MIM capacitor on vref is inside the macro.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| vdd | supply | | core supply, 0.6 to 1.8 V |
+| vss | ground | | ground and substrate |
+| vref | output | vdd | reference, 2 pF on chip, at most 1 pF outside, no DC load |
+| ctrl[4:0] | input | vdd | TC trim code, static, a 1 adds current |
+| sel[5:0] | input | vdd | level trim code, static, 63 selects the core node |
+| trim_en | input | vdd_trim | readout buffer enable, active high |
+| vdd_trim | supply | | 1.8 V ±10 % on the tester, 0 V in the application |
+| ibias | input | vdd_trim | 1 uA drawn out of the pin by the tester |
+| vbuf | output | vdd_trim | buffer output to the tester, at most 20 pF |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| vdd | 0.6 to 1.8 V |
+| junction temperature | 0 to 70 C |
+| vref load | at most 1 pF, no DC path (a gate) |
+| vdd_trim, trim_en, ibias | 0 V in the application |
+| vdd_trim on the tester | 1.62 to 1.98 V |
+| ibias on the tester | 1 uA out of the pin |
+| ctrl, sel | static, driven from the vdd domain, 0 or vdd |
+
+The process corners judged are tt (0.6 V, 25 C), ss_cold (0.6 V, 0 C, high R and C) and ff_hot
+(1.8 V, 70 C, low R and C). Rows that name a supply or temperature override the corner's own.
+
+## Characteristics
+
+Each row of the specification at each corner, from the CI run. A row that the specification sets
+at one corner only is marked "not judged" at the others.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| power, 0.6 V, 25 C, buffer off, trimmed | at most 300 pW | 134.7 pW | not judged | not judged | schematic |
+| output max minus min after TC trim, 0 to 70 C, 0.6 V | at most 6 mV | 1.16 mV | 3.16 mV | 0.38 mV | schematic |
+| yield, 40 mismatch parts trimmed through the buffer | at least 38 of 40 | not judged | 40 of 40 | 40 of 40 | schematic |
+| line sensitivity, 0.6 to 1.8 V, 25 C | at most 1 %/V | 0.41 %/V | 0.22 %/V | 0.51 %/V | schematic |
+| PSRR at 10 Hz, worst of nine code pairs | at least 30 dB | 32.9 dB | 42.0 dB | 53.1 dB | schematic |
+| start-up to 5 %, 1 ms ramp to 0.6 V, 1 pF, SEL 0 | at most 15 s | not judged | 2.43 s | not judged | schematic |
+| buffer phase margin into 20 pF | at least 55 deg | 66.2 deg | 69.4 deg | 62.6 deg | schematic |
+| buffer offset sigma, 250 mV input, 40 parts | at most 1.5 mV | 0.75 mV | not judged | not judged | schematic |
+| string current over core current, 70 C | at most 0.1 | not judged | not judged | 0.077 | schematic |
+| trimmed output at 25 C, nominal part | within 2 mV | 1.27 mV | not judged | not judged | schematic |
+| worst error from 250 mV after trim, 0 to 70 C, nominal part | at most 10 mV | 2.24 mV | 2.47 mV | 0.53 mV | schematic |
+| model against transistors, 0 to 70 C, nine CTRL and SEL pairs | within 1 mV | 0.13 mV | 0.67 mV | 0.38 mV | model against schematic |
+| output noise, 0.1 Hz to 1 kHz, worst of nine code pairs (stretch) | at most 80 uV rms | 40.6 uV | 18.8 uV | 35.8 uV | schematic, .noise |
+| max minus min after trim (stretch) | at most 3 mV | 1.16 mV | 3.16 mV (missed) | 0.38 mV | schematic |
+
+The string's own row (signoff/tap_string.toml, extracted): the worst tap against ideal division
+at 70 C is 0.31, 3.66 and 0.04 uV at tt, ss_cold and ff_hot against at most 1450 uV.
+
+The nominal part trims to CTRL 12 and SEL 20 at tt, CTRL 22 and SEL 5 at ss_cold and CTRL 8 and
+SEL 38 at ff_hot (trim bench, read through the buffer). The supply bench trims the part by the
+same rule read at vref inside its deck and lands on CTRL 21 and SEL 5 at ss_cold, and on the
+trim bench's codes at tt and ff_hot. The PSRR and noise rows take the worst of CTRL 0, 16 and 31
+against SEL 0, 32 and 63.
+
+## Supply current
+
+Current drawn from vdd by the nominal part at its trimmed codes, buffer off (vdd_trim at 0 V),
+from the supply bench of the CI run (schematic). Most of it is the native source's current,
+which follows the native's subthreshold current with temperature and process.
+
+| temperature | tt, 0.6 V | tt, 1.8 V | ss, 0.6 V | ss, 1.8 V | ff, 0.6 V | ff, 1.8 V |
+|---|---|---|---|---|---|---|
+| 0 C | 48 pA | 55 pA | 12 pA | 20 pA | 203 pA | 212 pA |
+| 10 C | 92 pA | 100 pA | 24 pA | 32 pA | 363 pA | 375 pA |
+| 20 C | 169 pA | 178 pA | 46 pA | 55 pA | 620 pA | 637 pA |
+| 30 C | 295 pA | 307 pA | 86 pA | 96 pA | 1019 pA | 1043 pA |
+| 40 C | 497 pA | 512 pA | 153 pA | 165 pA | 1617 pA | 1653 pA |
+| 50 C | 807 pA | 828 pA | 263 pA | 277 pA | 2489 pA | 2540 pA |
+| 60 C | 1269 pA | 1299 pA | 436 pA | 453 pA | 3726 pA | 3797 pA |
+| 70 C | 1941 pA | 1983 pA | 700 pA | 723 pA | 5436 pA | 5536 pA |
+
+At tt and 25 C the macro draws 224 pA (134.7 pW at 0.6 V, trim bench). At ff and 70 C it draws
+5.4 nA at 0.6 V, 24 times as much, and 10 nW at 1.8 V. Integrators who budget the sleep domain
+must take the hot, fast figure, not the 25 C one.
+
+## Trim
+
+The tester trims each part in two steps through the readout buffer, with vdd at 0.6 V, vdd_trim
+at 1.8 V, trim_en high and 1 uA drawn out of ibias.
+
+1. TC step. Set SEL to 32. At 25 C and at 65 C read vbuf for every CTRL code from 0 to 31. Keep
+   the CTRL code with the smallest difference between the two readings. A tie goes to the code
+   nearer 16, and a tie at equal distance to the lower code.
+2. Level step. At 25 C, with that CTRL, take the SEL code whose reading is nearest 250 mV. A tie
+   goes to the lower code.
+3. Program both codes, bring trim_en low and remove vdd_trim and ibias.
+
+The tester must wait 10 s after every change of CTRL, SEL, temperature or trim_en before it
+reads vbuf. vref settles through the selected tap, and a slow part at 25 C needs 7.8 s after
+trim_en rises and 8.0 s after SEL steps from 32 to 16 to come within 0.1 mV (settle bench,
+ss, 25 C, CI run, schematic). A shorter wait leaves the 25 C readings lagging, which pushes the
+TC step toward an end code. The buffer's offset cancels in the TC step and adds to the level
+step (0.75 mV sigma).
+
+The rule is in terpico/trim.py, and `make codes CSV=sweep.csv TARGET_MV=250` applies it to a
+table of tester readings (header `temperature_c,ctrl,sel,mv`). The trim of a part takes 35 to 55
+s of one core in simulation.
+
+## Model
+
+models/terpico.va is a Verilog-A model for OpenVAF with the macro's pins, continuous in time. It
+holds the native source's current against temperature, body bias and CTRL, the two-diode stack,
+the string's division with each node's n-well and mux leakage, the mux selection, the output
+capacitance and the buffer's offset. Its parameters are fitted at each corner by the model bench
+(benches/model.py) from block benches of the source, the stack, the string, one n-well junction
+and the string with the mux hung from a forced core node. The instance parameter `seed` draws a
+mismatch part (0 is the nominal part) with the spreads set by the model card.
+
+The model row compares the model with the transistors from 0 to 70 C at CTRL 0, 16 and 31
+against SEL 0, 32 and 63 at 0.6 V. Its worst difference is 0.13 mV at tt, 0.67 mV at ss_cold and
+0.38 mV at ff_hot (CI run, model against schematic).
+
+## Population
+
+POPULATION
+
+## Curves
+
+The curves come from `make plots` (runs kept under build/plots, drawn by doc/plots/datasheet.py)
+and `make population` (doc/plots/population.py). The CI run and the plot runs use the same
+netlists and benches.
+
+![Trimmed vref from 0 to 70 C](plots/vref_trimmed.png)
+
+vref of the nominal part at its trimmed codes at the three corners, 0.6 V (trim bench, schematic).
+
+![Core voltage against temperature](plots/core_ctrl.png)
+
+Core voltage from 0 to 70 C for five CTRL codes at each corner (core bench, schematic). CTRL
+turns the core's slope from negative to positive, and the trim picks the code between.
+
+![vref against SEL](plots/vref_sel.png)
+
+vref against SEL at CTRL 12, tt, at 0, 25 and 70 C (model fitted at tt).
+
+![PSRR against frequency](plots/psrr.png)
+
+PSRR at vref at CTRL 16 and SEL 32 (psrr bench, schematic).
+
+![Output noise density](plots/noise.png)
+
+Output noise density at vref at CTRL 16 and SEL 32 (noise bench, .noise, schematic).
+
+![Start-up at ss, 0 C](plots/startup.png)
+
+vref after a 1 ms ramp to 0.6 V at ss, 0 C, CTRL 31, SEL 0, 1 pF outside (startup bench,
+schematic).
+
+![Trimmed model parts](plots/population.png)
+
+Worst error of the trimmed model parts at the three corners (make population, model).
+
+![Tap string layout](tap_string_layout.png)
+
+The drawn tap string, 388 um by 2.24 um (layout/plot.py).
+
+## Limits
+
+The design misses these cases. Each stays listed in signoff/pending.
+
+- Skewed corners. At the kit's sf corner the core has no TC zero within the CTRL range, and the
+  trimmed part shows 28.5 mV max minus min and 99.9 mV worst error. At fs the core's TC zero lies
+  at 67 mV and the worst error is 190 mV. The native nMOS and the lvt pMOS thresholds move in
+  opposite directions there, and a native source cannot follow the pMOS shift (trim bench, sf
+  and fs added to a copy of the configuration, schematic, doc/notes/skew-corners.md). The macro
+  is specified at tt, ss and ff only.
+- Doubled junction leakage. With the string n-well leakage doubled the trimmed nominal part's
+  worst error at ss_cold is 12.6 mV, and with the mux p+ junction leakage doubled it is 12.3 mV,
+  against 10 mV (0.53 mV at ff_hot in both cases, CI run, schematic). At ss, 70 C the n-wells
+  leak 30.1 % of the string current and the mux p+ junctions push 66.5 % into the taps, so the
+  part depends on the kit's junction model at the hot end.
+- Mux selection at 1.8 V. At SEL 0 with the ss core at CTRL 0, 1.8 V, the mux output differs
+  from its tap by 2315 uV against 1450 uV, because the pMOS wells on vdd back-bias the low taps.
+- Tap steps. Over 20 mismatch parts at ss_cold the largest tap step is 1.93 to 3.49 times the
+  mean step against 1.4. A larger unit would break the string share or the n-well leakage.
+- Start-up assist after release draws 1.67 pA at ff, 70 C, 1.8 V, against 1 pA (0.027 pA at tt).
+- Start-up at 1.8 V. A 1 ms ramp to 1.8 V at ss, 0 C takes 71.4 s to settle at SEL 0 and
+  25.5 s at SEL 32, and a dip from 1.8 V to 0.3 V leaves SEL 0 outside 5 % for 46.1 s (recorded
+  runs, schematic, doc/notes/corner-crossings.md and doc/notes/startup-assist.md). At 0.6 V the
+  start-up row is met.
+- SEL range. The nominal part trims to SEL 5 at ss_cold and SEL 38 at ff_hot, so the slow corner
+  has little SEL margin. One ss_cold part of a second mismatch draw ran out at SEL 0 (10.07 mV,
+  doc/notes/yield-draws.md).
+- The post-trim stretch row (3 mV) is missed at ss_cold with 3.16 mV.
