@@ -52,9 +52,12 @@ population: netlists layout
 	$(PYTHON) doc/plots/population.py build/population
 
 # DATASHEET PLOTS
-# Each plot is drawn from the run named beside it; the runs are kept under build/plots.
+# Each plot is drawn from the run named beside it; the runs are kept under build/plots. The trim
+# run's status is ignored because signoff sim judges every row at every corner it is given, and
+# the power row, set at tt only, is missed at ff_hot. doc/plots/datasheet.py fails on a missing,
+# short or unreadable file from any run.
 plots: netlists layout
-	signoff sim signoff/terpico.toml trim --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/trim
+	-signoff sim signoff/terpico.toml trim --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/trim
 	signoff sim signoff/terpico.toml core --corner tt,ss_cold,ff_hot --at vdd=0.6 --samples 0 --out build/plots/core
 	signoff sim signoff/terpico.toml psrr --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/psrr
 	signoff sim signoff/terpico.toml noise --corner tt,ss_cold,ff_hot --samples 0 --out build/plots/noise

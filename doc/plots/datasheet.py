@@ -37,6 +37,14 @@ def columns(path):
     return xs, ys
 
 
+def covering(rows, what):
+    """Rows of a curve file that reach both ends of 0 to 70 C."""
+    temperatures = [float(row["temperature_c"]) for row in rows]
+    if not temperatures or min(temperatures) > 0.0 or max(temperatures) < 70.0:
+        raise SystemExit(f"{what}: the curve does not span 0 to 70 C")
+    return rows
+
+
 def save(figure, name, source):
     figure.text(0.99, 0.01, source, ha="right", va="bottom", fontsize=6, color="grey")
     figure.tight_layout()
@@ -47,7 +55,7 @@ def save(figure, name, source):
 def trimmed_vref():
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
-        rows = list(csv.DictReader(open(run_folder("trim", corner) / "vref_curve.csv")))
+        rows = covering(list(csv.DictReader(open(run_folder("trim", corner) / "vref_curve.csv"))), f"trim at {corner}")
         axes.plot([float(row["temperature_c"]) for row in rows], [float(row["vref_mv"]) for row in rows],
                   marker="o", markersize=3, color=COLOURS[corner], label=corner)
     axes.axhspan(240, 260, color="grey", alpha=0.12, label="250 mV ± 10 mV")
@@ -62,7 +70,8 @@ def core_against_temperature():
     for axes, corner in zip(panels, CORNERS):
         rows = list(csv.DictReader(open(run_folder("core", corner) / "core_curve.csv")))
         for code in (0, 8, 16, 24, 31):
-            points = sorted((float(row["temperature_c"]), float(row["vcore_mv"])) for row in rows if int(row["ctrl"]) == code)
+            chosen = covering([row for row in rows if int(row["ctrl"]) == code], f"core at {corner}, CTRL {code}")
+            points = sorted((float(row["temperature_c"]), float(row["vcore_mv"])) for row in chosen)
             axes.plot(*zip(*points), marker="o", markersize=3, label=f"CTRL {code}")
         axes.set(xlabel="temperature (C)", title=corner)
     panels[0].set_ylabel("core voltage (mV)")

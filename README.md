@@ -50,7 +50,7 @@ The string's own row comes from `signoff run signoff/tap_string.toml` in the sam
 | string current over core current, 70 C | at most 0.1 | 0.077 | ff_hot | met |
 | trimmed output at 25 C | within 2 mV | 1.27 mV | tt | met |
 | worst error from 250 mV after trim, 0 to 70 C | at most 10 mV | 2.24, 2.47, 0.53 mV | tt, ss_cold, ff_hot | met |
-| model against the transistors | within 1 mV | no model yet | | pending |
+| model against the transistors, nine CTRL and SEL pairs, 0 to 70 C | within 1 mV | 0.13, 0.67, 0.38 mV (model against schematic) | tt, ss_cold, ff_hot | met |
 | output noise, 0.1 Hz to 1 kHz, worst of nine code pairs (stretch) | at most 80 uV rms | 40.6, 18.8, 35.8 uV | tt, ss_cold, ff_hot | met |
 | max minus min after trim (stretch) | at most 3 mV | 3.16 mV | ss_cold | missed |
 
@@ -81,6 +81,10 @@ Other figures of the same run:
 - The drawn string is 388 um by 2.24 um (868.7 um2), with 120.9 fF of wiring capacitance.
 - A trimmed part takes 35 to 55 s of one core.
 
+The datasheet (doc/datasheet.md) repeats these figures with the supply current from 0 to 70 C
+and the curves of `make plots`. `make population` trimmed 1,000 model parts at each corner
+(doc/population.md): 993 of 1,000 within 10 mV at ss_cold, every part at tt and ff_hot.
+
 Recorded runs outside CI, all on the same blocks: the yield on two more mismatch draws
 (doc/notes/yield-draws.md, 39 of 40 on one ss_cold draw), supply ramps and dips
 (doc/notes/startup-assist.md) and the corner crossings (doc/notes/corner-crossings.md).
@@ -109,6 +113,7 @@ Recorded runs outside CI, all on the same blocks: the yield on two more mismatch
 | circuits/tap_mux.spice | 126 pfet_01v8_lvt pass gates in six levels with dummy gates between them, six select inverters. Written by circuits/tap_mux.py |
 | circuits/startup_assist.spice | timer (0.4 pF MIM charged by an lvt device at VSG = 0), detector and latch, pMOS follower at VSG = 0 (W 40 um, L 1 um), its gate parked at vdd after release, and the two switches between tap, copy and vref |
 | circuits/readout_buffer.spice | PMOS-input two-stage Miller amplifier as a follower, biased from ibias, gated by trim_en |
+| models/terpico.va | Verilog-A model of the whole macro for OpenVAF, continuous in time: the native source against temperature, body bias and CTRL, the two-diode stack, the string's division with each node's leakage, the mux selection, the output capacitance and the buffer's offset. Its parameters are fitted at each corner by the model bench, and the instance parameter `seed` draws a mismatch part |
 | circuits/terpico.spice | top level: the leaves, the 2 pF output MIM, the 128 string n-well junctions (the kit's ps2nw model, sized from the drawn wells) and the wire loads of the core node and vref. Written by circuits/terpico.py |
 
 The drawn string (doc/tap_string_layout.png, made by layout/plot.py):

@@ -158,7 +158,18 @@ against SEL 0, 32 and 63 at 0.6 V. Its worst difference is 0.13 mV at tt, 0.67 m
 
 ## Population
 
-POPULATION
+`make population` trims 1,000 model parts at each corner with the tester's rule, with mismatch
+spreads taken from transistor runs of the blocks (doc/population.md, run of 2026-12-24, model).
+
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| parts within 10 mV, 0 to 70 C | 993 of 1,000 | 1,000 of 1,000 | 1,000 of 1,000 |
+| worst error, median and 99th percentile | 3.76 and 9.24 mV | 1.57 and 3.95 mV | 1.09 and 3.16 mV |
+| CTRL codes used | 12 to 31 | 8 to 17 | 6 to 10 |
+| SEL codes used | 0 to 17 | 10 to 29 | 28 to 46 |
+
+The seven misses at ss_cold all run out of SEL at code 0. The transistor yield on 40 parts is 40
+of 40 at ss_cold and ff_hot in the CI run, and 39 of 40 on one of two more ss_cold draws.
 
 ## Curves
 
