@@ -100,25 +100,33 @@ def vref_against_sel():
     save(figure, "vref_sel.png", "model fitted at tt; make plots, build/plots/model")
 
 
-def rejection():
+def corner_curves(bench, file, draw, scale, labels, name, source):
+    """One curve a corner from a two-column wrdata file of each corner's run."""
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
-        xs, ys = columns(run_folder("psrr", corner) / "psrr_ctrl16_sel32.txt")
-        axes.semilogx(xs, ys, color=COLOURS[corner], label=corner)
-    axes.axhline(30, color="grey", linewidth=0.6)
-    axes.set(xlabel="frequency (Hz)", ylabel="PSRR (dB)", title="PSRR at vref, CTRL 16, SEL 32")
+        xs, ys = columns(run_folder(bench, corner) / file)
+        getattr(axes, draw)(xs, [value * scale for value in ys], color=COLOURS[corner], label=corner)
+    axes.set(**labels)
     axes.legend(fontsize=7)
-    save(figure, "psrr.png", "schematic blocks, extracted string; make plots, build/plots/psrr")
+    return figure, axes, name, source
+
+
+def rejection():
+    figure, axes, name, source = corner_curves(
+        "psrr", "psrr_ctrl16_sel32.txt", "semilogx", 1.0,
+        {"xlabel": "frequency (Hz)", "ylabel": "PSRR (dB)", "title": "PSRR at vref, CTRL 16, SEL 32"},
+        "psrr.png", "schematic blocks, extracted string; make plots, build/plots/psrr")
+    axes.axhline(30, color="grey", linewidth=0.6)
+    save(figure, name, source)
 
 
 def noise_density():
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    for corner in CORNERS:
-        xs, ys = columns(run_folder("noise", corner) / "noise_ctrl16_sel32.txt")
-        axes.loglog(xs, [value * 1e6 for value in ys], color=COLOURS[corner], label=corner)
-    axes.set(xlabel="frequency (Hz)", ylabel="output noise (uV/rtHz)", title="Noise density at vref, CTRL 16, SEL 32")
-    axes.legend(fontsize=7)
-    save(figure, "noise.png", "schematic blocks, extracted string, .noise; make plots, build/plots/noise")
+    figure, _, name, source = corner_curves(
+        "noise", "noise_ctrl16_sel32.txt", "loglog", 1e6,
+        {"xlabel": "frequency (Hz)", "ylabel": "output noise (uV/rtHz)",
+         "title": "Noise density at vref, CTRL 16, SEL 32"},
+        "noise.png", "schematic blocks, extracted string, .noise; make plots, build/plots/noise")
+    save(figure, name, source)
 
 
 def start_up():
