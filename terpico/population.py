@@ -109,7 +109,7 @@ def trim_part(session, seed, vtrim):
 
 def run_corner(build, corner, parts, vdd, vtrim):
     parameters, spreads, counts = corner_parameters(build, corner)
-    folder = Path(build, "parts", corner).resolve()
+    folder = Path(build, "parts", corner)
     library = Path(build, "terpico.osdi").resolve()
     session = Session(deck(parameters, vdd, vtrim), folder, "population", init=[f"osdi {library}"])
     results = []

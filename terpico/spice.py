@@ -97,7 +97,7 @@ class Session:
     checked for errors and convergence fallbacks, so a failed point can never pass as an old one."""
 
     def __init__(self, deck, folder, name="session", init=()):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()     # ngspice runs inside it, so the deck path must not be relative
         self.folder.mkdir(parents=True, exist_ok=True)
         self.deck = self.folder / f"{name}.sp"
         self.deck.write_text(deck)

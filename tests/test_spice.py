@@ -24,6 +24,13 @@ def test_known_divider(tmp_path):
     session.close()
 
 
+def test_relative_folder_loads_the_deck(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    session = Session(DIVIDER, "runs/relative")
+    assert session.op({"middle": "v(middle)"})["middle"] == pytest.approx(0.25, abs=1e-12)
+    session.close()
+
+
 def test_two_probes_are_not_swapped(tmp_path):
     session = Session(DIVIDER, tmp_path)
     values = session.op({"top": "v(top)", "middle": "v(middle)"})

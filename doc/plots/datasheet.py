@@ -18,8 +18,9 @@ COLOURS = {"ss_cold": "tab:blue", "tt": "tab:green", "ff_hot": "tab:red"}
 
 
 def run_folder(bench, corner):
+    # the corner's own run, without mismatch samples or rows run at other codes
     folders = [folder for folder in sorted((RUNS / bench / "spec" / bench).glob(f"{corner}*"))
-               if "_sample_" not in folder.name]
+               if folder.name == corner or folder.name.startswith((f"{corner}_vdd_", f"{corner}_temp_"))]
     if len(folders) != 1:
         raise SystemExit(f"expected one {bench} run at {corner} under {RUNS / bench}, found {len(folders)}")
     return folders[0]
