@@ -33,7 +33,7 @@ extraction. Several rows are still missed; they are listed below and in `signoff
 ## Results
 
 The figures come from `signoff run signoff/terpico.toml` as `.ci/run` ran it on a clean clone on
-2026-12-24 (wall time 631 s). The blocks are transistor netlists with junction areas and
+2026-12-24 at commit 8ec6575 (wall time 1305 s). The blocks are transistor netlists with junction areas and
 estimated wire loads (schematic), and the tap string is its extracted layout, capacitance only.
 The string's own row comes from `signoff run signoff/tap_string.toml` in the same run.
 

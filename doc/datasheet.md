@@ -16,7 +16,7 @@ Every figure below names the run that made it and says where it comes from:
 - extracted: the drawn tap string alone, from its extraction;
 - model: the Verilog-A model in models/terpico.va with parameters fitted at the corner.
 
-The CI run is `.ci/run` on a clean clone on 2026-12-24, which runs `signoff run` on
+The CI run is `.ci/run` on a clean clone of commit 8ec6575 on 2026-12-24 (1305 s), which runs `signoff run` on
 signoff/terpico.toml and signoff/tap_string.toml. Sign-off ends SIGNOFF OPEN, because the rows
 listed under Limits are not met.
 
