@@ -9,13 +9,12 @@ import time
 
 from terpico import blocks
 from terpico import model as equations
-from terpico.bench import ROOT, Macro, run
+from terpico.bench import ROOT, Macro, model_card, model_deck, run
 from terpico.spice import Session, SimulationError, child_cpu_seconds, corner_value, signoff_inputs
 
 PAIRS = [(ctrl, sel) for ctrl in (0, 16, 31) for sel in (0, 32, 63)]
 CHECK_START, CHECK_STOP, CHECK_STEP = 0.0, 70.0, 10.0
 VREF = {"vref": "v(vref)"}
-PINS = "vdd 0 vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel4 sel5 trim_en ibias vdd_trim"
 
 
 def fit(folder, vdd):
@@ -35,12 +34,6 @@ def fit(folder, vdd):
     return parameters, residuals
 
 
-def model_card(parameters, name="terpico_fit"):
-    """An ngspice .model line for the compiled Verilog-A module."""
-    values = " ".join(f"{key}={value:.12g}" for key, value in sorted(parameters.items()))
-    return f".model {name} terpico {values}"
-
-
 def compile_model(folder):
     library = folder / "terpico.osdi"
     result = subprocess.run(["openvaf", str(ROOT / "models" / "terpico.va"), "-o", str(library)],
@@ -48,16 +41,6 @@ def compile_model(folder):
     if result.returncode != 0 or not library.is_file():
         raise SimulationError(f"openvaf failed: {result.stdout[-400:]} {result.stderr[-400:]}")
     return library
-
-
-def model_deck(card, ctrl_code, sel_code):
-    """The model on the same pins and sources as the macro's fixture, buffer off."""
-    fixture = (ROOT / "benches" / "fixture.spice").read_text()
-    fixture = fixture.replace(".include circuits/terpico.spice\n", "")
-    fixture = fixture.replace(f"Xdut {PINS} terpico", f"Ndut {PINS} terpico_fit")
-    return "\n".join(["* Terpico model", card, f".param ctrl_code={ctrl_code} sel_code={sel_code} trim=0",
-                      f".param vdd={corner_value('VDD')} vtrim={corner_value('VTRIM')}",
-                      "Vsupply vdd 0 {vdd}", fixture, ".end", ""])
 
 
 def sweep_pairs(session, set_code):
@@ -76,12 +59,13 @@ def main():
     _, _, folder = signoff_inputs()
     vdd = corner_value("VDD")
     parameters, residuals = fit(folder, vdd)
-    card = model_card(parameters)
+    card = model_card(parameters, "terpico_fit")
     (folder / "terpico_fit.model").write_text(card + "\n")
     library = compile_model(folder)
 
     # MODEL
-    session = Session(model_deck(card, 0, 0), folder, "model", init=[f"osdi {library}"])
+    deck = model_deck(card, "terpico_fit", 0, 0, 0, vdd, corner_value("VTRIM"))
+    session = Session(deck, folder, "model", init=[f"osdi {library}"])
     model = sweep_pairs(session, lambda pin, code: session.alter(f"v{pin}_code", code))
     session.close()
 

@@ -11,7 +11,6 @@ TEMPERATURES = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0]
 CORE_VOLTAGES = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55]
 SOURCE_SUPPLIES = [0.6, 1.2, 1.8]
 STACK_CURRENTS = [3e-12 * 1.6 ** step for step in range(20)]     # 3 pA to 22 nA
-MUX_CORES = [0.30, 0.40, 0.50]
 
 
 def _deck(title, body):
@@ -26,6 +25,13 @@ def _code_drivers(pin, bits, level_source):
         lines.append(f"B{pin}{bit} {pin}{bit} 0 v = v({level_source}) * (floor((v({pin}_level) + 0.5) / {1 << bit})"
                      f" - 2 * floor((v({pin}_level) + 0.5) / {2 << bit}))")
     return lines
+
+
+def _string_nodes():
+    """The string's node names and a nodeset at the exact division of the parameter vcore."""
+    nodes = " ".join(f"n{k}" for k in range(TAPS))
+    nodeset = " ".join(f"v(n{k})={{vcore*{TAPS - k}/{TAPS}}}" for k in range(1, TAPS))
+    return nodes, f".nodeset {nodeset}"
 
 
 def well_junction():
@@ -77,10 +83,8 @@ def stack():
 def string():
     """Current into the top and out of the bottom of the drawn string, without its n-wells:
     {(vcore, celsius): (top, bottom)}."""
-    nodes = " ".join(f"n{k}" for k in range(TAPS))
-    nodeset = " ".join(f"v(n{k})={{vcore*{TAPS - k}/{TAPS}}}" for k in range(1, TAPS))
-    body = [".param vcore=0.4", "Vtop n0 0 {vcore}", "Vbottom bottom 0 0",
-            f".nodeset {nodeset}",
+    nodes, nodeset = _string_nodes()
+    body = [".param vcore=0.4", "Vtop n0 0 {vcore}", "Vbottom bottom 0 0", nodeset,
             f"Xstring {nodes} bottom tap_string"]
     session = Session(_deck("model: tap string", body), signoff_inputs()[2], "block_string")
     readings = {}
@@ -110,37 +114,6 @@ def nwell():
     return readings
 
 
-# MUX
-def mux(vdd=0.6):
-    """Current drawn out of each tap by the mux and what hangs on its output (the assist, the
-    buffer's input with the buffer off and the output capacitors), the taps forced at the ideal
-    division of a core voltage: {(vcore, celsius): [64 codes][64 taps]}."""
-    nodes = " ".join(f"n{k}" for k in range(MUX_TAPS))
-    body = [f"Vsupply vdd 0 {vdd}", ".param vcore=0.4", "Vcore core 0 {vcore}"]
-    for k in range(MUX_TAPS):
-        body += [f"E{k} s{k} 0 core 0 {(TAPS - k) / TAPS:.10g}", f"Vm{k} s{k} n{k} 0"]
-    body += [*_code_drivers("sel", 6, "vdd"),
-             f"Xmux {nodes} sel0 sel1 sel2 sel3 sel4 sel5 tap vdd 0 tap_mux",
-             "Xassist tap vref vdd 0 startup_assist",
-             "Xbuffer vref vbuf 0 0 0 0 readout_buffer",
-             "XCout0 vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",
-             "XCout1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3"]
-    session = Session(_deck("model: tap mux", body), signoff_inputs()[2], "block_mux")
-    probes = {f"tap{k}": f"i(vm{k})" for k in range(MUX_TAPS)}
-    probes["output"] = "v(vref)"
-    readings = {}
-    for celsius in TEMPERATURES:
-        session.temperature(celsius)
-        for vcore in MUX_CORES:
-            session.alter("vcore", vcore)
-            sweep = session.sweep_table("vsel_code", 0, 63, 1, probes)
-            readings[vcore, celsius] = {"taps": [[sweep[f"tap{k}"][code] for k in range(MUX_TAPS)]
-                                                 for code in range(64)],
-                                        "output": sweep["output"]}
-    session.close()
-    return readings
-
-
 # DIVIDER
 DIVIDER_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 # Cores near vdd at 0.6 V turn the off pass devices partly on, which no leakage term follows;
@@ -152,10 +125,9 @@ def divider(vdd=0.6, codes=DIVIDER_CODES):
     """The string with its n-well junctions, the mux and what hangs on its output, hung from a
     forced core node: vref at the chosen SEL codes, {(vcore, celsius): [volts per code]}."""
     model, area, perimeter = well_junction()
-    nodes = " ".join(f"n{k}" for k in range(TAPS))
+    nodes, nodeset = _string_nodes()
     mux_nodes = " ".join(f"n{k}" for k in range(MUX_TAPS))
-    nodeset = " ".join(f"v(n{k})={{vcore*{TAPS - k}/{TAPS}}}" for k in range(1, TAPS))
-    body = [f"Vsupply vdd 0 {vdd}", ".param vcore=0.4", "Vcore n0 0 {vcore}", f".nodeset {nodeset}",
+    body = [f"Vsupply vdd 0 {vdd}", ".param vcore=0.4", "Vcore n0 0 {vcore}", nodeset,
             f"Xstring {nodes} 0 tap_string"]
     body += [f"Dwell{k} 0 n{k} {model} area={area} pj={perimeter}" for k in range(TAPS)]
     body += [*_code_drivers("sel", 6, "vdd"),

@@ -66,21 +66,9 @@ def unit_source_current(p, vcore, vdd, celsius):
     return math.exp(log_current) * float(saturation(vdd - vcore, celsius))
 
 
-def source_current(p, ctrl, vcore, vdd, celsius, units=None):
-    """Base units and the CTRL groups; units holds each unit's own factor for a mismatch part."""
-    if units is None:
-        count = BASE_UNITS + ctrl
-    else:
-        count = sum(factor for index, factor in enumerate(units) if unit_enabled(index, ctrl))
-    return count * unit_source_current(p, vcore, vdd, celsius)
-
-
-def unit_enabled(index, ctrl):
-    """Units 0 to 3 are the base group; then group b holds 2^b units, switched by bit b."""
-    if index < BASE_UNITS:
-        return True
-    bit = (index - BASE_UNITS + 1).bit_length() - 1
-    return bool(ctrl >> bit & 1)
+def source_current(p, ctrl, vcore, vdd, celsius):
+    """Four base units and the CTRL groups, 2^b units under bit b."""
+    return (BASE_UNITS + ctrl) * unit_source_current(p, vcore, vdd, celsius)
 
 
 def stack_current(p, vcore, celsius):
@@ -142,51 +130,17 @@ def node_leakage(p, tap, selected, vdd, volts, celsius):
     return drawn
 
 
-def divider(p, vcore, selected, vdd, celsius, units=None):
-    """Selected tap voltage and the current drawn from the core. The units divide the core in
-    proportion to their resistances, and the leakage at each node bends the division by the
-    chain's response to a current there, taken with the unit's incremental conductance."""
-    factors = np.ones(TAPS) if units is None else np.asarray(units, dtype=float)
-    volts = vcore / TAPS
-    chord = unit_current(p, volts, celsius) / volts
-    incremental = unit_conductance(p, volts, celsius)
-    resistance = np.concatenate([[0.0], np.cumsum(1.0 / factors)])     # in units of 1/g
-    total = resistance[-1]
-    ideal = vcore * (1.0 - resistance[:TAPS] / total)
+def divider(p, vcore, selected, vdd, celsius):
+    """Selected tap voltage. The identical units divide the core exactly, and the leakage at each
+    node bends the division by the chain's response to a current there, taken with the unit's
+    incremental conductance."""
+    incremental = unit_conductance(p, vcore / TAPS, celsius)
     bend = 0.0
-    drawn = vcore * chord / total
     for node in range(TAPS):
-        leak = node_leakage(p, node, selected, vdd, ideal[node], celsius)
-        near, far = sorted((resistance[node], resistance[selected]))
-        bend += leak * near * (total - far) / total
-        drawn += leak * (total - resistance[node]) / total
-    return ideal[selected] - bend / incremental, drawn
-
-
-def operating_point(p, ctrl, sel, vdd, celsius, draw=None):
-    """Core voltage where the source meets the stack and the divider, and the selected tap's
-    voltage, which vref takes at DC. draw holds a mismatch part's factors, or None."""
-    selected = MUX_TAPS - 1 - sel
-    draw = draw or {}
-    stack_offset = draw.get("stack_offset", 0.0)
-
-    def excess(vcore):
-        _, drawn = divider(p, vcore, selected, vdd, celsius, draw.get("string"))
-        return (source_current(p, ctrl, vcore, vdd, celsius, draw.get("source"))
-                - stack_current(p, vcore - stack_offset, celsius) - drawn)
-
-    low, high = 0.02, min(vdd, 1.0) - 0.002
-    if excess(low) <= 0 or excess(high) >= 0:
-        raise FitError(f"no core voltage at ctrl {ctrl}, {celsius} C")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if excess(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    vcore = 0.5 * (low + high)
-    vref, _ = divider(p, vcore, selected, vdd, celsius, draw.get("string"))
-    return vcore, vref
+        ideal = vcore * (TAPS - node) / TAPS
+        leak = node_leakage(p, node, selected, vdd, ideal, celsius)
+        bend += leak * min(node, selected) * (TAPS - max(node, selected)) / TAPS
+    return vcore * (TAPS - selected) / TAPS - bend / incremental
 
 
 # FITS

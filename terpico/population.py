@@ -8,15 +8,17 @@ import json
 import math
 import re
 import statistics
+import tomllib
 from pathlib import Path
 
 from terpico import trim
-from terpico.bench import ROOT
+from terpico.bench import ROOT, model_card, model_deck
 from terpico.model import thermal_voltage
 from terpico.spice import Session, SimulationError
 
-CORNERS = {"ss_cold": 0.0, "tt": 25.0, "ff_hot": 70.0}          # the mismatch runs' temperatures
-TRIM_SUPPLY = {"ss_cold": 1.62, "tt": 1.8, "ff_hot": 1.98}
+# each corner's temperature (where the mismatch runs are made) and trim supply
+CORNERS = {corner["name"]: (float(corner["temp"]), float(corner["params"]["vtrim"]))
+           for corner in tomllib.loads((ROOT / "signoff" / "terpico.limits.toml").read_text())["corner"]}
 SOURCE_INVERSE_SLOPE = 0.75
 WINDOW_MV = 10.0
 CHECK = (0.0, 70.0, 5.0)
@@ -47,7 +49,7 @@ def corner_parameters(build, corner):
     if len(fits) != 1:
         raise SimulationError(f"expected one model fit at {corner} under {build}/fit, found {len(fits)}")
     parameters = json.loads(fits[0].read_text())
-    vt = float(thermal_voltage(CORNERS[corner]))
+    vt = float(thermal_voltage(CORNERS[corner][0]))
     string = sample_values(Path(build, "spread"), "spread", corner, "string_log_sigma")
     source = sample_values(Path(build, "spread"), "spread", corner, "source_log_sigma")
     stack = sample_values(Path(build, "spread"), "spread", corner, "stack_log_current")
@@ -61,16 +63,6 @@ def corner_parameters(build, corner):
                "buf_offset": statistics.mean(offset) * 1e-3}
     parameters.update(spreads)
     return parameters, spreads, {"string": len(string), "stack": len(stack), "offset": len(offset)}
-
-
-def deck(parameters, corner_vdd, vtrim):
-    card = " ".join(f"{key}={value:.12g}" for key, value in sorted(parameters.items()))
-    fixture = (ROOT / "benches" / "fixture.spice").read_text().replace(".include circuits/terpico.spice\n", "")
-    pins = "vdd 0 vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel4 sel5 trim_en ibias vdd_trim"
-    fixture = fixture.replace(f"Xdut {pins} terpico", f"Ndut {pins} terpico_part seed=1")
-    return "\n".join(["* Terpico model population", f".model terpico_part terpico {card}",
-                      f".param ctrl_code=0 sel_code={trim.TC_SEL} trim=1 vdd={corner_vdd} vtrim={vtrim}",
-                      "Vsupply vdd 0 {vdd}", fixture, ".end", ""])
 
 
 def trim_part(session, seed, vtrim):
@@ -111,7 +103,8 @@ def run_corner(build, corner, parts, vdd, vtrim):
     parameters, spreads, counts = corner_parameters(build, corner)
     folder = Path(build, "parts", corner)
     library = Path(build, "terpico.osdi").resolve()
-    session = Session(deck(parameters, vdd, vtrim), folder, "population", init=[f"osdi {library}"])
+    deck = model_deck(model_card(parameters, "terpico_part"), "terpico_part", 0, trim.TC_SEL, 1, vdd, vtrim, "seed=1")
+    session = Session(deck, folder, "population", init=[f"osdi {library}"])
     results = []
     for seed in range(1, parts + 1):
         try:
@@ -159,7 +152,7 @@ def main():
     corners = arguments.corner or list(CORNERS)
     summaries = []
     for corner in corners:
-        results, spreads, counts = run_corner(arguments.build, corner, arguments.parts, 0.6, TRIM_SUPPLY[corner])
+        results, spreads, counts = run_corner(arguments.build, corner, arguments.parts, 0.6, CORNERS[corner][1])
         summaries.append(summary(corner, results, spreads, counts))
         print(json.dumps(summaries[-1], default=str))
     Path(arguments.build, "summary.json").write_text(json.dumps(summaries, indent=1, default=str))

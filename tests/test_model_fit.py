@@ -55,7 +55,7 @@ def divider_readings(parameters):
     readings = {}
     for vcore in (0.3, 0.4, 0.5):
         for celsius in TEMPERATURES:
-            readings[vcore, celsius] = [model.divider(parameters, vcore, 63 - code, 0.6, celsius)[0] for code in CODES]
+            readings[vcore, celsius] = [model.divider(parameters, vcore, 63 - code, 0.6, celsius) for code in CODES]
     return readings
 
 
@@ -144,7 +144,7 @@ def test_exact_division_without_leakage():
                   **{name: 0.0 for name in LEAKS if not name.endswith("25")}}
     parameters["well_ln_is25"] = -200.0
     for code in (0, 22, 63):
-        vref, _ = model.divider(parameters, 0.37, 63 - code, 0.6, 25.0)
+        vref = model.divider(parameters, 0.37, 63 - code, 0.6, 25.0)
         assert vref == pytest.approx(0.37 * (65 + code) / 128, abs=1e-12)
 
 

@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from terpico.bench import model_deck  # noqa: E402
 from terpico.spice import Session  # noqa: E402
 
 RUNS = Path("build/plots")
@@ -83,11 +84,7 @@ def core_against_temperature():
 def vref_against_sel():
     folder = run_folder("model", "tt")
     card = (folder / "terpico_fit.model").read_text()
-    fixture = Path("benches/fixture.spice").read_text().replace(".include circuits/terpico.spice\n", "")
-    pins = "vdd 0 vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel4 sel5 trim_en ibias vdd_trim"
-    fixture = fixture.replace(f"Xdut {pins} terpico", f"Ndut {pins} terpico_fit")
-    deck = "\n".join(["* vref against SEL", card, ".param ctrl_code=12 sel_code=0 trim=0 vdd=0.6 vtrim=1.8",
-                      "Vsupply vdd 0 {vdd}", fixture, ".end", ""])
+    deck = model_deck(card, "terpico_fit", 12, 0, 0, 0.6, 1.8)
     session = Session(deck, RUNS / "model_sel", "sel", init=[f"osdi {(folder / 'terpico.osdi').resolve()}"])
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for celsius in (0.0, 25.0, 70.0):
