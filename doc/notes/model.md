@@ -46,3 +46,9 @@ Fix: products in place of pow, the unit's current written as Is (1 - exp(-V/VT))
 Cause: the first spread bench fed the diode stack 50 pA and took the spread of its voltage. At ff, 70 C that current barely lifts the stack off its junctions' zero-bias leakage (14 mV across it), so the spread came out at 1.3 mV against 9 mV at tt and ss, and the population would have drawn ff parts with too little stack mismatch.
 
 Fix: the stack is held at 0.4 V, where the core sits, and the bench prints ln of its current and that log's slope per volt. The population draws a stack offset of sigma(ln I) over the slope (9.4 mV at ff_hot on four parts).
+
+## 8. Population and plot runs could not load their decks
+
+Cause: terpico/spice.py started ngspice inside the run folder but gave it the deck's path as the caller wrote it. `make population` and `make plots` pass folders relative to the project, so ngspice looked for build/... inside build/... and every command answered "no circuit loaded". The benches under signoff were not hit, because signoff hands them absolute folders.
+
+Fix: a Session resolves its folder first, and a test starts one from a relative folder.
