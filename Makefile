@@ -67,7 +67,7 @@ plots: netlists layout
 
 # TESTER
 codes:
-	$(PYTHON) -m terpico.codes --csv $(CSV) --target-mv $(TARGET_MV)
+	$(PYTHON) -m terpico.codes --csv $(CSV) --target-mv $(TARGET_MV) $(if $(RANGE),--range $(RANGE))
 
 # CHECKS
 test: netlists layout

@@ -3,9 +3,9 @@ import csv
 import math
 import sys
 
-from terpico.trim import TARGET_MV, TrimError, trim_from_table
+from terpico.trim import RANGES, TARGET_MV, TrimError, trim_from_table
 
-HEADER = ["temperature_c", "ctrl", "sel", "mv"]
+HEADER = ["temperature_c", "range", "ctrl", "sel", "mv"]
 
 
 class TableError(Exception):
@@ -30,7 +30,7 @@ def _integer(text, name, line):
 
 
 def read_table(path):
-    """Return the rows of a tester CSV as (temperature_C, ctrl, sel, mV)."""
+    """Return the rows of a tester CSV as (temperature_C, range, ctrl, sel, mV)."""
     try:
         with open(path, newline="", encoding="utf-8-sig") as stream:
             lines = list(csv.reader(stream))
@@ -51,9 +51,10 @@ def read_table(path):
             raise TableError(f"line {line}: {len(fields)} fields, expected {len(HEADER)}")
         rows.append((
             _number(fields[0], "temperature_c", line),
-            _integer(fields[1], "ctrl", line),
-            _integer(fields[2], "sel", line),
-            _number(fields[3], "mv", line),
+            _integer(fields[1], "range", line),
+            _integer(fields[2], "ctrl", line),
+            _integer(fields[3], "sel", line),
+            _number(fields[4], "mv", line),
         ))
     if not rows:
         raise TableError("no readings after the header")
@@ -63,19 +64,22 @@ def read_table(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m terpico.codes",
-        description="Choose the CTRL and SEL codes from a tester CSV (temperature_c,ctrl,sel,mv).",
+        description="Choose the CTRL and SEL codes from a tester CSV (temperature_c,range,ctrl,sel,mv).",
     )
     parser.add_argument("--csv", required=True, help="tester readings, one row a reading")
     parser.add_argument("--target-mv", type=float, default=TARGET_MV, help="level target in mV")
+    parser.add_argument("--range", type=int, choices=list(RANGES), dest="range_code",
+                        help="range of the level step (default: the range whose level is the target)")
     arguments = parser.parse_args(argv)
 
     try:
         rows = read_table(arguments.csv)
-        result = trim_from_table(rows, arguments.target_mv)
+        result = trim_from_table(rows, arguments.target_mv, arguments.range_code)
     except (TableError, TrimError) as error:
         print(f"terpico.codes: {arguments.csv}: {error}", file=sys.stderr)
         return 1
 
+    print(f"range = {result.range_code}")
     print(f"ctrl_code = {result.ctrl}")
     print(f"sel_code = {result.sel}")
     print(f"residual_mv = {result.residual_mv:.3f}")

@@ -4,14 +4,17 @@ import operator
 from dataclasses import dataclass
 
 # CODES AND CONDITIONS
+RANGES = range(2)
 CTRL_CODES = range(32)
 SEL_CODES = range(64)
 CTRL_CENTRE = 16
+TC_RANGE = 0
 TC_SEL = 32
 TEMP_LOW_C = 25.0
 TEMP_HIGH_C = 65.0
 TEMP_TOLERANCE_C = 0.5
-TARGET_MV = 250.0
+RANGE_TARGETS_MV = {0: 250.0, 1: 125.0}
+TARGET_MV = RANGE_TARGETS_MV[0]
 
 # Tester readings arrive as decimal text, so a tie that is exact in decimal can
 # differ by a few ulps once subtracted in binary. Differences below this are ties.
@@ -59,9 +62,9 @@ def tc_differences(low_mv, high_mv):
     differences = {}
     for ctrl in CTRL_CODES:
         if ctrl not in low_mv:
-            raise TrimError(f"no reading at {TEMP_LOW_C:g} C for ctrl {ctrl} (sel {TC_SEL})")
+            raise TrimError(f"no reading at {TEMP_LOW_C:g} C for ctrl {ctrl} (range {TC_RANGE}, sel {TC_SEL})")
         if ctrl not in high_mv:
-            raise TrimError(f"no reading at {TEMP_HIGH_C:g} C for ctrl {ctrl} (sel {TC_SEL})")
+            raise TrimError(f"no reading at {TEMP_HIGH_C:g} C for ctrl {ctrl} (range {TC_RANGE}, sel {TC_SEL})")
         low = _finite(low_mv[ctrl], f"reading at {TEMP_LOW_C:g} C for ctrl {ctrl}")
         high = _finite(high_mv[ctrl], f"reading at {TEMP_HIGH_C:g} C for ctrl {ctrl}")
         differences[ctrl] = high - low
@@ -86,8 +89,18 @@ def choose_ctrl(differences):
 
 
 # LEVEL STEP
-def choose_sel(read, target_mv=TARGET_MV):
-    """Return (sel, mV) nearest target_mv, ties to the lower code. read(sel) must rise with sel."""
+def range1_start(sel0):
+    """Range 1's first code: the string ratio puts half of range 0's tap at (63 + s0)/2."""
+    sel0 = _code(sel0, SEL_CODES, "sel")
+    return (SEL_CODES.stop - 1 + sel0) // 2
+
+
+def choose_sel(read, target_mv=TARGET_MV, start=None):
+    """Return (sel, mV) nearest target_mv, ties to the lower code. read(sel) must rise with sel.
+
+    Without a start the first code at or above the target is found by bisection. With one, the
+    search walks from it one code at a time, which reads fewer codes when the start is close.
+    """
     target = _finite(target_mv, "target")
     readings = {}
 
@@ -102,14 +115,25 @@ def choose_sel(read, target_mv=TARGET_MV):
             readings[sel] = _finite(value, f"reading for sel {sel}")
         return readings[sel]
 
-    # Bisection to the first code at or above target
-    low, high = SEL_CODES.start, SEL_CODES.stop
-    while low < high:
-        middle = (low + high) // 2
-        if reading(middle) >= target:
-            high = middle
+    first, stop = SEL_CODES.start, SEL_CODES.stop
+    if start is None:
+        # Bisection to the first code at or above target
+        low, high = first, stop
+        while low < high:
+            middle = (low + high) // 2
+            if reading(middle) >= target:
+                high = middle
+            else:
+                low = middle + 1
+    else:
+        # Walk to the first code at or above target
+        low = _code(start, SEL_CODES, "start sel")
+        if reading(low) >= target:
+            while low > first and reading(low - 1) >= target:
+                low -= 1
         else:
-            low = middle + 1
+            while low < stop and reading(low) < target:
+                low += 1
 
     # Codes on both sides
     candidates = [sel for sel in (low - 1, low) if sel in SEL_CODES]
@@ -134,48 +158,60 @@ def choose_sel(read, target_mv=TARGET_MV):
 # TABLE
 @dataclass(frozen=True)
 class TrimResult:
+    range_code: int
     ctrl: int
     sel: int
     reading_mv: float
     residual_mv: float
-    tc_mv: float                                   # 65 C minus 25 C at the chosen ctrl, sel 32
+    tc_mv: float                                   # 65 C minus 25 C at the chosen ctrl, range 0, sel 32
 
 
-def trim_from_table(rows, target_mv=TARGET_MV):
-    """Apply both trim steps to rows of (temperature_C, ctrl, sel, mV)."""
+def range_for_target(target_mv):
+    """The range whose nominal level is target_mv. Any other target needs its range named."""
     target = _finite(target_mv, "target")
+    for range_code, nominal in RANGE_TARGETS_MV.items():
+        if abs(target - nominal) <= TIE_MV:
+            return range_code
+    levels = " or ".join(f"{nominal:g} mV (range {code})" for code, nominal in RANGE_TARGETS_MV.items())
+    raise TrimError(f"target {target:g} mV is neither {levels}: name the range")
+
+
+def trim_from_table(rows, target_mv=TARGET_MV, range_code=None):
+    """Apply both trim steps to rows of (temperature_C, range, ctrl, sel, mV). The TC step reads
+    range 0 at sel 32, and the level step reads range_code, by default the target's range."""
+    target = _finite(target_mv, "target")
+    level_range = range_for_target(target) if range_code is None else _code(range_code, RANGES, "range")
 
     table = {}
     for row in rows:
-        if len(row) != 4:
-            raise TrimError(f"row {tuple(row)!r} does not hold temperature, ctrl, sel and mV")
+        if len(row) != 5:
+            raise TrimError(f"row {tuple(row)!r} does not hold temperature, range, ctrl, sel and mV")
         temperature = _temperature(row[0])
-        ctrl = _code(row[1], CTRL_CODES, "ctrl")
-        sel = _code(row[2], SEL_CODES, "sel")
-        mv = _finite(row[3], f"reading at {temperature:g} C, ctrl {ctrl}, sel {sel}")
-        key = (temperature, ctrl, sel)
+        range_of_row = _code(row[1], RANGES, "range")
+        ctrl = _code(row[2], CTRL_CODES, "ctrl")
+        sel = _code(row[3], SEL_CODES, "sel")
+        place = f"{temperature:g} C, range {range_of_row}, ctrl {ctrl}, sel {sel}"
+        mv = _finite(row[4], f"reading at {place}")
+        key = (temperature, range_of_row, ctrl, sel)
         if key in table and table[key] != mv:
-            raise TrimError(
-                f"reading at {temperature:g} C, ctrl {ctrl}, sel {sel} is given twice "
-                f"({table[key]:g} and {mv:g} mV)"
-            )
+            raise TrimError(f"reading at {place} is given twice ({table[key]:g} and {mv:g} mV)")
         table[key] = mv
 
-    low_mv = {ctrl: table[(TEMP_LOW_C, ctrl, TC_SEL)]
-              for ctrl in CTRL_CODES if (TEMP_LOW_C, ctrl, TC_SEL) in table}
-    high_mv = {ctrl: table[(TEMP_HIGH_C, ctrl, TC_SEL)]
-               for ctrl in CTRL_CODES if (TEMP_HIGH_C, ctrl, TC_SEL) in table}
-    differences = tc_differences(low_mv, high_mv)
+    def tc_readings(temperature):
+        keys = {ctrl: (temperature, TC_RANGE, ctrl, TC_SEL) for ctrl in CTRL_CODES}
+        return {ctrl: table[key] for ctrl, key in keys.items() if key in table}
+
+    differences = tc_differences(tc_readings(TEMP_LOW_C), tc_readings(TEMP_HIGH_C))
     ctrl = choose_ctrl(differences)
 
     def read(sel):
-        key = (TEMP_LOW_C, ctrl, sel)
+        key = (TEMP_LOW_C, level_range, ctrl, sel)
         if key not in table:
             raise TrimError(
-                f"no reading at {TEMP_LOW_C:g} C for ctrl {ctrl}, sel {sel}, "
+                f"no reading at {TEMP_LOW_C:g} C in range {level_range} for ctrl {ctrl}, sel {sel}, "
                 f"which the sel search needs"
             )
         return table[key]
 
     sel, reading_mv = choose_sel(read, target)
-    return TrimResult(ctrl, sel, reading_mv, reading_mv - target, differences[ctrl])
+    return TrimResult(level_range, ctrl, sel, reading_mv, reading_mv - target, differences[ctrl])

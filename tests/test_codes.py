@@ -6,23 +6,26 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-HEADER = "temperature_c,ctrl,sel,mv"
+HEADER = "temperature_c,range,ctrl,sel,mv"
 
 
 # MODEL
-# Same model as test_trim.py: ctrl 13, sel 19, residual -0.953125 mV at 250 mV.
-def vbuf(temperature, ctrl, sel):
+# Same model as test_trim.py: ctrl 13, sel 19, residual -0.953125 mV at 250 mV in range 0,
+# and sel 41, residual -0.4765625 mV at 125 mV in range 1.
+def vbuf(temperature, ctrl, sel, range_code=0):
     vcore = 360.0 + 1.5 * ctrl + 0.1 * (ctrl - 13.3) * (temperature - 25.0)
-    return vcore * (65 + sel) / 128
+    return vcore * ((65 if range_code == 0 else 1) + sel) / 128
 
 
 def model_lines(skip=()):
     lines = []
     for temperature in (25, 65):
-        for ctrl in range(32):
-            for sel in range(64):
-                if (temperature, ctrl, sel) not in skip:
-                    lines.append(f"{temperature},{ctrl},{sel},{vbuf(temperature, ctrl, sel):.6f}")
+        for range_code in (0, 1):
+            for ctrl in range(32):
+                for sel in range(64):
+                    if (temperature, range_code, ctrl, sel) not in skip:
+                        value = vbuf(temperature, ctrl, sel, range_code)
+                        lines.append(f"{temperature},{range_code},{ctrl},{sel},{value:.6f}")
     return lines
 
 
@@ -53,11 +56,32 @@ def test_model_answer(tmp_path):
     assert run.returncode == 0, run.stderr
     assert run.stderr == ""
     assert run.stdout.splitlines() == [
+        "range = 0",
         "ctrl_code = 13",
         "sel_code = 19",
         "residual_mv = -0.953",
         "tc_mv = -0.909",
     ]
+
+
+def test_range1_answer(tmp_path):
+    run = codes(write(tmp_path / "sweep.csv", model_lines()), "--target-mv", "125")
+    assert run.returncode == 0, run.stderr
+    assert run.stderr == ""
+    assert run.stdout.splitlines() == [
+        "range = 1",
+        "ctrl_code = 13",
+        "sel_code = 41",
+        "residual_mv = -0.477",
+        "tc_mv = -0.909",
+    ]
+
+
+def test_range_option_overrides_the_target_range(tmp_path):
+    path = write(tmp_path / "sweep.csv", model_lines())
+    assert codes(path, "--target-mv", "125", "--range", "1").stdout == codes(path, "--target-mv", "125").stdout
+    run = codes(path, "--target-mv", "125", "--range", "0")
+    assert run.stdout.splitlines()[:3] == ["range = 0", "ctrl_code = 13", "sel_code = 0"]
 
 
 def test_default_target_is_250(tmp_path):
@@ -66,9 +90,21 @@ def test_default_target_is_250(tmp_path):
 
 
 def test_other_target(tmp_path):
-    run = codes(write(tmp_path / "sweep.csv", model_lines()), "--target-mv", "200")
+    run = codes(write(tmp_path / "sweep.csv", model_lines()), "--target-mv", "200", "--range", "0")
     assert run.returncode == 0, run.stderr
-    assert run.stdout.splitlines()[:3] == ["ctrl_code = 13", "sel_code = 2", "residual_mv = -1.355"]
+    assert run.stdout.splitlines()[:4] == ["range = 0", "ctrl_code = 13", "sel_code = 2", "residual_mv = -1.355"]
+
+
+def test_other_target_needs_a_range(tmp_path):
+    assert_fails(codes(write(tmp_path / "sweep.csv", model_lines()), "--target-mv", "200"),
+                 "target 200 mV", "name the range")
+
+
+@pytest.mark.parametrize("value", ["2", "x", "-1"])
+def test_bad_range_option(tmp_path, value):
+    run = codes(write(tmp_path / "sweep.csv", model_lines()), "--range", value)
+    assert run.returncode != 0
+    assert run.stdout == ""
 
 
 def test_swapped_temperature_column(tmp_path):
@@ -78,6 +114,7 @@ def test_swapped_temperature_column(tmp_path):
         lines.append(f"{90 - int(temperature)},{rest}")
     run = codes(write(tmp_path / "swapped.csv", lines))
     assert run.stdout.splitlines() == [
+        "range = 0",
         "ctrl_code = 13",
         "sel_code = 20",
         "residual_mv = 1.215",
@@ -93,19 +130,41 @@ def test_layout_variants_are_read(tmp_path):
     path.write_bytes(("\ufeff" + "\r\n".join([HEADER.upper()] + lines) + "\r\n\r\n").encode("utf-8"))
     run = codes(path)
     assert run.returncode == 0, run.stderr
-    assert run.stdout.splitlines()[:2] == ["ctrl_code = 13", "sel_code = 19"]
+    assert run.stdout.splitlines()[:3] == ["range = 0", "ctrl_code = 13", "sel_code = 19"]
 
 
-def test_ctrl_tie_through_csv(tmp_path):
+def tc_tie_lines():
     # Codes 13 and 18 both drift 0.5 mV, 18 is nearer 16
     lines = []
     for ctrl in range(32):
         drift = {13: 0.5, 18: -0.5}.get(ctrl, 3.0 + ctrl)
-        lines += [f"25,{ctrl},32,284.5", f"65,{ctrl},32,{284.5 + drift:.1f}"]
-    lines += [f"25,18,{sel},{250 + 3.0 * (sel - 21) + 1.5:.1f}" for sel in range(64) if sel != 32]
+        lines += [f"25,0,{ctrl},32,284.5", f"65,0,{ctrl},32,{284.5 + drift:.1f}"]
+    return lines
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_ctrl_tie_through_csv(tmp_path, order):
+    lines = tc_tie_lines() + [f"25,0,18,{sel},{250 + 3.0 * (sel - 21) + 1.5:.1f}" for sel in range(64) if sel != 32]
+    if order == "reverse":
+        lines.reverse()
     run = codes(write(tmp_path / "tie.csv", lines))
     assert run.returncode == 0, run.stderr
-    assert run.stdout.splitlines()[:3] == ["ctrl_code = 18", "sel_code = 20", "residual_mv = -1.500"]
+    assert run.stdout.splitlines()[:4] == ["range = 0", "ctrl_code = 18", "sel_code = 20", "residual_mv = -1.500"]
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+@pytest.mark.parametrize("step_mv, offset_mv, expected, residual", [
+    (3.0, 1.5, "sel_code = 39", "residual_mv = -1.500"),      # 123.5 and 126.5 mV: a tie, lower wins
+    (3.0, 1.4, "sel_code = 40", "residual_mv = 1.400"),       # 123.4 and 126.4 mV: the upper is nearer
+    (3.0, 1.6, "sel_code = 39", "residual_mv = -1.400"),      # 123.6 and 126.6 mV: the lower is nearer
+])
+def test_range1_sel_through_csv(tmp_path, order, step_mv, offset_mv, expected, residual):
+    lines = tc_tie_lines() + [f"25,1,18,{sel},{125 + step_mv * (sel - 40) + offset_mv:.1f}" for sel in range(64)]
+    if order == "reverse":
+        lines.reverse()
+    run = codes(write(tmp_path / "range1.csv", lines), "--target-mv", "125")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines()[:4] == ["range = 1", "ctrl_code = 18", expected, residual]
 
 
 # GARBLED FILES
@@ -118,8 +177,11 @@ def test_ctrl_tie_through_csv(tmp_path):
     ("field_non_numeric.csv", ["line 3", "mv"]),
     ("field_nan.csv", ["line 2", "not finite"]),
     ("ctrl_non_integer.csv", ["line 3", "ctrl"]),
-    ("fields_short.csv", ["line 2", "3 fields"]),
-    ("fields_long.csv", ["line 2", "5 fields"]),
+    ("fields_short.csv", ["line 2", "4 fields"]),
+    ("fields_long.csv", ["line 2", "6 fields"]),
+    ("range_missing.csv", ["line 1", "header"]),
+    ("range_garbled.csv", ["line 3", "range", "one"]),
+    ("range_out_of_range.csv", ["range code 2"]),
     ("ctrl_out_of_range.csv", ["ctrl code 32"]),
     ("ctrl_negative.csv", ["ctrl code -1"]),
     ("sel_out_of_range.csv", ["sel code 64"]),
@@ -150,22 +212,28 @@ def test_bad_row_in_full_table(tmp_path):
     assert_fails(codes(write(tmp_path / "sweep.csv", lines)), "line 102", "1 fields")
 
 
+def test_range_column_dropped_from_rows(tmp_path):
+    lines = [",".join(line.split(",")[:1] + line.split(",")[2:]) for line in model_lines()]
+    assert_fails(codes(write(tmp_path / "sweep.csv", lines)), "line 2", "4 fields")
+
+
 # INCOMPLETE FILES
 @pytest.mark.parametrize("temperature", [25, 65])
 @pytest.mark.parametrize("ctrl", [0, 13, 31])
 def test_missing_ctrl_reading(tmp_path, temperature, ctrl):
-    path = write(tmp_path / "sweep.csv", model_lines(skip={(temperature, ctrl, 32)}))
+    path = write(tmp_path / "sweep.csv", model_lines(skip={(temperature, 0, ctrl, 32)}))
     assert_fails(codes(path), f"no reading at {temperature} C for ctrl {ctrl} ")
 
 
-@pytest.mark.parametrize("sel", [19, 20])
-def test_missing_sel_reading(tmp_path, sel):
-    path = write(tmp_path / "sweep.csv", model_lines(skip={(25, 13, sel)}))
-    assert_fails(codes(path), f"ctrl 13, sel {sel}, which the sel search needs")
+@pytest.mark.parametrize("range_code, target, sel", [(0, "250", 19), (0, "250", 20), (1, "125", 41), (1, "125", 42)])
+def test_missing_sel_reading(tmp_path, range_code, target, sel):
+    path = write(tmp_path / "sweep.csv", model_lines(skip={(25, range_code, 13, sel)}))
+    assert_fails(codes(path, "--target-mv", target), f"range {range_code} for ctrl 13, sel {sel}, which the sel search needs")
 
 
 def test_missing_unneeded_sel_reading_is_fine(tmp_path):
-    skip = {(25, 13, sel) for sel in (0, 5, 40, 63)} | {(65, 13, sel) for sel in range(64) if sel != 32}
+    skip = {(25, 0, 13, sel) for sel in (0, 5, 40, 63)} | {(65, 0, 13, sel) for sel in range(64) if sel != 32}
+    skip |= {(temperature, 1, ctrl, sel) for temperature in (25, 65) for ctrl in range(32) for sel in range(64)}
     run = codes(write(tmp_path / "sweep.csv", model_lines(skip=skip)))
     assert run.returncode == 0, run.stderr
-    assert run.stdout.splitlines()[:2] == ["ctrl_code = 13", "sel_code = 19"]
+    assert run.stdout.splitlines()[:3] == ["range = 0", "ctrl_code = 13", "sel_code = 19"]

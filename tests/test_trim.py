@@ -4,6 +4,7 @@ import pytest
 
 from terpico.trim import (
     CTRL_CODES,
+    RANGES,
     SEL_CODES,
     TC_SEL,
     TEMP_HIGH_C,
@@ -11,6 +12,8 @@ from terpico.trim import (
     TrimError,
     choose_ctrl,
     choose_sel,
+    range1_start,
+    range_for_target,
     tc_differences,
     trim_from_table,
 )
@@ -19,19 +22,21 @@ from terpico.trim import (
 # MODEL
 # The TC zero sits at ctrl 13.3 and vcore rises 1.5 mV a code, so at 250 mV the
 # answer is ctrl 13, sel 19 (379.5 mV * 84/128 = 249.046875 mV). At sel 32 the
-# tc figure is -1.2 mV * 97/128.
+# tc figure is -1.2 mV * 97/128. Range 1 divides by (1 + sel)/128, so at 125 mV
+# it is sel 41 (379.5 mV * 42/128 = 124.5234375 mV).
 def vcore(temperature, ctrl):
     return 360.0 + 1.5 * ctrl + 0.1 * (ctrl - 13.3) * (temperature - 25.0)
 
 
-def vbuf(temperature, ctrl, sel):
-    return vcore(temperature, ctrl) * (65 + sel) / 128
+def vbuf(temperature, ctrl, sel, range_code=0):
+    return vcore(temperature, ctrl) * ((65 if range_code == 0 else 1) + sel) / 128
 
 
 def model_rows(temperatures=(TEMP_LOW_C, TEMP_HIGH_C)):
     return [
-        (temperature, ctrl, sel, vbuf(temperature, ctrl, sel))
+        (temperature, range_code, ctrl, sel, vbuf(temperature, ctrl, sel, range_code))
         for temperature in temperatures
+        for range_code in RANGES
         for ctrl in CTRL_CODES
         for sel in SEL_CODES
     ]
@@ -79,7 +84,7 @@ def test_level_step_is_taken_at_25c():
 
 
 def test_swapped_temperature_labels():
-    swapped = [(90.0 - temperature, ctrl, sel, mv) for temperature, ctrl, sel, mv in model_rows()]
+    swapped = [(90.0 - row[0],) + row[1:] for row in model_rows()]
     result = trim_from_table(swapped)
     assert result.ctrl == 13
     assert result.sel == 20
@@ -87,13 +92,72 @@ def test_swapped_temperature_labels():
 
 
 def test_target_is_used():
-    result = trim_from_table(model_rows(), target_mv=200.0)
-    assert (result.ctrl, result.sel) == (13, 2)
+    result = trim_from_table(model_rows(), target_mv=200.0, range_code=0)
+    assert (result.range_code, result.ctrl, result.sel) == (0, 13, 2)
     assert result.residual_mv == pytest.approx(379.5 * 67 / 128 - 200.0, abs=1e-9)
 
-    result = trim_from_table(model_rows(), target_mv=125.0)
+    result = trim_from_table(model_rows(), target_mv=125.0, range_code=0)
     assert result.sel == 0
     assert result.residual_mv == pytest.approx(379.5 * 65 / 128 - 125.0, abs=1e-9)
+
+
+# RANGE 1
+def test_range1_answer():
+    result = trim_from_table(model_rows(), target_mv=125.0)
+    assert (result.range_code, result.ctrl, result.sel) == (1, 13, 41)
+    assert result.reading_mv == pytest.approx(124.5234375, abs=1e-9)
+    assert result.residual_mv == pytest.approx(-0.4765625, abs=1e-9)
+    assert result.tc_mv == pytest.approx(-1.2 * 97 / 128, abs=1e-9)
+
+
+def test_range1_uses_range1_readings():
+    # Range 0's readings at the same codes would give sel 0, range 1's alone give sel 41
+    only_range1 = [row for row in model_rows() if row[1] == 1 or row[3] == TC_SEL]
+    assert trim_from_table(only_range1, target_mv=125.0).sel == 41
+    assert trim_from_table(model_rows(), target_mv=125.0, range_code=0).sel == 0
+
+
+def test_tc_step_reads_range0_only():
+    # Range 1 at sel 32 drifts the other way: a TC step on it would move ctrl
+    rows = [row if row[1] == 0 else row[:4] + (row[4] - 5.0 * row[2] * (row[0] - 25.0),)
+            for row in model_rows()]
+    assert trim_from_table(rows, target_mv=125.0).ctrl == 13
+
+
+def test_range1_start_is_half_of_range0():
+    assert range1_start(19) == 41
+    assert range1_start(0) == 31
+    assert range1_start(63) == 63
+    assert range1_start(20) == 41
+    with pytest.raises(TrimError):
+        range1_start(64)
+
+
+def test_range1_start_lands_near_the_target():
+    for vcore_mv in (310.0, 380.0, 460.0):
+        readings0 = {sel: vcore_mv * (65 + sel) / 128 for sel in SEL_CODES}
+        readings1 = {sel: vcore_mv * (1 + sel) / 128 for sel in SEL_CODES}
+        sel0 = nearest_sel(readings0, 250.0)
+        assert abs(range1_start(sel0) - nearest_sel(readings1, 125.0)) <= 1
+
+
+@pytest.mark.parametrize("target", [190.0, 200.0, 251.0, 0.0])
+def test_other_target_needs_its_range(target):
+    with pytest.raises(TrimError, match="name the range"):
+        trim_from_table(model_rows(), target_mv=target)
+
+
+def test_range_for_target():
+    assert range_for_target(250.0) == 0
+    assert range_for_target(125.0) == 1
+    with pytest.raises(TrimError):
+        range_for_target(math.nan)
+
+
+@pytest.mark.parametrize("range_code", [2, -1, 0.5, "1", True])
+def test_bad_range_argument(range_code):
+    with pytest.raises(TrimError):
+        trim_from_table(model_rows(), target_mv=125.0, range_code=range_code)
 
 
 def test_sign_of_difference_does_not_change_ctrl():
@@ -306,6 +370,58 @@ def test_sel_flat_readings_pick_lower():
     assert choose_sel(Recorder(readings))[0] == 30
 
 
+# SEL WALK
+@pytest.mark.parametrize("vcore_mv", [258.0, 300.0, 370.0, 412.3, 480.0])
+@pytest.mark.parametrize("target", [125.0, 190.0, 250.0, 251.3])
+@pytest.mark.parametrize("start", [0, 17, 31, 41, 63])
+def test_sel_walk_matches_bisection(vcore_mv, target, start):
+    for offset in (1, 65):
+        readings = {sel: vcore_mv * (offset + sel) / 128 for sel in SEL_CODES}
+        assert choose_sel(Recorder(readings), target, start) == choose_sel(Recorder(readings), target)
+
+
+@pytest.mark.parametrize("distance", [-3, -1, 0, 1, 3])
+def test_sel_walk_reads_few_codes(distance):
+    readings = linear(3.0, 125.0 + 1.0 - 3.0 * 41)  # crossing between 40 and 41
+    read = Recorder(readings)
+    assert choose_sel(read, 125.0, 41 + distance)[0] == 41
+    assert len(read.calls) == len(set(read.calls))
+    assert len(read.calls) <= abs(distance) + 3
+
+
+@pytest.mark.parametrize("start", [0, 20, 39, 40, 41, 63])
+def test_sel_walk_tie_goes_lower(start):
+    readings = linear(3.0, 125.0 + 1.5 - 3.0 * 41)  # 123.5 at 40, 126.5 at 41
+    for order in (readings, reversed_dict(readings)):
+        assert choose_sel(Recorder(order), 125.0, start) == (40, 123.5)
+
+
+@pytest.mark.parametrize("start", [0, 31, 63])
+def test_sel_walk_at_the_ends(start):
+    assert choose_sel(Recorder(linear(2.9, 130.0)), 125.0, start) == (0, 130.0)
+    high = linear(1.0, 10.0)
+    assert choose_sel(Recorder(high), 125.0, start) == (63, high[63])
+
+
+@pytest.mark.parametrize("start", [-1, 64, 2.5, "3"])
+def test_sel_walk_bad_start(start):
+    with pytest.raises(TrimError):
+        choose_sel(Recorder(linear(2.9, 100.0)), 125.0, start)
+
+
+def test_sel_walk_missing_reading():
+    readings = linear(3.0, 125.0 + 1.0 - 3.0 * 41)
+    del readings[40]
+    with pytest.raises(TrimError, match="sel 40"):
+        choose_sel(Recorder(readings), 125.0, 43)
+
+
+def test_sel_walk_falling_readings():
+    readings = {sel: 200.0 - 2.0 * sel for sel in SEL_CODES}
+    with pytest.raises(TrimError, match="fall"):
+        choose_sel(Recorder(readings), 125.0, 20)
+
+
 # SEL ERRORS
 def test_sel_missing_reading():
     readings = linear(2.9, 200.0)
@@ -344,61 +460,66 @@ def test_sel_bad_target():
 
 
 # TABLE
-def needed_sels(ctrl=13, target=250.0):
-    read = Recorder({sel: vbuf(25.0, ctrl, sel) for sel in SEL_CODES})
+def needed_sels(ctrl=13, target=250.0, range_code=0):
+    read = Recorder({sel: vbuf(25.0, ctrl, sel, range_code) for sel in SEL_CODES})
     choose_sel(read, target)
     return set(read.calls)
 
 
-def sparse_rows():
-    rows = [(temperature, ctrl, TC_SEL, vbuf(temperature, ctrl, TC_SEL))
+def sparse_rows(target=250.0, range_code=0):
+    rows = [(temperature, 0, ctrl, TC_SEL, vbuf(temperature, ctrl, TC_SEL))
             for temperature in (TEMP_LOW_C, TEMP_HIGH_C) for ctrl in CTRL_CODES]
-    rows += [(25.0, 13, sel, vbuf(25.0, 13, sel)) for sel in sorted(needed_sels()) if sel != TC_SEL]
+    rows += [(25.0, range_code, 13, sel, vbuf(25.0, 13, sel, range_code))
+             for sel in sorted(needed_sels(13, target, range_code)) if (range_code, sel) != (0, TC_SEL)]
     return rows
 
 
-def test_sparse_table_is_enough():
-    result = trim_from_table(sparse_rows())
-    assert (result.ctrl, result.sel) == (13, 19)
+@pytest.mark.parametrize("target, range_code, expected", [(250.0, 0, 19), (125.0, 1, 41)])
+def test_sparse_table_is_enough(target, range_code, expected):
+    result = trim_from_table(sparse_rows(target, range_code), target)
+    assert (result.range_code, result.ctrl, result.sel) == (range_code, 13, expected)
 
 
-@pytest.mark.parametrize("sel", sorted(needed_sels() - {TC_SEL}))
-def test_missing_sel_reading(sel):
-    rows = [row for row in sparse_rows() if not (row[1] == 13 and row[2] == sel)]
-    with pytest.raises(TrimError, match=f"sel {sel}, which the sel search needs"):
-        trim_from_table(rows)
+@pytest.mark.parametrize("target, range_code", [(250.0, 0), (125.0, 1)])
+def test_missing_sel_reading(target, range_code):
+    for sel in sorted(needed_sels(13, target, range_code) - ({TC_SEL} if range_code == 0 else set())):
+        rows = [row for row in sparse_rows(target, range_code)
+                if not (row[1] == range_code and row[2] == 13 and row[3] == sel)]
+        with pytest.raises(TrimError, match=f"range {range_code} for ctrl 13, sel {sel}, which the sel search needs"):
+            trim_from_table(rows, target)
 
 
 @pytest.mark.parametrize("temperature", [TEMP_LOW_C, TEMP_HIGH_C])
 @pytest.mark.parametrize("ctrl", [0, 7, 31])
 def test_missing_ctrl_reading(temperature, ctrl):
     rows = [row for row in model_rows()
-            if not (row[0] == temperature and row[1] == ctrl and row[2] == TC_SEL)]
-    with pytest.raises(TrimError, match=f"{temperature:g} C for ctrl {ctrl} "):
-        trim_from_table(rows)
+            if not (row[0] == temperature and row[1] == 0 and row[2] == ctrl and row[3] == TC_SEL)]
+    for target in (250.0, 125.0):
+        with pytest.raises(TrimError, match=f"{temperature:g} C for ctrl {ctrl} "):
+            trim_from_table(rows, target)
 
 
 def test_temperature_tolerance():
-    rows = [(temperature + (0.4 if temperature == 25.0 else -0.4), ctrl, sel, mv)
-            for temperature, ctrl, sel, mv in model_rows()]
+    rows = [(row[0] + (0.4 if row[0] == 25.0 else -0.4),) + row[1:] for row in model_rows()]
     assert trim_from_table(rows).sel == 19
+    assert trim_from_table(rows, 125.0).sel == 41
 
 
 @pytest.mark.parametrize("temperature", [24.4, 25.6, 45.0, 64.4, 65.6, 0.0])
 def test_temperature_out_of_tolerance(temperature):
-    rows = model_rows() + [(temperature, 0, 0, vbuf(25.0, 0, 0))]
+    rows = model_rows() + [(temperature, 0, 0, 0, vbuf(25.0, 0, 0))]
     with pytest.raises(TrimError, match="not within 0.5 C"):
         trim_from_table(rows)
 
 
 def test_temperature_not_a_number():
     with pytest.raises(TrimError, match="temperature"):
-        trim_from_table(model_rows() + [(math.nan, 0, 0, 200.0)])
+        trim_from_table(model_rows() + [(math.nan, 0, 0, 0, 200.0)])
 
 
 @pytest.mark.parametrize("offset", [-0.5, 0.5])
 def test_temperature_tolerance_edge(offset):
-    rows = [(temperature + offset, ctrl, sel, mv) for temperature, ctrl, sel, mv in model_rows()]
+    rows = [(row[0] + offset,) + row[1:] for row in model_rows()]
     assert trim_from_table(rows).sel == 19
 
 
@@ -409,26 +530,38 @@ def test_duplicate_with_same_value_is_accepted():
     assert trim_from_table(rows).sel == 19
 
 
-def test_duplicate_with_another_value():
+@pytest.mark.parametrize("index", [10, -10])
+def test_duplicate_with_another_value(index):
     rows = model_rows()
-    temperature, ctrl, sel, mv = rows[10]
-    rows.append((temperature + 0.1, ctrl, sel, mv + 0.001))
-    with pytest.raises(TrimError, match="twice"):
+    temperature, range_code, ctrl, sel, mv = rows[index]
+    rows.append((temperature + 0.1, range_code, ctrl, sel, mv + 0.001))
+    with pytest.raises(TrimError, match=f"range {range_code}, ctrl {ctrl}, sel {sel} is given twice"):
+        trim_from_table(rows)
+
+
+def test_same_codes_in_two_ranges_are_not_duplicates():
+    rows = [(25.0, 0, 3, 32, 250.1), (25.0, 1, 3, 32, 125.4)]
+    with pytest.raises(TrimError, match="no reading at 25 C for ctrl 0"):
         trim_from_table(rows)
 
 
 @pytest.mark.parametrize("row", [
-    (25.0, 32, 0, 200.0),
-    (25.0, -1, 0, 200.0),
-    (25.0, 0, 64, 200.0),
-    (25.0, 0, -1, 200.0),
-    (25.0, 1.5, 0, 200.0),
-    (25.0, "3", 0, 200.0),
-    (25.0, True, 0, 200.0),
-    (25.0, 0, 0, math.nan),
-    (25.0, 0, 0, None),
-    (25.0, 0, 0),
-    (25.0, 0, 0, 200.0, 1),
+    (25.0, 0, 32, 0, 200.0),
+    (25.0, 0, -1, 0, 200.0),
+    (25.0, 0, 0, 64, 200.0),
+    (25.0, 0, 0, -1, 200.0),
+    (25.0, 0, 1.5, 0, 200.0),
+    (25.0, 0, "3", 0, 200.0),
+    (25.0, 0, True, 0, 200.0),
+    (25.0, 2, 0, 0, 200.0),
+    (25.0, -1, 0, 0, 200.0),
+    (25.0, 0.5, 0, 0, 200.0),
+    (25.0, "1", 0, 0, 200.0),
+    (25.0, None, 0, 0, 200.0),
+    (25.0, 0, 0, 0, math.nan),
+    (25.0, 0, 0, 0, None),
+    (25.0, 0, 0, 200.0),
+    (25.0, 0, 0, 0, 200.0, 1),
 ])
 def test_bad_row(row):
     with pytest.raises(TrimError):
@@ -436,5 +569,6 @@ def test_bad_row(row):
 
 
 def test_whole_number_floats_are_codes():
-    rows = [(temperature, float(ctrl), float(sel), mv) for temperature, ctrl, sel, mv in model_rows()]
+    rows = [(row[0], float(row[1]), float(row[2]), float(row[3]), row[4]) for row in model_rows()]
     assert trim_from_table(rows) == trim_from_table(model_rows())
+    assert trim_from_table(rows, 125.0) == trim_from_table(model_rows(), 125.0)
