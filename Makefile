@@ -19,6 +19,7 @@ netlists:
 	$(PYTHON) circuits/tap_mux.py
 	$(PYTHON) circuits/terpico.py
 	$(PYTHON) benches/replica_units.py
+	$(PYTHON) benches/tap_mux_taps.py
 
 # SIMULATION
 typical: netlists layout

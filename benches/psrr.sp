@@ -2,7 +2,7 @@ terpico supply rejection at vref
 
 * CODES
 * The deck sweeps the ends and the middle of both ranges itself.
-.param ctrl_code=0 sel_code=0 trim=0
+.param ctrl_code=0 sel_code=0 range_code=0 trim=0
 
 * SUPPLY
 Vsupply vdd 0 DC {vdd} AC 1

@@ -1,4 +1,4 @@
-* Terpico trim settling: trim_en rises, then SEL steps from 32 to 16, buffer on
+* Terpico trim settling: trim_en rises, SEL steps from 32 to 16, then RANGE moves both ways, buffer on
 .include circuits/terpico.spice
 
 * SUPPLIES
@@ -17,21 +17,25 @@ Rctrl2 ctrl2_drive ctrl2 10k
 Rctrl3 ctrl3_drive ctrl3 10k
 Rctrl4 ctrl4_drive ctrl4 10k
 
-* SEL 32 TO 16 AT 20 S
-* Bit 5 falls and bit 4 rises with 1 us edges, so the tree passes through no other code.
-Esel0 sel0_drive 0 vdd 0 0
-Esel1 sel1_drive 0 vdd 0 0
-Esel2 sel2_drive 0 vdd 0 0
+* SEL 32 TO 16 AT 20 S, RANGE 1 AT SEL 39 FROM 40 S, BACK AT 60 S
+* Bit 5 falls and bit 4 rises with 1 us edges, so the tree passes through no other code. At the
+* range change the tester moves SEL to range 1's start code, (63 + 16)/2 = 39, at once.
+Bsel0 sel0_drive 0 v = v(vdd) * v(range_step)
+Bsel1 sel1_drive 0 v = v(vdd) * v(range_step)
+Bsel2 sel2_drive 0 v = v(vdd) * v(range_step)
 Esel3 sel3_drive 0 vdd 0 0
-Bsel4 sel4_drive 0 v = v(vdd) * v(sel_step)
-Bsel5 sel5_drive 0 v = v(vdd) * (1 - v(sel_step))
+Bsel4 sel4_drive 0 v = v(vdd) * v(sel_step) * (1 - v(range_step))
+Bsel5 sel5_drive 0 v = v(vdd) * (1 - v(sel_step) + v(range_step))
+Brange range_drive 0 v = v(vdd) * v(range_step)
 Vsel_step sel_step 0 pwl(0 0 20 0 20.000001 1)
+Vrange_step range_step 0 pwl(0 0 40 0 40.000001 1 60 1 60.000001 0)
 Rsel0 sel0_drive sel0 10k
 Rsel1 sel1_drive sel1 10k
 Rsel2 sel2_drive sel2 10k
 Rsel3 sel3_drive sel3 10k
 Rsel4 sel4_drive sel4 10k
 Rsel5 sel5_drive sel5 10k
+Rrange range_drive range 10k
 
 * TESTER
 * vdd_trim and the 1 uA bias are up from the start, trim_en rises at 1 ms.
@@ -41,7 +45,7 @@ Ibias ibias 0 1u
 Rbias ibias 0 100meg
 
 * DUT
-Xdut vdd 0 vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel4 sel5 trim_en ibias vdd_trim terpico
+Xdut vdd 0 vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel4 sel5 range trim_en ibias vdd_trim terpico
 Cvref vref 0 1p
 Cvbuf vbuf 0 20p
 Rvbuf vbuf 0 1g
@@ -49,18 +53,28 @@ Rvbuf vbuf 0 1g
 .control
 set num_threads=1
 save v(vbuf)
-tran 1m 40 0 0.1
+tran 1m 80 0 0.1
 let points = length(v(vbuf))
 print points
 meas tran enabled find v(vbuf) at=19.9
 meas tran stepped find v(vbuf) at=39.9
+meas tran raised find v(vbuf) at=59.9
+meas tran lowered find v(vbuf) at=79.9
 let enable_error = abs(v(vbuf) - enabled)
 let step_error = abs(v(vbuf) - stepped)
+let raise_error = abs(v(vbuf) - raised)
+let lower_error = abs(v(vbuf) - lowered)
 meas tran enable_settle when enable_error=1e-4 cross=last from=1m to=19.9
 meas tran step_settle when step_error=1e-4 cross=last from=20 to=39.9
+meas tran raise_settle when raise_error=1e-4 cross=last from=40 to=59.9
+meas tran lower_settle when lower_error=1e-4 cross=last from=60 to=79.9
 let enable_s = enable_settle - 1m
 let step_s = step_settle - 20
+let range_up_s = raise_settle - 40
+let range_down_s = lower_settle - 60
 let step_mv = (stepped - enabled) * 1000
-print enable_s step_s step_mv
+let range_mv = (raised - stepped) * 1000
+let return_mv = (lowered - stepped) * 1000
+print enable_s step_s step_mv range_up_s range_down_s range_mv return_mv
 .endc
 .end

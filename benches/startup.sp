@@ -1,5 +1,5 @@
 * Terpico start-up: supply ramp, 1 pF outside, lowest tap and highest-Vcore code by default
-.param ctrl_code=31 sel_code=0 trim=0
+.param ctrl_code=31 sel_code=0 range_code=0 trim=0
 .param ramp=1m dip_at=0
 
 * SUPPLY

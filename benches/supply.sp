@@ -2,7 +2,7 @@ terpico line sensitivity, vdd swept from 0.6 to 1.8 V, and supply current from 0
 
 * CODES
 * The deck trims the part itself, by the tester's rule read at vref.
-.param ctrl_code=0 sel_code=32 trim=0
+.param ctrl_code=0 sel_code=32 range_code=0 trim=0
 
 * SUPPLY
 Vsupply vdd 0 DC {vdd}

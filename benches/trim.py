@@ -1,7 +1,7 @@
-"""Trim bench: one part trimmed through the readout buffer by the tester's rule, then checked
-in the application (buffer off, vdd_trim at 0 V) from 0 to 70 C in 5 C steps. The whole search runs in one
-ngspice session, so a mismatch part keeps its draw, and the first reading is taken again at the
-end to prove it."""
+"""Trim bench: one part trimmed in both ranges through the readout buffer by the tester's rule,
+then checked in the application (buffer off, vdd_trim at 0 V) from 0 to 70 C in 5 C steps. The
+whole search runs in one ngspice session, so a mismatch part keeps its draw, and the first
+reading is taken again at the end to prove it."""
 import argparse
 import re
 import sys
@@ -11,7 +11,7 @@ from terpico import trim
 from terpico.bench import ROOT, Macro, run
 from terpico.spice import SimulationError, child_cpu_seconds, signoff_inputs
 
-WINDOW_MV = 10.0
+WINDOW_MV = {0: 10.0, 1: 6.0}
 CHECK_START, CHECK_STOP, CHECK_STEP = 0.0, 70.0, 5.0
 REREAD_LIMIT_MV = 1e-3
 BUFFER = {"vbuf": "v(vbuf)"}
@@ -74,6 +74,39 @@ def first_reading_mv(macro):
     return macro.session.sweep("vctrl_code", 0, 1, 1, BUFFER)["vbuf"][0] * 1e3
 
 
+def level_step(macro, range_code, start=None):
+    """The range's SEL code nearest its target at 25 C, read through the buffer."""
+    macro.set_code("range", range_code)
+
+    def read(sel):
+        macro.set_code("sel", sel)
+        return buffer_mv(macro, trim.TEMP_LOW_C)
+
+    return trim.choose_sel(read, trim.RANGE_TARGETS_MV[range_code], start)
+
+
+def application_mv(macro, range_code, sel):
+    """vref in mV from 0 to 70 C at the range's trimmed code, tester off, with the supply current."""
+    macro.set_code("range", range_code)
+    macro.set_code("sel", sel)
+    output = macro.session.sweep_temperature(CHECK_START, CHECK_STOP, CHECK_STEP, OUTPUT)
+    return [value * 1e3 for value in output["vref"]], output["supply"]
+
+
+def figures(prefix, range_code, sel, reading, vref_mv, at_25c):
+    """The printed figures of one range's trimmed part."""
+    errors = [abs(value - trim.RANGE_TARGETS_MV[range_code]) for value in vref_mv]
+    error_mv = max(errors)
+    return {
+        f"{prefix}sel_code": f"{sel}",
+        f"{prefix}trim_reading_mv": f"{reading:.3f}",
+        f"{prefix}tc_mv": f"{max(vref_mv) - min(vref_mv):.4f}",
+        f"{prefix}error_mv": f"{error_mv:.4f}",
+        f"{prefix}error_25c_mv": f"{errors[at_25c]:.4f}",
+        f"{prefix}within": f"{1 if error_mv <= WINDOW_MV[range_code] else 0}",
+    }
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--double", choices=sorted(JUNCTION_PARAMETERS),
@@ -91,17 +124,15 @@ def main():
     ctrl = trim.choose_ctrl(trim.tc_differences(low, high))
     macro.set_code("ctrl", ctrl)
 
-    # LEVEL STEP
-    def read(sel):
-        macro.set_code("sel", sel)
-        return buffer_mv(macro, trim.TEMP_LOW_C)
-
-    sel, reading = trim.choose_sel(read, trim.TARGET_MV)
-    macro.set_code("sel", sel)
+    # LEVEL STEPS
+    # Range 1's search starts where the string ratio puts half of range 0's tap.
+    sel0, reading0 = level_step(macro, 0)
+    sel1, reading1 = level_step(macro, 1, trim.range1_start(sel0))
 
     # APPLICATION CHECK
     macro.tester(False)
-    output = macro.session.sweep_temperature(CHECK_START, CHECK_STOP, CHECK_STEP, OUTPUT)
+    vref1_mv, _ = application_mv(macro, 1, sel1)
+    vref0_mv, supply = application_mv(macro, 0, sel0)
     string = macro.read(70.0, {"unit": f"abs({top_unit()}[id])", "stack": STACK})
 
     # FIRST POINT AGAIN
@@ -113,23 +144,19 @@ def main():
         raise SimulationError(f"the first reading moved from {first:.6f} to {again:.6f} mV: "
                               "the part did not keep its mismatch draw")
 
-    temperatures = [CHECK_START + index * CHECK_STEP for index in range(len(output["vref"]))]
-    vref_mv = [value * 1e3 for value in output["vref"]]
-    curve = ["temperature_c,vref_mv"] + [f"{celsius:g},{value:.4f}" for celsius, value in zip(temperatures, vref_mv)]
+    temperatures = [CHECK_START + index * CHECK_STEP for index in range(len(vref0_mv))]
+    curve = ["temperature_c,vref_mv,range1_vref_mv"]
+    curve += [f"{celsius:g},{value0:.4f},{value1:.4f}" for celsius, value0, value1 in zip(temperatures, vref0_mv, vref1_mv)]
     (signoff_inputs()[2] / "vref_curve.csv").write_text("\n".join(curve) + "\n")
-    errors = [abs(value - trim.TARGET_MV) for value in vref_mv]
     at_25c = temperatures.index(25.0)
-    error_mv = max(errors)
-    print(f"ctrl_code = {ctrl}")
-    print(f"sel_code = {sel}")
-    print(f"trim_reading_mv = {reading:.3f}")
-    print(f"tc_mv = {max(vref_mv) - min(vref_mv):.4f}")
-    print(f"error_mv = {error_mv:.4f}")
-    print(f"error_25c_mv = {errors[at_25c]:.4f}")
-    print(f"within = {1 if error_mv <= WINDOW_MV else 0}")
-    print(f"power_pw = {output['supply'][at_25c] * macro.vdd * 1e12:.2f}")
-    print(f"string_ratio = {string['unit'] / (string['unit'] + string['stack']):.4f}")
-    print(f"cpu_s = {time.process_time() - started + child_cpu_seconds():.1f}")
+    printed = {"ctrl_code": f"{ctrl}"}
+    printed.update(figures("", 0, sel0, reading0, vref0_mv, at_25c))
+    printed.update(figures("range1_", 1, sel1, reading1, vref1_mv, at_25c))
+    printed["power_pw"] = f"{supply[at_25c] * macro.vdd * 1e12:.2f}"
+    printed["string_ratio"] = f"{string['unit'] / (string['unit'] + string['stack']):.4f}"
+    printed["cpu_s"] = f"{time.process_time() - started + child_cpu_seconds():.1f}"
+    for name, value in printed.items():
+        print(f"{name} = {value}")
     return 0
 
 

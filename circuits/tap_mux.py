@@ -1,17 +1,23 @@
 #!/usr/bin/env python3
-"""Writes circuits/tap_mux.spice, the 6-bit pMOS switch tree of the level trim."""
+"""Writes circuits/tap_mux.spice, the 7-level pMOS switch tree of the level trim and the range."""
 
 import pathlib
 
+TAPS = 128
+LEVELS = 7                # six SEL levels in each half, then RANGE
+
 # PASS DEVICES
-# Every level is pMOS only, so the tree holds no n+ junction at all.
+# Every device is pMOS with its n-well on the core node n0, so no junction of the tree sees
+# vdd and the gate drive of the selected path does not change with the supply.
 PMOS = "sky130_fd_pr__pfet_01v8_lvt"
-W_PASS = 1            # conduction at a 0.13 V node at 0.6 V, ss, 0 C
-L_PASS_HIGH = 0.8     # n0..n31 stay above 0.19 V, so a longer L cuts off-state flow at ff, 70 C
-L_PASS_LOW = 0.5      # n32..n63 reach 0.13 V
+WELL = "n0"
+W_PASS = 1                # conduction at a 125 mV node at 0.6 V, ss, 0 C
+L_PASS_TOP = 1.5          # nodes of n0..n31 sit near n0, where an off gate sees only vdd - n0
+L_PASS = 0.5
 L_DUMMY = 2
 
 PASS_NOTE = "lvt, the only pMOS flavour here without GIDL at 1.8 V"
+TOP_NOTE = "long L: with its well on n0 an off gate near the core leaks across at 0.6 V, 70 C"
 DUMMY_NOTE = "held off, puts the tap diffusions between two gates"
 
 # SELECT INVERTERS
@@ -48,62 +54,86 @@ def device(name, drain, gate, source, bulk, model, width, length, drain_end=Fals
 
 
 def node(level, index):
-    """Node of the tree: level 0 holds the taps, level 6 is vref."""
+    """Node of the tree: level 0 holds the taps, level 7 is the mux output."""
     if level == 0:
         return f"n{index}"
-    if level == 6:
-        return "vref"
+    if level == LEVELS:
+        return "tap"
     return f"t{level}_{index}"
 
 
-def strip(level, bit):
+def gates(level):
+    """Gates of a pair's lower- and higher-index child.
+
+    At the SEL levels the lower-index child passes on sel = 1, since SEL = s picks the child
+    63 - s of its half. At the RANGE level the upper half (n0..n63) passes on range = 0.
+    """
+    if level == LEVELS:
+        return "range", "rangeb"
+    bit = level - 1
+    return f"selb{bit}", f"sel{bit}"
+
+
+def length(level, child):
+    """Long L where every tap below the node lies in n0..n31."""
+    return L_PASS_TOP if (child + 1) << (level - 1) <= 32 else L_PASS
+
+
+def strip(level):
     """One row of gates: child, gate, parent, gate, child, dummy, child, ...
 
-    The lower-index child passes on sel = 1, since SEL = s picks n(63 - s). A dummy gate on
-    vdd sits between the pairs, so every diffusion but the two row ends lies between gates.
+    A dummy gate on vdd sits between the pairs, so every diffusion but the two row ends lies
+    between gates.
     """
     lines = []
-    children = 64 >> (level - 1)
-    high_half = children // 2   # children below this index carry n0..n31
+    children = TAPS >> (level - 1)
     for index in range(children // 2):
         parent = node(level, index)
-        for side, child in enumerate((2 * index, 2 * index + 1)):
-            gate = f"selb{bit}" if side == 0 else f"sel{bit}"
-            length = L_PASS_HIGH if child < high_half else L_PASS_LOW
-            row_end = child in (0, children - 1)
+        for child, gate in zip((2 * index, 2 * index + 1), gates(level)):
+            size = length(level, child)
+            note = ""
+            if (level, child) == (1, 0):
+                note = TOP_NOTE
+            elif (level, child) == (1, 32):
+                note = PASS_NOTE
             lines.append(device(f"p{level}_{child}", parent, gate, node(level - 1, child),
-                                "vdd", PMOS, W_PASS, length, source_end=row_end,
-                                note=PASS_NOTE if (level, child) == (1, 0) else ""))
+                                WELL, PMOS, W_PASS, size, source_end=child in (0, children - 1),
+                                note=note))
         if index < children // 2 - 1:
             left = node(level - 1, 2 * index + 1)
             right = node(level - 1, 2 * index + 2)
-            lines.append(device(f"d{level}_{index}", right, "vdd", left, "vdd", PMOS,
+            lines.append(device(f"d{level}_{index}", right, "vdd", left, WELL, PMOS,
                                 W_PASS, L_DUMMY,
                                 note=DUMMY_NOTE if (level, index) == (1, 0) else ""))
     return lines
 
 
+def inverter(name, output, source_input, first):
+    return [
+        device(f"{name}n", output, source_input, "vss", "vss", NMOS_INV, W_INV, L_INV, True, True,
+               "long L for sub-pA crowbar at 1.8 V, 70 C" if first else ""),
+        device(f"{name}p", output, source_input, "vdd", "vdd", PMOS_INV, W_INV, L_INV, True, True,
+               "hvt, the kit has no nfet_01v8_hvt" if first else ""),
+    ]
+
+
 def main():
-    taps = " ".join(f"n{k}" for k in range(64))
+    taps = " ".join(f"n{k}" for k in range(TAPS))
     sels = " ".join(f"sel{b}" for b in range(6))
     lines = [
         "* Generated by circuits/tap_mux.py; edit the script, not this file.",
-        f".subckt tap_mux {taps} {sels} vref vdd vss",
+        f".subckt tap_mux {taps} {sels} range tap vdd vss",
         "",
         "* SELECT INVERTERS",
     ]
     for bit in range(6):
-        first = bit == 0
-        lines.append(device(f"inv{bit}n", f"selb{bit}", f"sel{bit}", "vss", "vss",
-                            NMOS_INV, W_INV, L_INV, True, True,
-                            "long L for sub-pA crowbar at 1.8 V, 70 C" if first else ""))
-        lines.append(device(f"inv{bit}p", f"selb{bit}", f"sel{bit}", "vdd", "vdd",
-                            PMOS_INV, W_INV, L_INV, True, True,
-                            "hvt, the kit has no nfet_01v8_hvt" if first else ""))
+        lines += inverter(f"inv{bit}", f"selb{bit}", f"sel{bit}", bit == 0)
+    lines += inverter("invr", "rangeb", "range", False)
 
-    for level in range(1, 7):
-        lines += ["", f"* LEVEL {level} (SEL{level - 1})"]
-        lines += strip(level, level - 1)
+    for level in range(1, LEVELS + 1):
+        name = "RANGE" if level == LEVELS else f"SEL{level - 1}"
+        lines += ["", f"* LEVEL {level} ({name})"]
+        lines += strip(level)
     lines += ["", ".ends", ""]
     path = pathlib.Path(__file__).with_suffix(".spice")
     path.write_text("\n".join(lines))

@@ -6,10 +6,10 @@ from terpico.spice import Session, SimulationError, corner_value, signoff_inputs
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
-BITS = {"ctrl": 5, "sel": 6}
+BITS = {"ctrl": 5, "sel": 6, "range": 1}
 
 
-def deck(ctrl_code, sel_code, trim):
+def deck(ctrl_code, sel_code, trim, range_code=0):
     header, netlist, _ = signoff_inputs()
     fixture = FIXTURE.read_text().replace(".include circuits/terpico.spice",
                                           f".include {ROOT / 'circuits' / 'terpico.spice'}")
@@ -17,14 +17,16 @@ def deck(ctrl_code, sel_code, trim):
         "* Terpico command bench",
         f".include {header}",
         f".include {netlist}",
-        f".param ctrl_code={ctrl_code} sel_code={sel_code} trim={trim}",
+        f".param ctrl_code={ctrl_code} sel_code={sel_code} range_code={range_code} trim={trim}",
         "Vsupply vdd 0 {vdd}",
         fixture,
         ".end",
         ""])
 
 
-PINS = "vdd 0 vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel4 sel5 trim_en ibias vdd_trim"
+PINS = "vdd 0 vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel4 sel5 range trim_en ibias vdd_trim"
+# The Verilog-A model has no range pin yet, so it stands in range 0 alone.
+MODEL_PINS = PINS.replace(" range ", " ")
 
 
 def model_card(parameters, name):
@@ -40,9 +42,9 @@ def model_deck(card, name, ctrl_code, sel_code, trim, vdd, vtrim, instance=""):
     line = f"Xdut {PINS} terpico"
     if line not in fixture:
         raise SimulationError(f"{FIXTURE.name} has no line '{line}' to put the model in")
-    fixture = fixture.replace(line, f"Ndut {PINS} {name} {instance}".rstrip())
+    fixture = fixture.replace(line, f"Ndut {MODEL_PINS} {name} {instance}".rstrip())
     return "\n".join(["* Terpico model", card,
-                      f".param ctrl_code={ctrl_code} sel_code={sel_code} trim={trim} vdd={vdd} vtrim={vtrim}",
+                      f".param ctrl_code={ctrl_code} sel_code={sel_code} range_code=0 trim={trim} vdd={vdd} vtrim={vtrim}",
                       "Vsupply vdd 0 {vdd}", fixture, ".end", ""])
 
 
@@ -50,11 +52,11 @@ class Macro:
     """Terpico in one session: codes are set by altering the pin sources, never by parameters,
     because the part must keep its mismatch draw for the whole search."""
 
-    def __init__(self, name, ctrl_code=16, sel_code=32, trim=0):
+    def __init__(self, name, ctrl_code=16, sel_code=32, trim=0, range_code=0):
         _, _, folder = signoff_inputs()
         self.vdd = corner_value("VDD")
         self.vtrim = corner_value("VTRIM")
-        self.session = Session(deck(ctrl_code, sel_code, trim), folder, name)
+        self.session = Session(deck(ctrl_code, sel_code, trim, range_code), folder, name)
 
     def set_code(self, pin, code):
         if not 0 <= code < 1 << BITS[pin]:

@@ -1,0 +1,43 @@
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = sorted((ROOT / "circuits").glob("*.spice"))
+MOSFET = re.compile(r"^X\S+ .*sky130_fd_pr__[np]fet_\S+ ", re.IGNORECASE)
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
+def mosfet_lines(path):
+    return [line for line in path.read_text().splitlines() if MOSFET.match(line)]
+
+
+def junction_values(line):
+    values = dict(re.findall(r"\b(ad|as|pd|ps)=(\S+)", line))
+    return {name: float(values[name]) for name in JUNCTIONS if name in values}
+
+
+# A zero junction geometry makes BSIM4 fall back to a fixed 1e-14 A saturation current at every
+# temperature, so every transistor must carry all four values, each above zero.
+@pytest.mark.parametrize("path", NETLISTS, ids=lambda path: path.name)
+def test_every_transistor_has_junctions(path):
+    for line in mosfet_lines(path):
+        values = junction_values(line)
+        assert set(values) == set(JUNCTIONS), line
+        assert all(value > 0 for value in values.values()), line
+
+
+def test_the_check_finds_transistors():
+    assert sum(len(mosfet_lines(path)) for path in NETLISTS) > 500
+
+
+@pytest.mark.parametrize("line, good", [
+    ("XM1 d g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.14 as=0.29 pd=1.28 ps=2.58", True),
+    ("XM1 d g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0 as=0.29 pd=1.28 ps=2.58", False),
+    ("XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.14 as=0.29 pd=1.28", False),
+])
+def test_check_on_known_lines(line, good):
+    assert MOSFET.match(line)
+    values = junction_values(line)
+    assert (set(values) == set(JUNCTIONS) and all(value > 0 for value in values.values())) == good
