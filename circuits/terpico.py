@@ -28,7 +28,7 @@ def netlist():
              "",
              "* DIVIDER AND SELECTION",
              f"Xstring {nodes} vss tap_string",
-             f"Xmux {nodes} sel0 sel1 sel2 sel3 sel4 sel5 range tap vdd vss tap_mux",
+             f"Xmux vdd vss sel0 sel1 sel2 sel3 sel4 sel5 range tap {nodes} tap_mux",
              "",
              "* START-UP",
              "Xassist tap vref vdd vss startup_assist",

@@ -41,3 +41,21 @@ def test_check_on_known_lines(line, good):
     assert MOSFET.match(line)
     values = junction_values(line)
     assert (set(values) == set(JUNCTIONS) and all(value > 0 for value in values.values())) == good
+
+
+# ngspice 45 replaces a node that shares its name with a deck parameter (vdd) once the node
+# stands past about the 128th place of a subcircuit line, so the supply must lead long lines.
+LONG = 100
+
+
+def supply_positions(path):
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > LONG and (line.startswith(".subckt") or line[:1] in "Xx"):
+            yield line.split()[0:2], [index for index, word in enumerate(words) if word == "vdd"]
+
+
+@pytest.mark.parametrize("path", NETLISTS, ids=lambda path: path.name)
+def test_supply_leads_long_port_lists(path):
+    for head, positions in supply_positions(path):
+        assert all(position < LONG for position in positions), head
