@@ -15,21 +15,27 @@ vc3 c3 0 0
 vc4 c4 0 0
 
 * TAPS
+* The taps follow tapcore, a source set to the core of each operating point. Taps copied from
+* the core node itself moved with every Newton step of that picoamp node, and the sweeps needed
+* gmin stepping at every point.
+vtapcore tapcore 0 0.4
 .include benches/tap_mux_taps.spice
 
 * SELECT AND RANGE
-* Static pins, each from 0 or vdd through 10 kohm. The control block sets the levels.
-vs0 d0 0 0
+* Static pins, each from 0 or vdd through 10 kohm. One source carries the SEL code and the bits
+* are decoded from it, so a DC sweep of the code starts every point from its neighbour's solution.
+vcode code 0 0
+bs0 d0 0 v = v(vdd) * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bs1 d1 0 v = v(vdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bs2 d2 0 v = v(vdd) * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bs3 d3 0 v = v(vdd) * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bs4 d4 0 v = v(vdd) * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bs5 d5 0 v = v(vdd) * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
 rs0 d0 sel0 10k
-vs1 d1 0 0
 rs1 d1 sel1 10k
-vs2 d2 0 0
 rs2 d2 sel2 10k
-vs3 d3 0 0
 rs3 d3 sel3 10k
-vs4 d4 0 0
 rs4 d4 sel4 10k
-vs5 d5 0 0
 rs5 d5 sel5 10k
 vr dr 0 0
 rr dr range 10k
@@ -63,8 +69,8 @@ let supply = v(vdd)
 set high = "$&supply"
 
 * SELECTION ERROR
-* Eight codes of each range at the corner's cores. Every op starts from an empty set of plots,
-* so a failed op leaves no old vref to read.
+* Eight codes of each range at the corner's cores, read from one sweep of all 64 codes. Every
+* sweep starts from an empty set of plots, so a failed one leaves no old vref to read.
 set worst0 = 0
 set worst1 = 0
 set worst_sel0_range0 = 0
@@ -84,32 +90,17 @@ foreach range 0 1
     alter vc2 dc = $&level
     alter vc3 dc = $&level
     alter vc4 dc = $&level
-    foreach code 0 1 22 31 32 42 62 63
-      destroy all
-      let c = $code
-      let bit0 = c - 2 * floor(c / 2)
-      let bit1 = floor(c / 2) - 2 * floor(c / 4)
-      let bit2 = floor(c / 4) - 2 * floor(c / 8)
-      let bit3 = floor(c / 8) - 2 * floor(c / 16)
-      let bit4 = floor(c / 16) - 2 * floor(c / 32)
-      let bit5 = floor(c / 32)
-      let level0 = bit0 * $high
-      let level1 = bit1 * $high
-      let level2 = bit2 * $high
-      let level3 = bit3 * $high
-      let level4 = bit4 * $high
-      let level5 = bit5 * $high
-      alter vs0 dc = $&level0
-      alter vs1 dc = $&level1
-      alter vs2 dc = $&level2
-      alter vs3 dc = $&level3
-      alter vs4 dc = $&level4
-      alter vs5 dc = $&level5
-      let t = 63 + 64 * $range - c
-      set tap = n$&t
-      op
-      if length(v(vref)) = 1
-        let error = abs(v(vref) - v($tap)) * 1e6
+    destroy all
+    op
+    let core_now = v(core)
+    alter vtapcore dc = $&core_now
+    destroy all
+    dc vcode 0 63 1
+    if length(v(vref)) = 64
+      foreach code 0 1 22 31 32 42 62 63
+        let t = 63 + 64 * $range - $code
+        set tap = n$&t
+        let error = abs(v(vref)[$code] - v($tap)[$code]) * 1e6
         echo "select_error_range{$range}_{$corename}_sel{$code}_uv = $&error"
         if $range = 0
           if error > $worst0
@@ -126,13 +117,13 @@ foreach range 0 1
             set worst_sel0_range1 = "$&error"
           end
         end
-      else
-        set failed = 1
-        echo "op failed at the $corename core, RANGE $range, SEL $code"
       end
+      let core_mv = v(tapcore)[0] * 1000
+      echo "core_{$corename}_mv = $&core_mv"
+    else
+      set failed = 1
+      echo "the code sweep failed at the $corename core, RANGE $range"
     end
-    let core_mv = v(core) * 1000
-    echo "core_{$corename}_mv = $&core_mv"
   end
 end
 
@@ -144,18 +135,17 @@ alter vc1 dc = 0
 alter vc2 dc = 0
 alter vc3 dc = 0
 alter vc4 dc = 0
-alter vs0 dc = 0
-alter vs1 dc = 0
-alter vs2 dc = 0
-alter vs3 dc = 0
-alter vs4 dc = 0
+destroy all
+op
+let core_now = v(core)
+alter vtapcore dc = $&core_now
 set rworst = 0
 foreach setting 0 32 96
   destroy all
   let c = $setting
-  let level5 = (floor(c / 32) - 2 * floor(c / 64)) * $high
+  let code = c - 64 * floor(c / 64)
   let range_level = floor(c / 64) * $high
-  alter vs5 dc = $&level5
+  alter vcode dc = $&code
   alter vr dc = $&range_level
   alter iprobe dc = 0
   op
@@ -179,7 +169,11 @@ option temp=70
 destroy all
 alter vc4 dc = $high
 alter vr dc = 0
-alter vs5 dc = $high
+alter vcode dc = 32
+op
+let core_now = v(core)
+alter vtapcore dc = $&core_now
+destroy all
 op
 let drawn = 0
 let pushed = 0

@@ -114,8 +114,18 @@ def main():
     arguments = parser.parse_args()
     started = time.process_time()
     macro = Macro("trim", ctrl_code=0, sel_code=trim.TC_SEL, trim=1)
+    steps = {}
+    marked = [0.0]
+
+    def mark(step):
+        """ngspice's CPU since the last mark, so the printed figures show where a part's time goes."""
+        now = macro.session.cpu_seconds()
+        steps[f"cpu_{step}_s"] = f"{now - marked[0]:.1f}"
+        marked[0] = now
+
     if arguments.double:
         double_junctions(macro, arguments.double)
+    mark("setup")
 
     # TC STEP
     low = dict(zip(trim.CTRL_CODES, tc_readings_mv(macro, trim.TEMP_LOW_C)))
@@ -123,22 +133,27 @@ def main():
     first = low[0]
     ctrl = trim.choose_ctrl(trim.tc_differences(low, high))
     macro.set_code("ctrl", ctrl)
+    mark("tc_step")
 
     # LEVEL STEPS
     # Range 1's search starts where the string ratio puts half of range 0's tap.
     sel0, reading0 = level_step(macro, 0)
+    mark("level0")
     sel1, reading1 = level_step(macro, 1, trim.range1_start(sel0))
+    mark("level1")
 
     # APPLICATION CHECK
     macro.tester(False)
     vref1_mv, _ = application_mv(macro, 1, sel1)
     vref0_mv, supply = application_mv(macro, 0, sel0)
     string = macro.read(70.0, {"unit": f"abs({top_unit()}[id])", "stack": STACK})
+    mark("check")
 
     # FIRST POINT AGAIN
     macro.tester(True)
     macro.set_code("sel", trim.TC_SEL)
     again = first_reading_mv(macro)
+    mark("reread")
     macro.close()
     if abs(again - first) > REREAD_LIMIT_MV:
         raise SimulationError(f"the first reading moved from {first:.6f} to {again:.6f} mV: "
@@ -155,6 +170,7 @@ def main():
     printed["power_pw"] = f"{supply[at_25c] * macro.vdd * 1e12:.2f}"
     printed["string_ratio"] = f"{string['unit'] / (string['unit'] + string['stack']):.4f}"
     printed["cpu_s"] = f"{time.process_time() - started + child_cpu_seconds():.1f}"
+    printed.update(steps)
     for name, value in printed.items():
         print(f"{name} = {value}")
     return 0

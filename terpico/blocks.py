@@ -6,7 +6,6 @@ from terpico.bench import ROOT
 from terpico.spice import Session, SimulationError, signoff_inputs
 
 TAPS = 128
-MUX_TAPS = 64
 TEMPERATURES = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0]
 CORE_VOLTAGES = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55]
 SOURCE_SUPPLIES = [0.6, 1.2, 1.8]
@@ -126,12 +125,11 @@ def divider(vdd=0.6, codes=DIVIDER_CODES):
     forced core node: vref at the chosen SEL codes, {(vcore, celsius): [volts per code]}."""
     model, area, perimeter = well_junction()
     nodes, nodeset = _string_nodes()
-    mux_nodes = " ".join(f"n{k}" for k in range(MUX_TAPS))
     body = [f"Vsupply vdd 0 {vdd}", ".param vcore=0.4", "Vcore n0 0 {vcore}", nodeset,
             f"Xstring {nodes} 0 tap_string"]
     body += [f"Dwell{k} 0 n{k} {model} area={area} pj={perimeter}" for k in range(TAPS)]
     body += [*_code_drivers("sel", 6, "vdd"),
-             f"Xmux {mux_nodes} sel0 sel1 sel2 sel3 sel4 sel5 tap vdd 0 tap_mux",
+             f"Xmux vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 0 tap {nodes} tap_mux",   # range 0
              "Xassist tap vref vdd 0 startup_assist",
              "Xbuffer vref vbuf 0 0 0 0 readout_buffer",
              "XCout0 vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",

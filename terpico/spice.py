@@ -131,6 +131,12 @@ class Session:
                 return output
             output.append(line.rstrip())
 
+    def cpu_seconds(self):
+        """CPU time that the running ngspice has used so far, from /proc (a live child is not yet
+        in the children's resource usage)."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def _write(self, text):
         self.process.stdin.write(text)
         self.process.stdin.flush()
