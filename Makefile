@@ -24,6 +24,7 @@ netlists:
 # SIMULATION
 typical: netlists layout
 	signoff sim signoff/terpico.toml trim --corner tt --samples 0 --out build/typical
+	$(PYTHON) -m terpico.curve build/typical
 
 # signoff's smallest mismatch run is two parts, so this trims the two parts of draw SEED
 # (mismatch seeds SEED * 10000 + 1 and + 2) beside the nominal part.

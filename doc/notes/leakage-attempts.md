@@ -16,3 +16,19 @@ Runs: `signoff sim signoff/terpico.toml trim_nwell2 --corner ss_cold --samples 0
 3. Mux wells on the core node n0 instead of vdd, which lowers every p+ junction's reverse bias from vdd minus the tap to the core minus the tap. The tap_mux bench then found no operating point without ngspice's transient fallback at ss, 0.6 V (ten points), because the tree's inner nodes have no DC path at all. Dropped (note tap_mux-bench-core).
 
 The balance the plan asks for, under 1 % of the string current per polarity, would need the string to carry tens of times more current at ss, 70 C, which the string-share row at ff, 70 C forbids (note string-share). The leakage rows and the doubled-junction rows stay listed with their figures.
+
+## With the 128-tap mux
+
+The second range put the mux's wells on n0 and gave it 128 taps (the form chosen in the design review's S1). The leakage bench now reads range 0 at SEL 0, 32 and 63 and range 1 at SEL 32, 48 and 63, against CTRL 0, 16 and 31 (`signoff sim signoff/terpico.toml leakage --corner ss_cold,ff_hot --samples 0`, build/leak, schematic with the extracted string):
+
+| figure, worst pair | ss_cold, 70 C | ff_hot, 70 C |
+|---|---|---|
+| string n-wells out of the taps | 62.1 % | 0.45 % |
+| mux out of the taps | 20.7 % | 0 % |
+| mux into the taps | 396.7 % | 0.92 % |
+| net into the taps, range 0 | 334.6 % | 0.30 % |
+| net into the taps, range 1 | 326.8 % | 0.46 % |
+
+The worst pairs are CTRL 31 with SEL 63 of either range, where the top string unit carries only 2.6 pA against 7.1 pA at SEL 32. We have not traced it device by device. At SEL 0 and 32 the same corner gives 22 to 31 % out through the n-wells and 39 to 50 % in through the mux, so the balance per tap that S1 asks for is not reached either.
+
+Range 1's lowest codes select taps of a few tens of mV or less (n127 at SEL 0). At 70 C the path to them is so resistive that leakage onto vref holds vref 19 to 28 mV above the tap, so the bench reads range 1 at the codes where trimmed parts land (SEL 34 to 50 at the three corners) and above.
