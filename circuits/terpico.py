@@ -15,6 +15,7 @@ WELL_PERIMETER = 6.15
 # upper levels and inverters in rows below, in um^2 and um.
 MUX_WELL_AREA = 540
 MUX_WELL_PERIMETER = 780
+MUX_WELL_RESISTANCE = "1k"
 
 
 def netlist():
@@ -28,7 +29,7 @@ def netlist():
              "",
              "* DIVIDER AND SELECTION",
              f"Xstring {nodes} vss tap_string",
-             f"Xmux vdd vss sel0 sel1 sel2 sel3 sel4 sel5 range tap {nodes} tap_mux",
+             f"Xmux vdd vss muxwell sel0 sel1 sel2 sel3 sel4 sel5 range tap {nodes} tap_mux",
              "",
              "* START-UP",
              "Xassist tap vref vdd vss startup_assist",
@@ -48,9 +49,12 @@ def netlist():
         lines.append(f"Dwell{k} vss n{k} sky130_fd_pr__model__parasitic__diode_ps2nw area={WELL_AREA} pj={WELL_PERIMETER}")
     lines += ["",
               "* MUX N-WELLS",
-              "* Every pass device's well is on n0, so their junction to the substrate and its",
-              "* capacitance load the core node.",
-              f"Dmuxwell vss n0 sky130_fd_pr__model__parasitic__diode_ps2nw area={MUX_WELL_AREA} pj={MUX_WELL_PERIMETER}",
+              "* Every pass device's well is tied to n0, so their junction to the substrate and its",
+              "* capacitance load the core node. The wells reach n0 through their own resistance. With",
+              "* them joined to n0 directly, every transient of the macro took steps of microseconds",
+              "* and a start-up run did not finish in 30 minutes (doc/notes/mux-well-resistance.md).",
+              f"Rmuxwell muxwell n0 {MUX_WELL_RESISTANCE}   $ n-well from the pass devices to its n0 taps",
+              f"Dmuxwell vss muxwell sky130_fd_pr__model__parasitic__diode_ps2nw area={MUX_WELL_AREA} pj={MUX_WELL_PERIMETER}",
               "",
               "* WIRE LOADS",
               "* Estimates for the wires outside the drawn string: the core node from the source and",

@@ -263,3 +263,123 @@ architecture only. Its cases were worked with its own ngspice decks on the kit's
      - minor
      - None. The latch ends it within a few ms of release, and it flows only at power-up.
      - assist_idle after release
+
+Second range review
+-------------------
+
+The plan's review of the second range and the drawn macro found five faults (S1 to S5). Each
+is listed with the row or recorded run that covers it on the built design and that run's
+figure. All figures are from the schematic (blocks as transistor netlists, the tap string from
+its extraction).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - ss, 70 C, trimmed part: an nMOS or mixed tree pulls out more current than the string
+       carries, and pMOS wells on n0 push in as much as wells on vdd.
+     - serious
+     - pMOS at every level with wells on n0, built. The per-tap junction sizing that was to
+       balance push-in against n-well loss is not built (pending, mux_junction_balance).
+     - leakage rows at ss_cold and ff_hot, 70 C (build/leak): n-wells out 62.1 and 0.45 %, mux
+       in 396.7 and 0.92 %, mux out 20.7 and 0 %, all missed at ss and pending; doubled
+       junctions at ss_cold (build/nwell2, build/pplus2): n-wells 7.52 mV (range 0) and 4.67 mV
+       (range 1), met; p+ 11.66 and 7.74 mV, missed and pending; function rows at ss_cold
+       (trim bench): 4.62 mV (range 0) and 2.84 mV (range 1), met
+   * - S2
+     - ss, 0 C, 1 ms ramp to 1.8 V, range 1: the assist's follower copies the tap high for the
+       whole pulse, and the isolation switch's well on vdd makes vref take minutes to settle.
+     - serious
+     - Cascoded follower source at L 2 um; Smain's well on vref with its diode in the top level.
+     - assist_copy_offset row at ss_cold, 0.6 and 1.8 V, taps 0.125, 0.25 and 0.47 V: worst
+       0.95 % against 2 % (build/ai_ss in the assist work); start-up rows at 1.8 V: see
+       below S2_RESULT
+   * - S3
+     - ss_cold nominal part, range 1, 0 to 70 C: the error budget does not add up, since leakage
+       does not halve with the tap and the buffer's offset is absolute.
+     - serious
+     - Window of 6 mV for range 1; larger buffer input pair (offset sigma 0.42 mV, pending
+       against the aim near 0.3 mV, buffer_offset_aim).
+     - function_range1 at tt, ss_cold and ff_hot (trim bench): 1.12, 2.84 and 1.34 mV against
+       6 mV; function_range1_typical at tt: 0.32 mV against 2 mV; yield_range1 at ss_cold and
+       ff_hot (CI run); offset_125mv row
+   * - S4
+     - ss, 0 C, 0.6 V, 1 ms ramp: the mux wells add about 0.4 pF to n0, which the stack drives
+       through TOhm, so SEL 63 moves toward 15 s.
+     - moderate
+     - The top level carries a ps2nw diode of 540 um2 and 780 um on n0 for the mux wells, and
+       the start-up bench runs with it.
+     - start-up rows at SEL 63 of range 0 and range 1: S4_RESULT
+   * - S5
+     - A clean clone after the core is drawn: about 87 trims at 90 s a part leave no room in CI.
+     - moderate
+     - Range 1's search starts at (63 + s0)/2 and walks to its neighbours (3 to 4 readings
+       against 8 for a bisection).
+     - the trim bench's cpu_s: 123 s at tt, 113 to 154 s at ss_cold and ff_hot (build/trim_tt,
+       build/nwell2, build/pplus2), against 60 s; pending as trim_cpu with three attempts in
+       doc/notes/trim-cpu.md; wall time of `.ci/run` in the issue's closing note
+
+Review of the second range's form
+---------------------------------
+
+The mux's form (doc/notes/second-range-form.md) was given to one reviewer before it was built,
+but that review's cases were not kept. The form as built (the 128-tap tree with its wells on
+n0, and the assist with Smain's well on vref) was therefore given to one reviewer again, with
+the specification and the plan only. Its decks stood an ideal core behind 300 MOhm (15 MOhm at
+ff) in for the current source and stack, so Vcore was flat with temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - ss, 0.6 V, core flat at 0.46 V: the mux moves the 250 mV tap (n58) from -25.8 to +25.4 mV
+       off ideal division at 70 C, about 7 pA injected against 7.9 pA of string current. A
+       linear CTRL trim at SEL 32 would leave 9.4 mV at n58 and 12.2 mV at n93 at 70 C.
+     - serious
+     - None built. The reviewer suggests wells on local taps rather than n0, so that the
+       junctions see millivolts. The real core's CTRL trim absorbs more of the bow than the
+       flat core shows.
+     - function rows at ss_cold (trim bench): 4.62 mV (range 0) and 2.84 mV (range 1), met;
+       leakage rows, missed and pending; pending mux_junction_balance
+   * - M2
+     - ss, 25 C, mux with assist, one process: after an alter from range 1 SEL 34 to SEL 35 the
+       reviewer's deck found no operating point (gmin, source stepping and the transient
+       fallback all failed). At ss, 0 C six of twelve of its operating points failed, some also
+       without the mux.
+     - serious
+     - None needed on the bench: the trim bench continues every read from the last solution
+       with the real core, and reads range 1 at SEL 32 to 34 at ss_cold without a failure.
+     - trim bench at ss_cold, nominal part and 40 yield parts (CI run), which fail on any
+       operating point found only by the transient fallback
+   * - M3
+     - ss, 0 C, range 1 SEL 0 (n127 at 3.7 mV), mux output without assist: 1753 uV at 0.6 V and
+       1724 uV at 1.8 V against 1450 uV.
+     - moderate
+     - None. The tap_mux bench, with its own core and output load, reads range 1 SEL 0 within
+       the bound; range 1's low codes are listed as unusable (pending, range1_low_codes).
+     - mux_select_range1 and mux_select_high_supply_range1 rows (tap_mux bench, CI run)
+   * - M4
+     - One trimmed part: about 90 operating points at 1.6 to 4 s each, 144 to 369 s against 60 s.
+     - moderate
+     - The TC step is one DC sweep a temperature. Still over budget.
+     - trim bench cpu_s (S5); pending trim_cpu
+
+Cases that held in the reviewer's decks: selection error at the trim codes (under 300 uV at ss
+from 0 to 70 C and at ff, 70 C), convergence of all sixteen operating points at ff, 70 C, the
+range 1 start code against a 2-code bow at ss, 25 C, and line sensitivity of 0.45 %/V at range
+1 SEL 34. It found about 2 pF on n0 from the gate-to-well capacitance of the dummies and the
+off pass devices; the kit's models carry that capacitance in every simulation. It did not
+check range toggles, start-up with the real core, the dips, GIDL at 1.8 V, mismatch, tt, the
+buffer, noise or PSRR.

@@ -129,7 +129,8 @@ def divider(vdd=0.6, codes=DIVIDER_CODES):
             f"Xstring {nodes} 0 tap_string"]
     body += [f"Dwell{k} 0 n{k} {model} area={area} pj={perimeter}" for k in range(TAPS)]
     body += [*_code_drivers("sel", 6, "vdd"),
-             f"Xmux vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 0 tap {nodes} tap_mux",   # range 0
+             f"Xmux vdd 0 muxwell sel0 sel1 sel2 sel3 sel4 sel5 0 tap {nodes} tap_mux",   # range 0
+             "Rmuxwell muxwell n0 1k",
              "Xassist tap vref vdd 0 startup_assist",
              "Xbuffer vref vbuf 0 0 0 0 readout_buffer",
              "XCout0 vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",

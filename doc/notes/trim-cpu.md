@@ -27,7 +27,7 @@ The cause lies in the mux joined to the real string. On a copy of the bench's de
 | 10 GOhm or 1 TOhm load on vref, no buffer, no assist | 4 of 4 |
 | gmin 1e-15, 1e-16 or 1e-17; abstol 1e-15 to 1e-21; vntol 1e-6; reltol 1e-3 | 4 of 4 |
 
-With itl2 at 3000 the points still fail Newton from the previous solution, so the iteration does not settle at all rather than settling slowly.
+With itl2 at 3000 the points still fail Newton from the previous solution, so the iteration does not settle at all rather than settling slowly. The tolerances do not move the iteration count (abstol from 1e-15 to 1e-18 gives exactly the same count), so no node is merely missing a tolerance by a little. A tree cut down to its first taps, with the assist replaced by a resistor, continues without stepping over n0 to n3 (72 iterations for the operating point) and steps again over n0 to n7, so the trouble grows with the tree rather than sitting in one device.
 
 Attempts at the bench's cost, each on that copy:
 
