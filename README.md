@@ -4,8 +4,9 @@ Terpico is a picowatt, MOS-only 250 mV voltage reference hard macro on SKY130 fo
 sleep domain of a low-power radio SoC. A native nMOS subthreshold current source feeds two
 stacked diode-connected pfet_01v8_lvt. The current's rise with temperature cancels the fall of
 their gate-source voltages, and a 5-bit code (CTRL) sets that balance. A string of 128 identical
-diode-connected units divides the core node exactly, and a 6-bit transmission-gate tree (SEL)
-picks one of its upper 64 taps, so the level trim never disturbs the TC trim. A PMOS-input
+diode-connected units divides the core node exactly, and a 7-level pMOS tree picks one of its
+taps: the 6-bit SEL code within a window of 64 taps, and the `range` pin the window (the upper
+64 taps for 250 mV, the lower 64 for 125 mV), so the level trim never disturbs the TC trim. A PMOS-input
 follower on a separate 1.8 V trim supply reads the output back on the tester. The method follows
 "A Picowatt CMOS Voltage Reference Using Independent TC and Output Level Calibrations" (IEEE
 TVLSI, 2025), Sections II and III.
@@ -17,8 +18,8 @@ TVLSI, 2025), Sections II and III.
        │                           │                 │      │      │
        └── core ──┬── diode_stack  │             ┌───┴──────┴──────┴──┐
                   │   (2 x pfet)   │   tap_mux   │  readout_buffer    │
-                  └── tap_string ──┼── n0..n63 ──┤  vref ──►(+)       ├── vbuf
-                      128 units    │   SEL[5:0]  │  unity-gain Miller │
+                  └── tap_string ──┼── n0..n127 ─┤  vref ──►(+)       ├── vbuf
+                      128 units    │ SEL, range  │  unity-gain Miller │
                       to vss       │      │      └────────────────────┘
                                    │     tap ── startup_assist ── vref ── 2 pF cap_mim_m3_1 ── vss
 ```
@@ -98,6 +99,7 @@ Recorded runs outside CI, all on the same blocks: the yield on two more mismatch
 | vref | output | vdd | reference, 2 pF on chip, at most 1 pF outside, no DC load |
 | ctrl[4:0] | input | vdd | TC trim code, static, 1 adds current |
 | sel[5:0] | input | vdd | level trim code, static, 63 selects the core node |
+| range | input | vdd | output range, static: 0 for 250 mV (SEL s selects tap n(63 - s)), 1 for 125 mV (n(127 - s)) |
 | trim_en | input | vdd_trim | readout buffer enable, active high |
 | vdd_trim | supply | | 1.8 V ±10 % on the tester, 0 V in the application |
 | ibias | input | vdd_trim | 1 uA drawn out of the pin by the tester |
