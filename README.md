@@ -170,35 +170,43 @@ Other targets:
 
 ## Trim
 
-The tester trims in two steps through the readout buffer, with vdd_trim up, trim_en high and
-1 uA drawn out of ibias.
+The tester trims through the readout buffer, with vdd_trim up, trim_en high and 1 uA drawn
+out of ibias.
 
-- TC step at SEL = 32: read vbuf at 25 and 65 C for every CTRL code and keep the code with the
-  smallest difference. A tie goes to the code nearer 16, and an exact tie at equal distance to
-  the lower code.
-- Level step at 25 C with that CTRL: take the SEL whose reading is nearest 250 mV, found by
-  bisection and its neighbours. A tie goes to the lower code.
-- After every change of CTRL, SEL, temperature or trim_en the tester must wait 10 s before
-  reading. vref settles through the selected tap, and a slow part at 25 C needs 7.8 s after
-  trim_en rises and 8.0 s after SEL steps from 32 to 16 to come within 0.1 mV (settle bench,
-  ss, 25 C, schematic). A faster wait leaves the 25 C readings lagging, which pushes the TC
-  step toward an end code.
+- TC step in range 0 at SEL = 32: read vbuf at 25 and 65 C for every CTRL code and keep the
+  code with the smallest difference. A tie goes to the code nearer 16, and an exact tie at
+  equal distance to the lower code. Both ranges share this CTRL.
+- Level step of range 0 at 25 C with that CTRL: take the SEL whose reading is nearest 250 mV,
+  found by bisection and its neighbours. A tie goes to the lower code.
+- Level step of range 1 at 25 C: start at SEL (63 + s0)/2, where s0 is range 0's code, and walk
+  one code at a time until two neighbouring codes bracket 125 mV. The nearer one is kept, and a
+  tie goes to the lower code.
+- After every change of CTRL, SEL, RANGE, temperature or trim_en the tester must wait 10 s
+  before reading. vref settles through the selected tap. A slow part at 25 C needs 7.1 to 8.9 s
+  after trim_en rises, after SEL steps from 32 to 16 and after RANGE falls, but 16.8 s after
+  RANGE rises (settle bench, ss, 25 C, schematic, doc/notes/range-settle.md), so after a change
+  to range 1 the tester must wait 20 s until that row is met. A faster wait leaves the readings
+  lagging, which pushes the TC step toward an end code.
 
 One module, `terpico/trim.py`, holds the rule. The trim bench imports it, and so does the
 tester front end:
 
 ```
-make codes CSV=sweep.csv TARGET_MV=250
+make codes CSV=sweep.csv TARGET_MV=250            # range 0
+make codes CSV=sweep.csv TARGET_MV=125            # range 1
 python3 -m terpico.codes --csv sweep.csv --target-mv 250
 ```
 
-The CSV has the header `temperature_c,ctrl,sel,mv` and one row a reading. The TC step needs
-SEL 32 at 25 and 65 C for every CTRL code from 0 to 31. The level step needs 25 C readings at
-the chosen CTRL for the SEL codes that the bisection visits, and a full sweep of 0 to 63 covers
-them.
+The CSV has the header `temperature_c,range,ctrl,sel,mv` and one row a reading, with the range
+of each reading in its own column. The TC step needs range 0, SEL 32 at 25 and 65 C for every
+CTRL code from 0 to 31. A level step needs 25 C readings of its range at the chosen CTRL for the
+SEL codes that its search visits, and a full sweep of 0 to 63 covers them. `TARGET_MV=125`
+trims range 1. Its CTRL still comes from range 0's TC readings, so the file holds those too;
+from a table the range 1 search bisects, since every code is there to read.
 
 | output | meaning |
 |---|---|
+| range | range of the level step |
 | ctrl_code | TC trim code |
 | sel_code | level trim code |
 | residual_mv | reading at both codes minus the target |

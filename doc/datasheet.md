@@ -47,6 +47,7 @@ isolates itself. The 2 pF MIM capacitor on vref is inside the macro.
 | vref | output | vdd | reference, 2 pF on chip, at most 1 pF outside, no DC load |
 | ctrl[4:0] | input | vdd | TC trim code, static, a 1 adds current |
 | sel[5:0] | input | vdd | level trim code, static, 63 selects the core node |
+| range | input | vdd | output range, static: 0 for 250 mV (SEL s selects tap n(63 - s)), 1 for 125 mV (n(127 - s)) |
 | trim_en | input | vdd_trim | readout buffer enable, active high |
 | vdd_trim | supply | | 1.8 V ±10 % on the tester, 0 V in the application |
 | ibias | input | vdd_trim | 1 uA drawn out of the pin by the tester |
@@ -127,9 +128,13 @@ at 1.8 V, trim_en high and 1 uA drawn out of ibias.
 1. TC step. Set SEL to 32. At 25 C and at 65 C read vbuf for every CTRL code from 0 to 31. Keep
    the CTRL code with the smallest difference between the two readings. A tie goes to the code
    nearer 16, and a tie at equal distance to the lower code.
-2. Level step. At 25 C, with that CTRL, take the SEL code whose reading is nearest 250 mV. A tie
-   goes to the lower code.
-3. Program both codes, bring trim_en low and remove vdd_trim and ibias.
+2. Level step. At 25 C, with that CTRL and RANGE at 0, take the SEL code whose reading is
+   nearest 250 mV. A tie goes to the lower code.
+3. Second range. At 25 C, with the same CTRL and RANGE at 1, start at SEL (63 + s0)/2, where s0
+   is the code of step 2, and walk one code at a time until two neighbouring codes bracket
+   125 mV. Keep the nearer one; a tie goes to the lower code.
+4. Program CTRL and, for each range the product uses, its SEL code, bring trim_en low and remove
+   vdd_trim and ibias.
 
 The tester must wait 10 s after every change of CTRL, SEL, temperature or trim_en before it
 reads vbuf. vref settles through the selected tap, and a slow part at 25 C needs 7.8 s after
@@ -139,7 +144,8 @@ TC step toward an end code. The buffer's offset cancels in the TC step and adds 
 step (0.75 mV sigma).
 
 The rule is in terpico/trim.py, and `make codes CSV=sweep.csv TARGET_MV=250` applies it to a
-table of tester readings (header `temperature_c,ctrl,sel,mv`). The trim of a part takes 35 to 55
+table of tester readings (header `temperature_c,range,ctrl,sel,mv`); `TARGET_MV=125` trims
+range 1. The trim of a part takes 35 to 55
 s of one core in simulation.
 
 ## Model
