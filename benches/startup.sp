@@ -1,5 +1,5 @@
 * Terpico start-up: supply ramp, 1 pF outside, lowest tap and highest-Vcore code by default
-.param ctrl_code=31 sel_code=0 trim=0
+.param ctrl_code=31 sel_code=0 trim=0 range_code=0
 .param ramp=1m dip_at=0
 
 * SUPPLY
@@ -55,6 +55,20 @@ if last_error < 0.05
   print settle_s
 else
   echo "vref is still outside 5 % of its final value at the end of the run"
+end
+
+* WITHIN 1 MV
+let miss = abs(v(vref) - $final_value)
+let last_miss = miss[length(miss) - 1]
+if last_miss < 1m
+  meas tran crossing_1mv when miss=1m cross=last
+  let settle_1mv_s = crossing_1mv - $origin_value
+  if settle_1mv_s < 0
+    let settle_1mv_s = 0
+  end
+  print settle_1mv_s
+else
+  echo "vref is still more than 1 mV from its final value at the end of the run"
 end
 .endc
 .end

@@ -44,6 +44,10 @@ def netlist():
     for k in range(TAPS):
         lines.append(f"Dwell{k} vss n{k} sky130_fd_pr__model__parasitic__diode_ps2nw area={WELL_AREA} pj={WELL_PERIMETER}")
     lines += ["",
+              "* ASSIST N-WELL JUNCTION",
+              "* Smain's minimum n-well sits on vref.",
+              f"Dwell_assist vss vref sky130_fd_pr__model__parasitic__diode_ps2nw area={WELL_AREA} pj={WELL_PERIMETER}",
+              "",
               "* WIRE LOADS",
               "* Estimates for the wires outside the drawn string: the core node from the source and",
               "* the stack, and vref.",
