@@ -19,6 +19,7 @@ netlists:
 	$(PYTHON) circuits/tap_mux.py
 	$(PYTHON) circuits/terpico.py
 	$(PYTHON) benches/replica_units.py
+	$(PYTHON) benches/tap_mux_taps.py
 
 # SIMULATION
 typical: netlists layout
@@ -67,7 +68,7 @@ plots: netlists layout
 
 # TESTER
 codes:
-	$(PYTHON) -m terpico.codes --csv $(CSV) --target-mv $(TARGET_MV)
+	$(PYTHON) -m terpico.codes --csv $(CSV) --target-mv $(TARGET_MV) $(if $(RANGE),--range $(RANGE))
 
 # CHECKS
 test: netlists layout
