@@ -16,9 +16,15 @@ Vdip_setting dip_setting 0 {dip_at}
 * DUT
 .include benches/fixture.spice
 
+* OPTIONS
+* reltol is loosened to 1e-3 for this deck only. At the project's 1e-4 the 100 s transient
+* takes steps of about 0.4 ms and does not finish in an hour; at 0.3 s the two settings give
+* vref within 0.04 mV of each other.
+.option reltol=1e-3
+
 .control
 set num_threads=1
-save v(vref) v(vdd) v(ramp_setting) v(dip_setting)
+save v(vref) v(vdd) v(ramp_setting) v(dip_setting) v(xdut.tap)
 op
 let level = v(vdd)
 let final = v(vref)
@@ -44,6 +50,13 @@ set origin_value = "$&origin"
 tran 20m $&stop 0 0.5
 let error = abs(v(vref) / $final_value - 1)
 wrdata startup_vref.txt v(vref)
+
+* SMAIN WELL
+* Smain's n-well is on vref, so its p+ junction at the tap conducts if the tap rises far above vref.
+let lift = v(xdut.tap) - v(vref)
+let tap_over_vref_mv = vecmax(lift) * 1000
+print tap_over_vref_mv
+
 let last_error = error[length(error) - 1]
 print last_error
 if last_error < 0.05
