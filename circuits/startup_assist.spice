@@ -30,10 +30,13 @@ XMreplica bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=
 XMbias drain bias bias bias sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * SENSE
-* After release the follower's gate is parked at vdd. Its channel then vanishes, which would
-* otherwise couple the supply onto the tap through 160 um2 of gate.
+* After release the follower's gate is parked on copy, which the source device then takes to
+* vdd. Its channel then vanishes, which would otherwise couple the supply onto the tap through
+* 160 um2 of gate. The park sits in the follower's well, not on vdd: a park on vdd puts its
+* GIDL (0.22 pA at 1.8 V, ss, 0 C) into sense and so into the tap, which at ss, 0 C sits behind
+* about a TOhm and rose 0.1 to 0.16 V during the pulse.
 XSsense sense hold tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpark sense hold vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpark sense hold copy copy sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SWITCHES
 * Sout is on during the pulse and cut by VGS = -vref after it. Near the core it barely

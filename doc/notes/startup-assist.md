@@ -42,3 +42,22 @@ Recorded runs at ss_cold, CTRL 31, with the built form (`--at` as shown):
 | the same dip from 1.8 V (`vdd=1.8`, `dip_at=30`), counted from the end of the ramp back | 46.1 s | 0 s | 0.16 s |
 
 The assist does not fire again after a dip, because the latch holds the timer at vdd. At 0.6 V that does no harm: vref (3 pF behind TOhm) moves less than 1 % in 10 ms. From 1.8 V the dip misses 15 s at SEL 0. The 1.5 V fall couples through every junction on vdd (the mux wells, Smain's well) onto the taps and vref, and the low taps then recharge through the string. Parking the follower's gate did not change it (37.0 s before, 46.1 s after). The case stays listed (startup_dip_high_supply).
+
+## Start-up from 1.8 V
+
+A scan of the built form at ss_cold (build/su_scan) missed 15 s from 1.8 V at most codes: range 0 SEL 0 took 41.2 s, range 1 SEL 32 50.4 s, range 1 SEL 63 43.4 s, and range 1 SEL 0 was still outside 5 % after 100 s. Only range 0 SEL 63 passed (5.25 s). In each failing case vref was released well above its final value and then crept down through the string.
+
+### Cause
+
+We ran copies of the deck for 30 s with the tap, the core node n0, the string node under the tap and the assist's internal nodes saved (build/dx2 for range 1 SEL 0, build/dx3 for range 0 SEL 0). The core node was at its final 0.47 V within a second, but the selected string node itself climbed during the pulse: n63 reached 0.40 V at 4.8 s (final 0.24 V), and the range 1 SEL 0 tap sat at 0.15 V (final 0.049 V). The follower copied this faithfully. The sense switch and the park do not overlap in any way that matters, because the excess is built up during the pulse, not at the release edge.
+
+An operating point with the timer held low (build/opdiag, `op_old.sp`) shows where the charge comes from. XMpark has its well and source on vdd, its gate at vdd and its drain on sense, which XSsense joins to the tap for the whole pulse. With 1.65 V from gate to drain its GIDL is 0.22 pA at ss, 0 C (0.31 pA at ff, 70 C; build/gidl). At ss, 0 C the string carries tens of fA and a tap sits behind about a TOhm, so this current lifted the range 1 SEL 0 tap to 151 mV while the string node stayed at 21 mV. At 0.6 V the gate-drain field is too small for GIDL, which is why only the 1.8 V runs failed. The assist_idle bench did not see it because its tap sits behind 1 GOhm, where 0.22 pA moves the tap by 0.2 mV.
+
+### Attempt 1: park in the follower's well
+
+XMpark's source and well were moved from vdd to copy, so the park sits in the follower's n-well. During the pulse copy is within a few mV of sense, so the park's drain junction has no bias and no GIDL. After release the park joins the follower's gate to copy, which the source device takes to vdd, so the follower's channel still vanishes. With the timer held low the range 1 SEL 0 tap now sits at 4.9 mV over a string node at 3.7 mV (build/opdiag, `op_new.sp`).
+
+Runs of `signoff sim signoff/terpico.toml startup --corner ss_cold --samples 0` with the `--at` shown:
+
+| case | before (build/su_scan) | after | after, run folder |
+|---|---|---|---|
