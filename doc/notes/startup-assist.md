@@ -61,3 +61,34 @@ Runs of `signoff sim signoff/terpico.toml startup --corner ss_cold --samples 0` 
 
 | case | before (build/su_scan) | after | after, run folder |
 |---|---|---|---|
+| range 0 SEL 0, 1.8 V | 41.2 s | 5.99 s | build/fix1_su18/spec/startup/ss_cold_range_code_0.0_sel_code_0.0_vdd_1.8 |
+| range 0 SEL 32, 1.8 V | not finished in 30 min | 6.53 s | build/fix1_su18/spec/startup/ss_cold_range_code_0.0_sel_code_32.0_vdd_1.8 |
+| range 0 SEL 63, 1.8 V | 5.25 s | 4.51 s | build/fix1_su18/spec/startup/ss_cold_range_code_0.0_sel_code_63.0_vdd_1.8 |
+| range 1 SEL 0, 1.8 V | outside 5 % at 100 s | 66.8 s | build/fix1_su18/spec/startup/ss_cold_range_code_1.0_sel_code_0.0_vdd_1.8 |
+| range 1 SEL 32, 1.8 V | 50.4 s | RESULT_R1S32 | build/fix1_direct/r1s32_18 |
+| range 1 SEL 63, 1.8 V | 43.4 s | 5.90 s | build/fix1_su18/spec/startup/ss_cold_range_code_1.0_sel_code_63.0_vdd_1.8 |
+| range 0 SEL 0, 0.6 V | 2.4 s (table above) | RESULT_R0S0_06 | build/fix1_su06_r0/spec/startup/ss_cold_range_code_0.0_sel_code_0.0_vdd_0.6 |
+| range 1 SEL 0, 0.6 V | not finished in 30 min | RESULT_R1S0_06 | build/fix1_su06_r1/spec/startup/ss_cold_range_code_1.0_sel_code_0.0_vdd_0.6 |
+
+The largest tap over vref (Smain's well) was 186, 208, 558, 181 and 184 mV in the finished 1.8 V runs, in the order of the table. It occurs during the supply ramp, before vref has moved, as before the change. Only range 0 SEL 63 came within 1 mV inside 100 s (99.5 s, where vref wanders by about 1 mV with the core node at reltol 1e-3).
+
+The 1.8 V runs of range 1 SEL 32 and the 0.6 V runs did not finish within the tool's 30 minutes. They were carried on as plain ngspice runs of the same decks in the folders listed (the 0.6 V ones after their signoff process was stopped, so their convergence check was run by hand). The 0.6 V runs of SEL 32 and 63 were not started for lack of time and stay to be run.
+
+The assist_idle bench after the change:
+
+| run | figure | before | after | run folder |
+|---|---|---|---|---|
+| ff_hot | idle current | 0.848 pA | 0.847 pA | build/fix1_ai_ff |
+| tt | idle current (row) | 0.027 pA | 0.015 pA | build/fix1_ai_tt |
+| ss_cold, 0.6 and 1.8 V, taps 0.125, 0.25 and 0.47 V | copy offset, worst | 0.95 % | 0.95 % | build/fix1_ai_ss |
+| tt, same grid | copy offset, worst | | 0.89 % | build/fix1_ai_tt |
+
+### What is left at 1.8 V
+
+- Range 1 SEL 0 still misses, and no change to the follower will fix it. At ss, 0 C the string node under this tap is at 4.0 mV, but the released operating point puts the tap at 48.8 mV (45.2 mV at 0.6 V). The difference is the off current of XSsense (1.47 fA, sense at vdd) and XSout (1.45 fA, copy at vdd), which flows down the mux. With 50 mV across it the mux conducts only at the fA level, so this tap sits behind about 15 TOhm (build/opdiag, `op_rel.sp` and `op_rel06.sp`). During the pulse these leakages are absent, and the follower cannot copy a 5 mV tap anyway, because its drain is at vss and it leaves copy about 20 mV above sense there. vref is released near 25 mV and rises to the leakage-set value with a time constant near 20 s. Meeting the row here needs either a mux that conducts at the lowest taps at ss, 0 C or a decision on what the lowest range 1 tap should read at ss, 0 C. Neither is in this block.
+- After release vref steps down by about 1.7 mV, the charge of the three switches at the release edge, and then sags a further 4 to 5 mV over about 30 s before it recovers with a time constant of minutes. This keeps range 0 SEL 0 and SEL 32 outside 1 mV at 100 s, though well inside 5 %. It has not been diagnosed yet (a deck that saves the string nodes around the tap is ready in build/dx7).
+- The dip from 1.8 V (startup_dip_high_supply) was not rerun. The assist does not fire after a dip, so this change is not expected to move it.
+
+### KLU
+
+`.option klu` was tried on the 30 s copy of range 0 SEL 0 at 1.8 V. With KLU the run had not finished after 25 minutes of CPU and was stopped (build/dx1), while Sparse 1.3 finished the same deck in 5.0 minutes (build/dx3). Its operating point also put vref at 241.0 mV against 239.5 mV with Sparse. benches/startup.sp therefore keeps the default solver.
