@@ -65,14 +65,14 @@ Runs of `signoff sim signoff/terpico.toml startup --corner ss_cold --samples 0` 
 | range 0 SEL 32, 1.8 V | not finished in 30 min | 6.53 s | build/fix1_su18/spec/startup/ss_cold_range_code_0.0_sel_code_32.0_vdd_1.8 |
 | range 0 SEL 63, 1.8 V | 5.25 s | 4.51 s | build/fix1_su18/spec/startup/ss_cold_range_code_0.0_sel_code_63.0_vdd_1.8 |
 | range 1 SEL 0, 1.8 V | outside 5 % at 100 s | 66.8 s | build/fix1_su18/spec/startup/ss_cold_range_code_1.0_sel_code_0.0_vdd_1.8 |
-| range 1 SEL 32, 1.8 V | 50.4 s | RESULT_R1S32 | build/fix1_direct/r1s32_18 |
+| range 1 SEL 32, 1.8 V | 50.4 s | 3.89 s | build/fix1_direct/r1s32_18 |
 | range 1 SEL 63, 1.8 V | 43.4 s | 5.90 s | build/fix1_su18/spec/startup/ss_cold_range_code_1.0_sel_code_63.0_vdd_1.8 |
-| range 0 SEL 0, 0.6 V | 2.4 s (table above) | RESULT_R0S0_06 | build/fix1_su06_r0/spec/startup/ss_cold_range_code_0.0_sel_code_0.0_vdd_0.6 |
-| range 1 SEL 0, 0.6 V | not finished in 30 min | RESULT_R1S0_06 | build/fix1_su06_r1/spec/startup/ss_cold_range_code_1.0_sel_code_0.0_vdd_0.6 |
+| range 0 SEL 0, 0.6 V | 2.4 s (table above) | still running after 60 min of CPU | build/fix1_su06_r0/spec/startup/ss_cold_range_code_0.0_sel_code_0.0_vdd_0.6 |
+| range 1 SEL 0, 0.6 V | not finished in 30 min | still running after 55 min of CPU | build/fix1_su06_r1/spec/startup/ss_cold_range_code_1.0_sel_code_0.0_vdd_0.6 |
 
-The largest tap over vref (Smain's well) was 186, 208, 558, 181 and 184 mV in the finished 1.8 V runs, in the order of the table. It occurs during the supply ramp, before vref has moved, as before the change. Only range 0 SEL 63 came within 1 mV inside 100 s (99.5 s, where vref wanders by about 1 mV with the core node at reltol 1e-3).
+The largest tap over vref (Smain's well) was 186, 208, 558, 181, 186 and 184 mV in the 1.8 V runs, in the order of the table. It occurs during the supply ramp, before vref has moved, as before the change. Only range 0 SEL 63 came within 1 mV inside 100 s (99.5 s, where vref wanders by about 1 mV with the core node at reltol 1e-3). Every 1.8 V code but range 1 SEL 0 now meets the 10 s target.
 
-The 1.8 V runs of range 1 SEL 32 and the 0.6 V runs did not finish within the tool's 30 minutes. They were carried on as plain ngspice runs of the same decks in the folders listed (the 0.6 V ones after their signoff process was stopped, so their convergence check was run by hand). The 0.6 V runs of SEL 32 and 63 were not started for lack of time and stay to be run.
+The 1.8 V runs of range 1 SEL 32 and the 0.6 V runs did not finish within the tool's 30 minutes. They were carried on as plain ngspice runs of the same decks in the folders listed (the 0.6 V ones after their signoff process was stopped, so their convergence check has to be run by hand once they end). The 0.6 V runs of SEL 32 and 63 were not started for lack of time and stay to be run.
 
 The assist_idle bench after the change:
 
