@@ -57,7 +57,7 @@ An operating point with the timer held low (build/opdiag, `op_old.sp`) shows whe
 
 XMpark's source and well were moved from vdd to copy, so the park sits in the follower's n-well. During the pulse copy is within a few mV of sense, so the park's drain junction has no bias and no GIDL. After release the park joins the follower's gate to copy, which the source device takes to vdd, so the follower's channel still vanishes. With the timer held low the range 1 SEL 0 tap now sits at 4.9 mV over a string node at 3.7 mV (build/opdiag, `op_new.sp`).
 
-Runs of `signoff sim signoff/terpico.toml startup --corner ss_cold --samples 0` with the `--at` shown:
+Runs of `signoff sim signoff/terpico.toml startup --corner ss_cold --samples 0` with the `--at` shown. They were started before main's mux-well change was merged (bb82dfa), so they have the mux wells on n0 directly and must be repeated on the merged netlists.
 
 | case | before (build/su_scan) | after | after, run folder |
 |---|---|---|---|
