@@ -16,9 +16,15 @@ Vdip_setting dip_setting 0 {dip_at}
 * DUT
 .include benches/fixture.spice
 
+* OPTIONS
+* reltol is loosened to 1e-3 for this deck only. At the project's 1e-4 the 100 s transient
+* takes steps of about 0.4 ms and does not finish in an hour; at 0.3 s the two settings give
+* vref within 0.04 mV of each other.
+.option reltol=1e-3
+
 .control
 set num_threads=1
-save v(vref) v(vdd) v(ramp_setting) v(dip_setting)
+save v(vref) v(vdd) v(ramp_setting) v(dip_setting) v(xdut.tap)
 op
 let level = v(vdd)
 let final = v(vref)
@@ -44,6 +50,13 @@ set origin_value = "$&origin"
 tran 20m $&stop 0 0.5
 let error = abs(v(vref) / $final_value - 1)
 wrdata startup_vref.txt v(vref)
+
+* SMAIN WELL
+* Smain's n-well is on vref, so its p+ junction at the tap conducts if the tap rises far above vref.
+let lift = v(xdut.tap) - v(vref)
+let tap_over_vref_mv = vecmax(lift) * 1000
+print tap_over_vref_mv
+
 let last_error = error[length(error) - 1]
 print last_error
 if last_error < 0.05
@@ -55,6 +68,20 @@ if last_error < 0.05
   print settle_s
 else
   echo "vref is still outside 5 % of its final value at the end of the run"
+end
+
+* WITHIN 1 MV
+let miss = abs(v(vref) - $final_value)
+let last_miss = miss[length(miss) - 1]
+if last_miss < 1m
+  meas tran crossing_1mv when miss=1m cross=last
+  let settle_1mv_s = crossing_1mv - $origin_value
+  if settle_1mv_s < 0
+    let settle_1mv_s = 0
+  end
+  print settle_1mv_s
+else
+  echo "vref is still more than 1 mV from its final value at the end of the run"
 end
 .endc
 .end

@@ -42,3 +42,53 @@ Recorded runs at ss_cold, CTRL 31, with the built form (`--at` as shown):
 | the same dip from 1.8 V (`vdd=1.8`, `dip_at=30`), counted from the end of the ramp back | 46.1 s | 0 s | 0.16 s |
 
 The assist does not fire again after a dip, because the latch holds the timer at vdd. At 0.6 V that does no harm: vref (3 pF behind TOhm) moves less than 1 % in 10 ms. From 1.8 V the dip misses 15 s at SEL 0. The 1.5 V fall couples through every junction on vdd (the mux wells, Smain's well) onto the taps and vref, and the low taps then recharge through the string. Parking the follower's gate did not change it (37.0 s before, 46.1 s after). The case stays listed (startup_dip_high_supply).
+
+## Start-up from 1.8 V
+
+A scan of the built form at ss_cold (build/su_scan) missed 15 s from 1.8 V at most codes: range 0 SEL 0 took 41.2 s, range 1 SEL 32 50.4 s, range 1 SEL 63 43.4 s, and range 1 SEL 0 was still outside 5 % after 100 s. Only range 0 SEL 63 passed (5.25 s). In each failing case vref was released well above its final value and then crept down through the string.
+
+### Cause
+
+We ran copies of the deck for 30 s with the tap, the core node n0, the string node under the tap and the assist's internal nodes saved (build/dx2 for range 1 SEL 0, build/dx3 for range 0 SEL 0). The core node was at its final 0.47 V within a second, but the selected string node itself climbed during the pulse: n63 reached 0.40 V at 4.8 s (final 0.24 V), and the range 1 SEL 0 tap sat at 0.15 V (final 0.049 V). The follower copied this faithfully. The sense switch and the park do not overlap in any way that matters, because the excess is built up during the pulse, not at the release edge.
+
+An operating point with the timer held low (build/opdiag, `op_old.sp`) shows where the charge comes from. XMpark has its well and source on vdd, its gate at vdd and its drain on sense, which XSsense joins to the tap for the whole pulse. With 1.65 V from gate to drain its GIDL is 0.22 pA at ss, 0 C (0.31 pA at ff, 70 C; build/gidl). At ss, 0 C the string carries tens of fA and a tap sits behind about a TOhm, so this current lifted the range 1 SEL 0 tap to 151 mV while the string node stayed at 21 mV. At 0.6 V the gate-drain field is too small for GIDL, which is why only the 1.8 V runs failed. The assist_idle bench did not see it because its tap sits behind 1 GOhm, where 0.22 pA moves the tap by 0.2 mV.
+
+### Attempt 1: park in the follower's well
+
+XMpark's source and well were moved from vdd to copy, so the park sits in the follower's n-well. During the pulse copy is within a few mV of sense, so the park's drain junction has no bias and no GIDL. After release the park joins the follower's gate to copy, which the source device takes to vdd, so the follower's channel still vanishes. With the timer held low the range 1 SEL 0 tap now sits at 4.9 mV over a string node at 3.7 mV (build/opdiag, `op_new.sp`).
+
+Runs of `signoff sim signoff/terpico.toml startup --corner ss_cold --samples 0` with the `--at` shown. They were started before main's mux-well change was merged (bb82dfa), so they have the mux wells on n0 directly and must be repeated on the merged netlists.
+
+| case | before (build/su_scan) | after | after, run folder |
+|---|---|---|---|
+| range 0 SEL 0, 1.8 V | 41.2 s | 5.99 s | build/fix1_su18/spec/startup/ss_cold_range_code_0.0_sel_code_0.0_vdd_1.8 |
+| range 0 SEL 32, 1.8 V | not finished in 30 min | 6.53 s | build/fix1_su18/spec/startup/ss_cold_range_code_0.0_sel_code_32.0_vdd_1.8 |
+| range 0 SEL 63, 1.8 V | 5.25 s | 4.51 s | build/fix1_su18/spec/startup/ss_cold_range_code_0.0_sel_code_63.0_vdd_1.8 |
+| range 1 SEL 0, 1.8 V | outside 5 % at 100 s | 66.8 s | build/fix1_su18/spec/startup/ss_cold_range_code_1.0_sel_code_0.0_vdd_1.8 |
+| range 1 SEL 32, 1.8 V | 50.4 s | 3.89 s | build/fix1_direct/r1s32_18 |
+| range 1 SEL 63, 1.8 V | 43.4 s | 5.90 s | build/fix1_su18/spec/startup/ss_cold_range_code_1.0_sel_code_63.0_vdd_1.8 |
+| range 0 SEL 0, 0.6 V | 2.4 s (table above) | still running after 60 min of CPU | build/fix1_su06_r0/spec/startup/ss_cold_range_code_0.0_sel_code_0.0_vdd_0.6 |
+| range 1 SEL 0, 0.6 V | not finished in 30 min | still running after 55 min of CPU | build/fix1_su06_r1/spec/startup/ss_cold_range_code_1.0_sel_code_0.0_vdd_0.6 |
+
+The largest tap over vref (Smain's well) was 186, 208, 558, 181, 186 and 184 mV in the 1.8 V runs, in the order of the table. It occurs during the supply ramp, before vref has moved, as before the change. Only range 0 SEL 63 came within 1 mV inside 100 s (99.5 s, where vref wanders by about 1 mV with the core node at reltol 1e-3). Every 1.8 V code but range 1 SEL 0 now meets the 10 s target.
+
+The 1.8 V runs of range 1 SEL 32 and the 0.6 V runs did not finish within the tool's 30 minutes. They were carried on as plain ngspice runs of the same decks in the folders listed (the 0.6 V ones after their signoff process was stopped, so their convergence check has to be run by hand once they end). The 0.6 V runs of SEL 32 and 63 were not started for lack of time and stay to be run.
+
+The assist_idle bench after the change:
+
+| run | figure | before | after | run folder |
+|---|---|---|---|---|
+| ff_hot | idle current | 0.848 pA | 0.847 pA | build/fix1_ai_ff |
+| tt | idle current (row) | 0.027 pA | 0.015 pA | build/fix1_ai_tt |
+| ss_cold, 0.6 and 1.8 V, taps 0.125, 0.25 and 0.47 V | copy offset, worst | 0.95 % | 0.95 % | build/fix1_ai_ss |
+| tt, same grid | copy offset, worst | | 0.89 % | build/fix1_ai_tt |
+
+### What is left at 1.8 V
+
+- Range 1 SEL 0 still misses, and no change to the follower will fix it. At ss, 0 C the string node under this tap is at 4.0 mV, but the released operating point puts the tap at 48.8 mV (45.2 mV at 0.6 V). The difference is the off current of XSsense (1.47 fA, sense at vdd) and XSout (1.45 fA, copy at vdd), which flows down the mux. With 50 mV across it the mux conducts only at the fA level, so this tap sits behind about 15 TOhm (build/opdiag, `op_rel.sp` and `op_rel06.sp`). During the pulse these leakages are absent, and the follower cannot copy a 5 mV tap anyway, because its drain is at vss and it leaves copy about 20 mV above sense there. vref is released near 25 mV and rises to the leakage-set value with a time constant near 20 s. Meeting the row here needs either a mux that conducts at the lowest taps at ss, 0 C or a decision on what the lowest range 1 tap should read at ss, 0 C. Neither is in this block.
+- After release vref steps down by about 1.7 mV, the charge of the three switches at the release edge, and then sags a further 4 to 5 mV over about 30 s before it recovers with a time constant of minutes. This keeps range 0 SEL 0 and SEL 32 outside 1 mV at 100 s, though well inside 5 %. It has not been diagnosed yet (a deck that saves the string nodes around the tap is ready in build/dx7).
+- The dip from 1.8 V (startup_dip_high_supply) was not rerun. The assist does not fire after a dip, so this change is not expected to move it.
+
+### KLU
+
+`.option klu` was tried on the 30 s copy of range 0 SEL 0 at 1.8 V. With KLU the run had not finished after 25 minutes of CPU and was stopped (build/dx1), while Sparse 1.3 finished the same deck in 5.0 minutes (build/dx3). Its operating point also put vref at 241.0 mV against 239.5 mV with Sparse. benches/startup.sp therefore keeps the default solver.
