@@ -285,7 +285,7 @@ its extraction).
      - ss, 70 C, trimmed part: an nMOS or mixed tree pulls out more current than the string
        carries, and pMOS wells on n0 push in as much as wells on vdd.
      - serious
-     - pMOS at every level with wells on n0, built. The per-tap junction sizing that was to
+     - pMOS at every level with wells tied to n0, built. The per-tap junction sizing that was to
        balance push-in against n-well loss is not built (pending, mux_junction_balance).
      - leakage rows at ss_cold and ff_hot, 70 C (build/leak): n-wells out 62.1 and 0.45 %, mux
        in 396.7 and 0.92 %, mux out 20.7 and 0 %, all missed at ss and pending; doubled
@@ -296,10 +296,15 @@ its extraction).
      - ss, 0 C, 1 ms ramp to 1.8 V, range 1: the assist's follower copies the tap high for the
        whole pulse, and the isolation switch's well on vdd makes vref take minutes to settle.
      - serious
-     - Cascoded follower source at L 2 um; Smain's well on vref with its diode in the top level.
+     - Cascoded follower source at L 2 um; Smain's well on vref with its diode in the top level;
+       the park of the follower's gate inside the follower's well, so its GIDL at 1.8 V no
+       longer lifts the tap during the pulse.
      - assist_copy_offset row at ss_cold, 0.6 and 1.8 V, taps 0.125, 0.25 and 0.47 V: worst
-       0.95 % against 2 % (build/ai_ss in the assist work); start-up rows at 1.8 V: see
-       below S2_RESULT
+       0.95 % against 2 % (build/ai_ss2); recorded start-up scan at ss_cold (build/su_scan2):
+       range 0 at 1.8 V within 4.5 to 6.5 s (row startup_high_supply, SEL 32, met), range 1
+       SEL 32 and 63 at 1.8 V 3.8 and 5.9 s, range 1 SEL 0 65.9 s (row
+       startup_high_supply_range1, missed, pending: the lowest tap sits behind about 15 TOhm);
+       dip from 1.8 V 30.0 s at range 1 SEL 63 (row startup_dip_high_supply, missed, pending)
    * - S3
      - ss_cold nominal part, range 1, 0 to 70 C: the error budget does not add up, since leakage
        does not halve with the tap and the buffer's offset is absolute.
@@ -315,7 +320,9 @@ its extraction).
      - moderate
      - The top level carries a ps2nw diode of 540 um2 and 780 um on n0 for the mux wells, and
        the start-up bench runs with it.
-     - start-up rows at SEL 63 of range 0 and range 1: S4_RESULT
+     - start-up rows at SEL 63 (build/su_scan2): 7.90 s in range 0 at 0.6 V (startup_sel63,
+       met), 6.11 s in range 1; the mux wells reach n0 through 1 kOhm of well resistance
+       (doc/notes/mux-well-resistance.md)
    * - S5
      - A clean clone after the core is drawn: about 87 trims at 90 s a part leave no room in CI.
      - moderate

@@ -112,8 +112,8 @@ Recorded runs outside CI, all on the same blocks: the yield on two more mismatch
 | circuits/current_source.spice | 4 base and 31 switched nfet_05v0_nvt units (W 0.42 um, L 3.5 um), gate on source, each under its own pfet_01v8_hvt drain switch, and five switch drivers. Written by circuits/current_source.py |
 | circuits/diode_stack.spice | two diode-connected pfet_01v8_lvt, W 2 um, L 4 um, bodies on their sources |
 | circuits/tap_string.spice | 128 diode-connected pfet_01v8_lvt, W 1 um, L 0.5 um, each body on its own source. Written by circuits/tap_string.py. Drawn by layout/tap_string.tcl (128 units and two end dummies, each unit in its own 2.33 um2 n-well, 388 um by 2.2 um) and simulated from its extraction, capacitance only |
-| circuits/tap_mux.spice | 126 pfet_01v8_lvt pass gates in six levels with dummy gates between them, six select inverters. Written by circuits/tap_mux.py |
-| circuits/startup_assist.spice | timer (0.4 pF MIM charged by an lvt device at VSG = 0), detector and latch, pMOS follower at VSG = 0 (W 40 um, L 1 um), its gate parked at vdd after release, and the two switches between tap, copy and vref |
+| circuits/tap_mux.spice | 7-level tree of pfet_01v8_lvt pass gates over all 128 taps (254 pass gates, dummies between the pairs, W 1 um, L 1.5 um where every tap below lies in n0 to n31, else 0.5 um), wells on the port well, six SEL inverters and one RANGE inverter. Written by circuits/tap_mux.py |
+| circuits/startup_assist.spice | timer (MIM charged by two lvt devices at VSG = 0), detector and latch, a pMOS follower pair at VSG = 0 (W 80 um, L 2 um) with a cascode on its source device and the cascode's bias replica, the follower's gate parked inside its own well after release, and the switches between tap, copy and vref (Smain with its well on vref) |
 | circuits/readout_buffer.spice | PMOS-input two-stage Miller amplifier as a follower, biased from ibias, gated by trim_en |
 | models/terpico.va | Verilog-A model of the whole macro for OpenVAF, continuous in time: the native source against temperature, body bias and CTRL, the two-diode stack, the string's division with each node's leakage, the mux selection, the output capacitance and the buffer's offset. Its parameters are fitted at each corner by the model bench, and the instance parameter `seed` draws a mismatch part |
 | circuits/terpico.spice | top level: the leaves, the 2 pF output MIM, the 128 string n-well junctions (the kit's ps2nw model, sized from the drawn wells) and the wire loads of the core node and vref. Written by circuits/terpico.py |
@@ -133,9 +133,11 @@ nothing to judge.
   only about 20 mV at 200 pA, so the core would sit near 40 mV. The three attempts at 0.35 um
   are in doc/notes/core-diode-length.md. The native keeps its gate on its source, so the
   fallback of the plan (native gates on the stack's middle node) was not needed.
-- The mux is built from pMOS pass gates only, with wells on vdd. The first cut, with
-  transmission gates, let 10.8 pA of n+ junction leakage out of the taps at 70 C
-  (doc/notes/tap_mux-first-cut.md).
+- The mux is built from pMOS pass gates only, with their wells tied to the core node n0 through
+  the wells' own resistance (1 kOhm in the top level). The first cut, with transmission gates,
+  let 10.8 pA of n+ junction leakage out of the taps at 70 C (doc/notes/tap_mux-first-cut.md),
+  and wells on vdd put junctions on the supply (design review S1). Joined to n0 directly, the
+  wells made every transient of the macro crawl (doc/notes/mux-well-resistance.md).
 - The string unit stays at W 1 um, L 0.5 um, short of the tap-step bound of the plan. A unit
   large enough for it either leaves the string share's window or makes its n-well leak more than
   the string carries at ss, 70 C (doc/notes/string-unit.md).

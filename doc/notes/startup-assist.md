@@ -92,3 +92,46 @@ The assist_idle bench after the change:
 ### KLU
 
 `.option klu` was tried on the 30 s copy of range 0 SEL 0 at 1.8 V. With KLU the run had not finished after 25 minutes of CPU and was stopped (build/dx1), while Sparse 1.3 finished the same deck in 5.0 minutes (build/dx3). Its operating point also put vref at 241.0 mV against 239.5 mV with Sparse. benches/startup.sp therefore keeps the default solver.
+
+## Recorded scan after the mux-well change
+
+The figures above were taken before the mux wells reached n0 through their well resistance
+(doc/notes/mux-well-resistance.md). With both changes in place the whole scan ran in a few
+minutes (`signoff sim signoff/terpico.toml startup --corner ss_cold --at vdd=0.6,1.8 --at
+sel_code=0,32,63 --at range_code=0,1 --samples 0`, build/su_scan2, schematic). Time to within
+5 % after a 1 ms ramp, 1 pF outside, CTRL 31:
+
+| range, SEL | 0.6 V | 1.8 V |
+|---|---|---|
+| 0, 0 | 6.31 s | 5.94 s |
+| 0, 32 | 4.80 s | 6.52 s |
+| 0, 63 | 7.90 s | 4.49 s |
+| 1, 0 | 64.1 s | 65.9 s |
+| 1, 32 | 2.47 s | 3.82 s |
+| 1, 63 | 6.11 s | 5.89 s |
+
+The rows take the slowest code of each range at each supply: range 0 SEL 63 at 0.6 V
+(startup_sel63), range 0 SEL 32 at 1.8 V (startup_high_supply), and range 1 SEL 0 at both
+supplies (startup_range1, startup_high_supply_range1). Range 1 SEL 0 misses for the reason given
+above: its tap sits behind about 15 TOhm, and 3 fA of switch leakage holds vref near 45 to 49 mV
+against a string node of 4 mV. Within 1 mV only range 0 SEL 63 came in 100 s (8.8 s at 0.6 V,
+12.3 s at 1.8 V).
+
+The dip to 0.3 V for 10 ms at 30 s, counted from the end of the ramp back (`--at dip_at=30`,
+build/su_dip18 and build/su_dip06):
+
+| range, SEL | from 0.6 V | from 1.8 V |
+|---|---|---|
+| 0, 0 | 0 s | 23.9 s |
+| 0, 32 | 0 s | 23.5 s |
+| 0, 63 | 0.003 s | 0.013 s |
+| 1, 0 | not settled before the dip | not settled before the dip |
+| 1, 32 | 0 s | 0 s |
+| 1, 63 | 0 s | 30.0 s |
+
+From 0.6 V vref stays within 5 %. From 1.8 V the 1.5 V fall moves vref out of 5 %, and the
+assist does not fire again after a dip, so vref recovers through the tap alone. We have not
+traced the coupling path on this form; the reviewer's deck saw n0 follow 0.58 of a fast supply
+step through the gate capacitance of the mux to its wells. The row takes range 1 SEL 63
+(30.0 s) and stays unmet. The figure was
+46.1 s at range 0 SEL 0 before the park moved into the follower's well.
