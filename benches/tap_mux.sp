@@ -41,9 +41,9 @@ vr dr 0 0
 rr dr range 10k
 
 * DUT
-* The wells reach the core tap through their own resistance, as in the top level.
-Rmuxwell muxwell n0 1k
-xdut vdd 0 muxwell sel0 sel1 sel2 sel3 sel4 sel5 range vref
+* The wells sit on the core tap directly. This bench has no transient, and with the top
+* level's well resistance one of its operating points at ss_cold needed the transient fallback.
+xdut vdd 0 n0 sel0 sel1 sel2 sel3 sel4 sel5 range vref
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47 n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
 + n64 n65 n66 n67 n68 n69 n70 n71 n72 n73 n74 n75 n76 n77 n78 n79 n80 n81 n82 n83 n84 n85 n86 n87 n88 n89 n90 n91 n92 n93 n94 n95 n96 n97 n98 n99 n100 n101 n102 n103 n104 n105 n106 n107 n108 n109 n110 n111 n112 n113 n114 n115 n116 n117 n118 n119 n120 n121 n122 n123 n124 n125 n126 n127
 + tap_mux

@@ -29,8 +29,12 @@ only by the stack's few nS. We did not trace it further inside the solver.
 
 The wells are a port of their own (well), and the top level joins them to n0 through 1 kOhm,
 the order of an n-well's resistance from a device to its taps. At the pA that the wells carry
-this moves n0 by nV. The well's diode to the substrate sits on the same node. The tap_mux bench
-and the model's divider bench join the port the same way.
+this moves n0 by nV. The well's diode to the substrate sits on the same node. The model's divider
+bench joins the port the same way. The tap_mux bench, which has no transient, first did too,
+and in the CI run of the change one of its operating points at ss_cold, 0.6 V then needed the
+transient fallback; it now joins the port to its ideal core tap directly, as before, and runs
+clean at ss_cold (`signoff sim signoff/terpico.toml tap_mux --corner ss_cold --samples 0`,
+build/mux_ss3).
 
 The DC sweeps of the trim bench still need gmin stepping at every point with the resistor in
 place (doc/notes/trim-cpu.md); it changed vbuf by 1 to 17 uV over a 32-code CTRL sweep at tt,
