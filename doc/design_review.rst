@@ -312,8 +312,9 @@ its extraction).
      - Window of 6 mV for range 1; larger buffer input pair (offset sigma 0.42 mV, pending
        against the aim near 0.3 mV, buffer_offset_aim).
      - function_range1 at tt, ss_cold and ff_hot (trim bench): 1.12, 2.84 and 1.34 mV against
-       6 mV; function_range1_typical at tt: 0.32 mV against 2 mV; yield_range1 at ss_cold and
-       ff_hot (CI run); offset_125mv row
+       6 mV in an earlier run, 2.42, 3.16 and 1.33 mV in the CI run; function_range1_typical at
+       tt: 0.72 mV against 2 mV; yield_range1: 35 of 40 at ss_cold (missed, pending) and 40 of
+       40 at ff_hot; offset_125mv row: 0.42 mV sigma
    * - S4
      - ss, 0 C, 0.6 V, 1 ms ramp: the mux wells add about 0.4 pF to n0, which the stack drives
        through TOhm, so SEL 63 moves toward 15 s.
@@ -328,9 +329,10 @@ its extraction).
      - moderate
      - Range 1's search starts at (63 + s0)/2 and walks to its neighbours (3 to 4 readings
        against 8 for a bisection).
-     - the trim bench's cpu_s: 123 s at tt, 113 to 154 s at ss_cold and ff_hot (build/trim_tt,
-       build/nwell2, build/pplus2), against 60 s; pending as trim_cpu with three attempts in
-       doc/notes/trim-cpu.md; wall time of `.ci/run` in the issue's closing note
+     - the trim bench's cpu_s: 123 s at tt, 113 to 154 s at ss_cold and ff_hot alone
+       (build/trim_tt, build/nwell2, build/pplus2), 150 and 334 s at ff_hot and ss_cold eight at
+       a time in the CI run, against 60 s; pending as trim_cpu with three attempts in
+       doc/notes/trim-cpu.md; the CI run took 4653 s of wall time, against 30 minutes
 
 Review of the second range's form
 ---------------------------------
@@ -368,8 +370,8 @@ ff) in for the current source and stack, so Vcore was flat with temperature.
      - serious
      - None needed on the bench: the trim bench continues every read from the last solution
        with the real core, and reads range 1 at SEL 32 to 34 at ss_cold without a failure.
-     - trim bench at ss_cold, nominal part and 40 yield parts (CI run), which fail on any
-       operating point found only by the transient fallback
+     - trim bench at ss_cold, nominal part and 40 yield parts, all of which ran without the
+       transient fallback in the CI run
    * - M3
      - ss, 0 C, range 1 SEL 0 (n127 at 3.7 mV), mux output without assist: 1753 uV at 0.6 V and
        1724 uV at 1.8 V against 1450 uV.

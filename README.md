@@ -34,15 +34,16 @@ extraction. Several rows are still missed; they are listed below and in `signoff
 ## Results
 
 The figures come from `signoff run signoff/terpico.toml` as `.ci/run` ran it on a clean clone of
-commit 3befcf0 on 2026-12-25 (the CI run; wall time WALL s). The blocks are transistor
+commit 3befcf0 on 2026-12-25 (the CI run; wall time 4653 s). The blocks are transistor
 netlists with junction areas and estimated wire loads (schematic), and the tap string is its
 extracted layout, capacitance only. The string's own row comes from
-`signoff run signoff/tap_string.toml` in the same run. The run ended SIGNOFF FAIL on rows that
-signoff/pending did not yet list (psrr, model, yield_range1) and on the tap_mux bench at
-ss_cold, whose one operating point needed the transient fallback; the three rows are listed now
-and the bench was corrected after the run (doc/notes/mux-well-resistance.md), and its figures
-below come from `signoff sim signoff/terpico.toml tap_mux --corner ss_cold --samples 0`
-(build/mux_ss3) on the corrected bench.
+`signoff run signoff/tap_string.toml` in the same run. The run ended SIGNOFF FAIL. Three rows that
+signoff/pending did not yet list were missed (psrr, model, yield_range1), the tap_mux bench at
+ss_cold needed the transient fallback at one operating point, and so each of the three planted
+faults aimed at a row that already failed without it. The three rows and the shifted-taps fault
+are listed now, and the bench was corrected after the run (doc/notes/mux-well-resistance.md).
+Its ss_cold figures below come from `signoff sim signoff/terpico.toml tap_mux --corner ss_cold
+--samples 0` (build/mux_ss3) on the corrected bench.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
