@@ -9,6 +9,7 @@ import time
 
 from terpico import trim
 from terpico.bench import ROOT, Macro, run
+from terpico.curve import COLUMNS as CURVE_COLUMNS
 from terpico.spice import SimulationError, child_cpu_seconds, signoff_inputs
 
 WINDOW_MV = {0: 10.0, 1: 6.0}
@@ -160,7 +161,7 @@ def main():
                               "the part did not keep its mismatch draw")
 
     temperatures = [CHECK_START + index * CHECK_STEP for index in range(len(vref0_mv))]
-    curve = ["temperature_c,vref_mv,range1_vref_mv"]
+    curve = [",".join(CURVE_COLUMNS)]
     curve += [f"{celsius:g},{value0:.4f},{value1:.4f}" for celsius, value0, value1 in zip(temperatures, vref0_mv, vref1_mv)]
     (signoff_inputs()[2] / "vref_curve.csv").write_text("\n".join(curve) + "\n")
     at_25c = temperatures.index(25.0)

@@ -33,14 +33,26 @@ def _string_nodes():
     return nodes, f".nodeset {nodeset}"
 
 
+def _top_level_match(pattern, what):
+    """The first line of circuits/terpico.spice that matches, so block benches take the top
+    level's own values."""
+    for line in (ROOT / "circuits" / "terpico.spice").read_text().splitlines():
+        match = re.match(pattern, line)
+        if match:
+            return match
+    raise SimulationError(f"circuits/terpico.spice has no {what}")
+
+
 def well_junction():
     """Area and perimeter of one string n-well junction, as the top level gives them."""
-    pattern = re.compile(r"^Dwell0 \S+ \S+ (\S+) area=(\S+) pj=(\S+)")
-    for line in (ROOT / "circuits" / "terpico.spice").read_text().splitlines():
-        match = pattern.match(line)
-        if match:
-            return match.group(1), float(match.group(2)), float(match.group(3))
-    raise SimulationError("circuits/terpico.spice has no n-well junction Dwell0")
+    match = _top_level_match(r"^Dwell0 \S+ \S+ (\S+) area=(\S+) pj=(\S+)", "n-well junction Dwell0")
+    return match.group(1), float(match.group(2)), float(match.group(3))
+
+
+def mux_well_resistor():
+    """The top level's resistor from the mux wells to n0, as a line for a block deck."""
+    match = _top_level_match(r"^Rmuxwell muxwell n0 (\S+)", "mux well resistor Rmuxwell")
+    return f"Rmuxwell muxwell n0 {match.group(1)}"
 
 
 # SOURCE
@@ -130,7 +142,7 @@ def divider(vdd=0.6, codes=DIVIDER_CODES):
     body += [f"Dwell{k} 0 n{k} {model} area={area} pj={perimeter}" for k in range(TAPS)]
     body += [*_code_drivers("sel", 6, "vdd"),
              f"Xmux vdd 0 muxwell sel0 sel1 sel2 sel3 sel4 sel5 0 tap {nodes} tap_mux",   # range 0
-             "Rmuxwell muxwell n0 1k",
+             mux_well_resistor(),
              "Xassist tap vref vdd 0 startup_assist",
              "Xbuffer vref vbuf 0 0 0 0 readout_buffer",
              "XCout0 vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",
