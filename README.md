@@ -180,7 +180,9 @@ Verilog-A compiler), `signoff` (the sign-off command), `make`, `git` and Python 
 and numpy (`requirements.txt`). `make plots` and `make population` also need matplotlib
 (`doc/plots/requirements.txt`). The kit is sky130A under `$PDK_ROOT`.
 `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
-Today it ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
+The last clean-clone run (commit 3befcf0, see Results) ended `SIGNOFF FAIL`. The rows it
+missed are now listed in `signoff/pending`, so the next run is expected to end `SIGNOFF OPEN`,
+but no full run has been made since.
 
 ```
 make typical      # the whole reference at 0.6 V, tt, trimmed and checked from 0 to 70 C
