@@ -2,7 +2,7 @@
 import sys
 from pathlib import Path
 
-from terpico.spice import Session, SimulationError, corner_value, signoff_inputs
+from terpico.spice import TREE_OPTIONS, Session, SimulationError, corner_value, signoff_inputs
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
@@ -17,6 +17,7 @@ def deck(ctrl_code, sel_code, trim, range_code=0):
         "* Terpico command bench",
         f".include {header}",
         f".include {netlist}",
+        *TREE_OPTIONS,
         f".param ctrl_code={ctrl_code} sel_code={sel_code} range_code={range_code} trim={trim}",
         "Vsupply vdd 0 {vdd}",
         fixture,

@@ -3,7 +3,7 @@ session per block. The readings are what terpico/model.py fits."""
 import re
 
 from terpico.bench import ROOT
-from terpico.spice import Session, SimulationError, signoff_inputs
+from terpico.spice import TREE_OPTIONS, Session, SimulationError, signoff_inputs
 
 TAPS = 128
 TEMPERATURES = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0]
@@ -12,9 +12,9 @@ SOURCE_SUPPLIES = [0.6, 1.2, 1.8]
 STACK_CURRENTS = [3e-12 * 1.6 ** step for step in range(20)]     # 3 pA to 22 nA
 
 
-def _deck(title, body):
+def _deck(title, body, options=()):
     header, netlist, _ = signoff_inputs()
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body, ".end", ""])
+    return "\n".join([title, f".include {header}", f".include {netlist}", *options, *body, ".end", ""])
 
 
 def _code_drivers(pin, bits, level_source):
@@ -147,7 +147,7 @@ def divider(vdd=0.6, codes=DIVIDER_CODES):
              "Xbuffer vref vbuf 0 0 0 0 readout_buffer",
              "XCout0 vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",
              "XCout1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3"]
-    session = Session(_deck("model: divider", body), signoff_inputs()[2], "block_divider")
+    session = Session(_deck("model: divider", body, TREE_OPTIONS), signoff_inputs()[2], "block_divider")
     # Each code is swept over temperature, so every point starts from its neighbour's solution.
     readings = {(vcore, celsius): [None] * len(codes) for vcore in DIVIDER_CORES for celsius in TEMPERATURES}
     for index, code in enumerate(codes):

@@ -19,6 +19,14 @@ FAILURE_PATTERNS = (
     re.compile(r"no convergence", re.IGNORECASE),
     re.compile(r"ignored|not a valid|unknown subckt|could not find|undefined", re.IGNORECASE),
 )
+# SOLVER AIDS
+# In the kit's HSPICE mode ngspice solves every point of a DC sweep from a cold start, and a cold
+# Newton never settles the 128-tap tree, so every point ended in gmin stepping. An event-driven
+# instance on a node of its own sends the sweep down XSPICE's path, where each point starts from
+# the last one's solution and only falls back to a cold start when that fails. The pull-up touches
+# no analog node. A cold start goes straight to gmin stepping, because the end state of the failed
+# plain Newton biased the stepped answer by up to 0.15 mV at ss.
+TREE_OPTIONS = [".option noopiter gminfactor=100", "asolver solver_node solver_pull", ".model solver_pull d_pullup"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n"
 READ = re.compile(r"^(\w+) = (\S+)$")
 
