@@ -1,0 +1,110 @@
+# Operating points of the 128-tap tree
+
+Every operating point of the macro on the real string, and every point of every DC sweep, ended
+in dynamic gmin stepping. A point cost about 330 Newton iterations at tt and up to 1300 at ss, so
+a trimmed part cost 107 s of one core at tt and 321 s at ss_cold (build/base_trim_tt and
+build/base_trim_ss, `signoff sim signoff/terpico.toml trim --corner tt|ss_cold --samples 0`, 2026-12-25,
+schematic blocks, extracted string).
+
+## Cause
+
+Two things meet here.
+
+- The kit runs ngspice in its HSPICE mode (`set ngbehavior=hsa` in the kit's init file and in
+  every deck's `.spiceinit`), which the kit needs for its nf and W handling and its `scale`.
+  In that mode ngspice starts every point of a DC sweep from a cold start, with the junction
+  guesses of each device, instead of from the previous point's solution. A sweep of a source
+  that changes nothing therefore costs as much as the same number of separate operating points.
+- From a cold start, plain Newton does not settle the tree, so each cold start ends in gmin
+  stepping.
+
+The first was found by counting iterations (`rusage totiter`) on a chain of eight pass devices
+and on cut-down trees, with each compatibility mode in `.spiceinit`:
+
+| deck, mode | operating point | 10-point DC sweep |
+|---|---|---|
+| chain of 8 pass devices, hsa or hs | 16 | 160 |
+| the same chain, a, ps, lt, ki or spe | 16 | 34 |
+| tree cut to 3 levels, taps on ideal sources, hsa | 61 | 610 |
+
+The second was narrowed on copies of the tree with every tap on an ideal source (build/op_exp,
+`.control` decks, one op and a 4-point sweep of a source that changes nothing):
+
+| copy | gmin stepping |
+|---|---|
+| the whole tree on the real string, core forced at 0.38 V | every point |
+| taps on ideal sources, string n-well diodes removed, or their series resistance removed | every point |
+| tree cut to 1, 2 or 3 levels | none (61 iterations a point at 3 levels) |
+| tree cut to 4 levels | every point |
+| 4 levels over taps n16 to n47 only | every point |
+| 4 levels over n0 to n31, n32 to n63, n24 to n39 or the lower half | none |
+| 4 levels with every dummy removed | none |
+| the whole tree with every dummy removed | every point |
+| reltol 1e-2, vntol 1e-3, abstol 1e-6, gmin 1e-12 | every point |
+| pivrel 0.01 to 0.99, pivtol 1e-30 | every point |
+
+So the cold Newton fails once the tree reaches four levels with the dummies that join its
+subtrees, and no tolerance or pivoting setting moves it. We could not read which node fails:
+the operating point's only per-node report is printed when every aid, the transient fallback
+included, has failed, and with the aids switched off (`gminsteps=0 srcsteps=0`, `optran` with a
+zero step) it listed every node at 0 V. The instance that ngspice names when the transient
+fallback fails (`d.xdut.dwell22`, a string n-well diode) is not the cause either, because the
+tree on ideal taps without any diode steps just the same.
+
+## What the stepping path did to the answer
+
+The default path spends 100 plain Newton iterations and then steps. At ss, 25 C (SEL 32, buffer
+on, CTRL 0 to 9) its answer for vbuf sat 0.08 to 0.15 mV below the answer of eight other paths
+(no plain Newton first, gmin factors from 10 to 1000, reltol 1e-4 and 1e-5), which agree with each
+other within 5 uV. The end state of the failed Newton biases the stepped answer. The cold paths
+also showed a second DC state: with reltol 1e-6 the stepping ended with the start-up assist in its
+pulse state (timer at 10 mV, n31 above n0), which is a solution of the DC equations but not the
+state of a powered part.
+
+## Attempts
+
+1. Straight to gmin stepping (`noopiter`) with a larger gmin factor. On a 10-point CTRL sweep at
+   ss, 25 C the iterations fell from 13033 to 4075 with a factor of 100, and the part from 321
+   to 144 s at ss_cold (build/g100_trim_ss). The best factor is not the same at every corner: at
+   tt the same sweep took 3261 iterations with the default factor of 10 and 8337 with 100, and
+   the part stayed at 104 s (build/g100_trim_tt). Kept for the cold starts that remain, because it
+   removes the biased path, but not enough alone.
+2. Warm starts. ngspice takes a DC sweep through XSPICE's event-driven path when the circuit holds
+   any event-driven instance, and that path starts each point from the previous one, in HSPICE
+   mode too. One digital pull-up on a node of its own, which touches no analog node, is enough.
+   A 15-point temperature sweep fell from 10406 to 1069 iterations at tt and from 14920 to 739 at
+   ss, with every point but the first continued, and the values agree with the cold ones within
+   the 25 uV that reltol 1e-4 allows (0.5 uV at tt). A CTRL sweep continues only about half of its
+   points, where a carry changes several groups at once. The part, still reading all 32 codes at
+   both temperatures, fell to 30.6 s at tt and 41.8 s at ss_cold (build/ev_trim_tt,
+   build/ev_trim_ss), and the model bench at tt from 587 to 78 s of CPU (9.8 to 1.8 minutes of wall
+   time, build/ev_model_tt).
+
+3. The gmin factor with warm starts. With a factor of 100 the model's divider block at ss, 0 C
+   met a singular matrix at xassist.hold during stepping (build/ev_model_ss_cold). The stepping
+   recovered, but the session fails a run on that warning, and we keep that rule. With the default
+   factor of 10 the cold starts at ss cost twice as much (part 88.2 s, build/g10_trim_ss). A factor
+   of 30 ran every bench without a warning:
+
+| factor 30, warm starts, full 32-code TC sweep | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trim cpu_s (tc_step, level0, level1, check, reread) | 19.2 (10.6, 4.0, 1.1, 1.6, 0.7) | 43.6 (29.6, 5.3, 1.9, 4.8, 0.9) | 18.1 (8.0, 4.4, 1.6, 2.0, 1.0) |
+| trim cpu_s before | 107.4 | 320.9 | 127.7 |
+| model bench cpu_s | 65.2 | 66.5 | 48.4 |
+| model bench cpu_s before | 587.1 (tt) | | |
+
+   Runs: build/trim_CORNER and build/model_CORNER of a copy of the tree with the factor at 30,
+   `signoff sim signoff/terpico.toml trim|model --corner CORNER --samples 0`, 2026-12-25. The
+   model bench at tt took 9.8 minutes of wall time before and 1.8 minutes after.
+
+The trimmed codes did not move at any corner. Against the runs before, tc_mv moved by 11 to
+21 uV, error_mv and the range 1 figures by at most 1 uV, the string share not at all, and the
+model row by 0.5 uV at tt and not at all at ff_hot (1.967 against 2.02 mV at ss_cold, where it is
+still missed). The factors we tried moved tc_mv at ss_cold over 35 uV (3.650 to 3.684 mV), which
+is the solver noise of that figure at reltol 1e-4.
+
+## Fix
+
+terpico/spice.py holds the three lines (`noopiter`, `gminfactor=30` and the pull-up), and every
+command-bench deck with the tree includes them: the macro in terpico/bench.py and the model's
+divider block. The deck benches are unchanged.
