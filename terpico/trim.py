@@ -71,21 +71,83 @@ def tc_differences(low_mv, high_mv):
     return differences
 
 
+def _nearest_zero(differences):
+    """The code of {ctrl: difference} with the smallest |difference|, ties to 16, then lower."""
+    sizes = {ctrl: abs(difference) for ctrl, difference in differences.items()}
+    smallest = min(sizes.values())
+    tied = [ctrl for ctrl in sorted(sizes) if sizes[ctrl] <= smallest + TIE_MV]
+    return min(tied, key=lambda ctrl: (abs(ctrl - CTRL_CENTRE), ctrl))
+
+
 def choose_ctrl(differences):
     """Return the CTRL code with the smallest |difference|, ties to 16, then lower."""
     extra = [code for code in differences if code not in CTRL_CODES]
     if extra:
         raise TrimError(f"ctrl code {extra[0]!r} is outside 0..{CTRL_CODES.stop - 1}")
 
-    sizes = {}
+    checked = {}
     for ctrl in CTRL_CODES:
         if ctrl not in differences:
             raise TrimError(f"no difference for ctrl {ctrl}")
-        sizes[ctrl] = abs(_finite(differences[ctrl], f"difference for ctrl {ctrl}"))
+        checked[ctrl] = _finite(differences[ctrl], f"difference for ctrl {ctrl}")
+    return _nearest_zero(checked)
 
-    smallest = min(sizes.values())
-    tied = [ctrl for ctrl in CTRL_CODES if sizes[ctrl] <= smallest + TIE_MV]
-    return min(tied, key=lambda ctrl: (abs(ctrl - CTRL_CENTRE), ctrl))
+
+@dataclass(frozen=True)
+class TcSearch:
+    ctrl: int
+    differences: dict                              # 65 C minus 25 C at every code read
+    readings: int                                  # readings taken, both temperatures
+    bisected: bool                                 # False where every code had to be read
+
+
+def search_ctrl(read):
+    """Return choose_ctrl's code, read lazily through read(temperature_C, ctrl) in mV at range 0,
+    sel 32. The difference rises with ctrl, so the first code whose difference is not negative
+    is found by bisection, and the crossing and one code beyond it on each side are read."""
+    readings = {}
+    differences = {}
+
+    def reading(temperature, ctrl):
+        key = (temperature, ctrl)
+        if key not in readings:
+            try:
+                value = read(temperature, ctrl)
+            except LookupError:
+                value = None
+            if value is None:
+                raise TrimError(f"no reading at {temperature:g} C for ctrl {ctrl} (range {TC_RANGE}, sel {TC_SEL})")
+            readings[key] = _finite(value, f"reading at {temperature:g} C for ctrl {ctrl}")
+        return readings[key]
+
+    def difference(ctrl):
+        if ctrl not in differences:
+            low = reading(TEMP_LOW_C, ctrl)
+            differences[ctrl] = reading(TEMP_HIGH_C, ctrl) - low
+        return differences[ctrl]
+
+    # Bisection to the first code at or above zero
+    low, high = CTRL_CODES.start, CTRL_CODES.stop
+    while low < high:
+        middle = (low + high) // 2
+        if difference(middle) >= 0:
+            high = middle
+        else:
+            low = middle + 1
+
+    # Crossing and the codes beyond it
+    for ctrl in range(low - 2, low + 2):
+        if ctrl in CTRL_CODES:
+            difference(ctrl)
+
+    # The tie rule may reach codes that were not read unless every step read rises by more
+    # than TIE_MV, so anything else falls back to every code.
+    looked = sorted(differences)
+    if all(differences[above] - differences[below] > TIE_MV for below, above in zip(looked, looked[1:])):
+        return TcSearch(_nearest_zero(differences), dict(differences), len(readings), True)
+    for ctrl in CTRL_CODES:
+        difference(ctrl)
+    return TcSearch(choose_ctrl(differences), dict(differences), len(readings), False)
 
 
 # LEVEL STEP
@@ -197,12 +259,22 @@ def trim_from_table(rows, target_mv=TARGET_MV, range_code=None):
             raise TrimError(f"reading at {place} is given twice ({table[key]:g} and {mv:g} mV)")
         table[key] = mv
 
-    def tc_readings(temperature):
-        keys = {ctrl: (temperature, TC_RANGE, ctrl, TC_SEL) for ctrl in CTRL_CODES}
-        return {ctrl: table[key] for ctrl, key in keys.items() if key in table}
+    # The tester reads every code at 25 C and only the codes that the search visits at 65 C.
+    for ctrl in CTRL_CODES:
+        if (TEMP_LOW_C, TC_RANGE, ctrl, TC_SEL) not in table:
+            raise TrimError(f"no reading at {TEMP_LOW_C:g} C for ctrl {ctrl} (range {TC_RANGE}, sel {TC_SEL})")
 
-    differences = tc_differences(tc_readings(TEMP_LOW_C), tc_readings(TEMP_HIGH_C))
-    ctrl = choose_ctrl(differences)
+    def tc_read(temperature, ctrl):
+        key = (temperature, TC_RANGE, ctrl, TC_SEL)
+        if key not in table:
+            raise TrimError(
+                f"no reading at {temperature:g} C for ctrl {ctrl} (range {TC_RANGE}, sel {TC_SEL}), "
+                f"which the ctrl search needs"
+            )
+        return table[key]
+
+    search = search_ctrl(tc_read)
+    ctrl = search.ctrl
 
     def read(sel):
         key = (TEMP_LOW_C, level_range, ctrl, sel)
@@ -214,4 +286,4 @@ def trim_from_table(rows, target_mv=TARGET_MV, range_code=None):
         return table[key]
 
     sel, reading_mv = choose_sel(read, target)
-    return TrimResult(level_range, ctrl, sel, reading_mv, reading_mv - target, differences[ctrl])
+    return TrimResult(level_range, ctrl, sel, reading_mv, reading_mv - target, search.differences[ctrl])

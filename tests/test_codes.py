@@ -133,23 +133,31 @@ def test_layout_variants_are_read(tmp_path):
     assert run.stdout.splitlines()[:3] == ["range = 0", "ctrl_code = 13", "sel_code = 19"]
 
 
-def tc_tie_lines():
-    # Codes 13 and 18 both drift 0.5 mV, 18 is nearer 16
+def tc_tie_lines(lower=18, chosen=18):
+    # The drift rises 0.6 mV a code and crosses zero halfway between lower and lower + 1, so the
+    # two drift -0.3 and +0.3 mV. The two differences are equal in decimal text, but in binary
+    # the code that the tie rule does not choose has the smaller one. The chosen code reads
+    # 284.5 mV at 25 C, on the level step's line.
     lines = []
     for ctrl in range(32):
-        drift = {13: 0.5, 18: -0.5}.get(ctrl, 3.0 + ctrl)
-        lines += [f"25,0,{ctrl},32,284.5", f"65,0,{ctrl},32,{284.5 + drift:.1f}"]
+        cold = 284.5 + 0.1 * (ctrl - chosen)
+        lines += [f"25,0,{ctrl},32,{cold:.1f}", f"65,0,{ctrl},32,{cold + 0.6 * (ctrl - lower) - 0.3:.1f}"]
     return lines
 
 
 @pytest.mark.parametrize("order", ["forward", "reverse"])
-def test_ctrl_tie_through_csv(tmp_path, order):
-    lines = tc_tie_lines() + [f"25,0,18,{sel},{250 + 3.0 * (sel - 21) + 1.5:.1f}" for sel in range(64) if sel != 32]
+@pytest.mark.parametrize("lower, expected", [(18, 18), (12, 13)])   # the code nearer 16 wins
+def test_ctrl_tie_through_csv(tmp_path, order, lower, expected):
+    lines = tc_tie_lines(lower, expected)
+    lines += [f"25,0,{expected},{sel},{250 + 3.0 * (sel - 21) + 1.5:.1f}" for sel in range(64) if sel != 32]
     if order == "reverse":
         lines.reverse()
     run = codes(write(tmp_path / "tie.csv", lines))
     assert run.returncode == 0, run.stderr
-    assert run.stdout.splitlines()[:4] == ["range = 0", "ctrl_code = 18", "sel_code = 20", "residual_mv = -1.500"]
+    assert run.stdout.splitlines() == [
+        "range = 0", f"ctrl_code = {expected}", "sel_code = 20", "residual_mv = -1.500",
+        f"tc_mv = {-0.3 if expected == lower else 0.3:.3f}",
+    ]
 
 
 @pytest.mark.parametrize("order", ["forward", "reverse"])
@@ -217,12 +225,70 @@ def test_range_column_dropped_from_rows(tmp_path):
     assert_fails(codes(write(tmp_path / "sweep.csv", lines)), "line 2", "4 fields")
 
 
+# TESTER FLOW
+# On the model the search reads these codes at 65 C: 16, 8, 12, 14 and 13 by bisection, then
+# 12 to 15 about the crossing between 13 and 14.
+VISITED = {8, 12, 13, 14, 15, 16}
+
+
+def flow_lines(visited=VISITED, table=None):
+    """Every code at 25 C, only the visited codes at 65 C, and the level step's codes."""
+    skip = {(65, 0, ctrl, 32) for ctrl in range(32) if ctrl not in visited}
+    skip |= {(65, range_code, ctrl, sel) for range_code in (0, 1) for ctrl in range(32) for sel in range(64) if sel != 32}
+    skip |= {(temperature, 1, ctrl, sel) for temperature in (25, 65) for ctrl in range(32) for sel in range(64) if ctrl != 13}
+    skip |= {(25, 0, ctrl, sel) for ctrl in range(32) for sel in range(64) if ctrl != 13 and sel != 32}
+    return model_lines(skip=skip)
+
+
+@pytest.mark.parametrize("target, expected", [
+    ("250", ["range = 0", "ctrl_code = 13", "sel_code = 19", "residual_mv = -0.953", "tc_mv = -0.909"]),
+    ("125", ["range = 1", "ctrl_code = 13", "sel_code = 41", "residual_mv = -0.477", "tc_mv = -0.909"]),
+])
+def test_tester_flow(tmp_path, target, expected):
+    lines = flow_lines()
+    assert sum(line.startswith("65,0,") and line.split(",")[3] == "32" for line in lines) == 6
+    run = codes(write(tmp_path / "tester.csv", lines), "--target-mv", target)
+    assert run.returncode == 0, run.stderr
+    assert run.stderr == ""
+    assert run.stdout.splitlines() == expected
+
+
+@pytest.mark.parametrize("ctrl", sorted(VISITED))
+def test_tester_flow_missing_visited_code(tmp_path, ctrl):
+    run = codes(write(tmp_path / "tester.csv", flow_lines(VISITED - {ctrl})))
+    assert run.returncode == 1
+    assert_fails(run, f"no reading at 65 C for ctrl {ctrl} (range 0, sel 32), which the ctrl search needs")
+
+
+def test_tester_flow_fallback_needs_every_code(tmp_path):
+    # A drift that falls from 13 to 14 is found among the visited codes, so the search
+    # reads every code and stops at the first one that the tester left out
+    lines = [line for line in flow_lines() if not line.startswith("65,0,14,32,")]
+    cold = next(line for line in lines if line.startswith("25,0,14,32,"))
+    lines.append(f"65,0,14,32,{float(cold.split(',')[4]) - 2.0:.6f}")
+    run = codes(write(tmp_path / "tester.csv", lines))
+    assert run.returncode == 1
+    assert_fails(run, "no reading at 65 C for ctrl 0 (range 0, sel 32), which the ctrl search needs")
+
+
 # INCOMPLETE FILES
-@pytest.mark.parametrize("temperature", [25, 65])
 @pytest.mark.parametrize("ctrl", [0, 13, 31])
-def test_missing_ctrl_reading(tmp_path, temperature, ctrl):
-    path = write(tmp_path / "sweep.csv", model_lines(skip={(temperature, 0, ctrl, 32)}))
-    assert_fails(codes(path), f"no reading at {temperature} C for ctrl {ctrl} ")
+def test_missing_cold_ctrl_reading(tmp_path, ctrl):
+    path = write(tmp_path / "sweep.csv", model_lines(skip={(25, 0, ctrl, 32)}))
+    run = codes(path)
+    assert run.returncode == 1
+    assert_fails(run, f"no reading at 25 C for ctrl {ctrl} (range 0, sel 32)")
+
+
+@pytest.mark.parametrize("ctrl, needed", [(0, False), (7, False), (8, True), (13, True), (15, True), (17, False), (31, False)])
+def test_missing_hot_ctrl_reading(tmp_path, ctrl, needed):
+    run = codes(write(tmp_path / "sweep.csv", model_lines(skip={(65, 0, ctrl, 32)})))
+    if needed:
+        assert run.returncode == 1
+        assert_fails(run, f"no reading at 65 C for ctrl {ctrl} (range 0, sel 32), which the ctrl search needs")
+    else:
+        assert run.returncode == 0, run.stderr
+        assert run.stdout.splitlines()[:3] == ["range = 0", "ctrl_code = 13", "sel_code = 19"]
 
 
 @pytest.mark.parametrize("range_code, target, sel", [(0, "250", 19), (0, "250", 20), (1, "125", 41), (1, "125", 42)])

@@ -14,6 +14,7 @@ from terpico.trim import (
     choose_sel,
     range1_start,
     range_for_target,
+    search_ctrl,
     tc_differences,
     trim_from_table,
 )
@@ -282,6 +283,205 @@ def test_ctrl_rejects_empty():
         choose_ctrl({})
 
 
+# CTRL SEARCH
+class TcTable:
+    """read(temperature, ctrl) of a table with the given differences, recording every call. The
+    25 C readings are exact in binary, so hot minus cold gives each difference back exactly."""
+
+    def __init__(self, differences):
+        self.cold = {ctrl: 256.0 + 0.5 * ctrl for ctrl in CTRL_CODES}
+        self.hot = {ctrl: self.cold[ctrl] + differences[ctrl] for ctrl in CTRL_CODES}
+        self.calls = []
+
+    def __call__(self, temperature, ctrl):
+        self.calls.append((temperature, ctrl))
+        return {TEMP_LOW_C: self.cold, TEMP_HIGH_C: self.hot}[temperature][ctrl]
+
+    def full_rule(self):
+        return choose_ctrl(tc_differences(self.cold, self.hot))
+
+    def codes_read(self):
+        return sorted({ctrl for _, ctrl in self.calls})
+
+
+def rising(slope, zero):
+    return {ctrl: slope * (ctrl - zero) for ctrl in CTRL_CODES}
+
+
+def test_search_known_answer():
+    table = TcTable(rising(0.8, 20.3))
+    search = search_ctrl(table)
+    assert search.ctrl == 20
+    assert search.bisected
+    assert table.codes_read() == [16, 19, 20, 21, 22, 24]    # 16, 24, 20, 22, 21, then 19
+    assert search.readings == len(table.calls) == 12
+    assert len(set(table.calls)) == len(table.calls)
+    assert set(search.differences) == {16, 19, 20, 21, 22, 24}
+    assert search.differences[20] == pytest.approx(-0.24, abs=1e-12)
+
+
+def test_search_reads_both_temperatures_of_each_code():
+    table = TcTable(rising(0.1, 13.3))
+    search_ctrl(table)
+    assert table.calls[:4] == [(TEMP_LOW_C, 16), (TEMP_HIGH_C, 16), (TEMP_LOW_C, 8), (TEMP_HIGH_C, 8)]
+    assert sorted(table.calls) == sorted((temperature, ctrl) for ctrl in (8, 12, 13, 14, 15, 16)
+                                         for temperature in (TEMP_LOW_C, TEMP_HIGH_C))
+
+
+@pytest.mark.parametrize("slope", [0.05, 0.8, 7.0])
+@pytest.mark.parametrize("zero", [index / 4 for index in range(-6, 32 * 4 + 6)])
+def test_search_matches_full_rule(slope, zero):
+    table = TcTable(rising(slope, zero))
+    search = search_ctrl(table)
+    assert search.ctrl == table.full_rule()
+    assert search.bisected
+    assert search.readings <= 14
+    assert len(set(table.calls)) == len(table.calls)
+
+
+@pytest.mark.parametrize("zero", [-3.0, 1.7, 9.2, 15.5, 16.5, 24.9, 30.4, 34.0])
+def test_search_matches_full_rule_on_curved_tables(zero):
+    # The difference grows faster than linearly on one side, as a current does with ctrl
+    for differences in ({ctrl: math.exp(0.2 * ctrl) - math.exp(0.2 * zero) for ctrl in CTRL_CODES},
+                        {ctrl: 1.0 - math.exp(-0.2 * (ctrl - zero)) for ctrl in CTRL_CODES}):
+        table = TcTable(differences)
+        search = search_ctrl(table)
+        assert search.ctrl == table.full_rule()
+        assert search.bisected
+
+
+def test_search_reads_far_fewer_than_every_code():
+    counts = []
+    for index in range(-6, 32 * 4 + 6):
+        table = TcTable(rising(0.8, index / 4))
+        search_ctrl(table)
+        counts.append(len(table.calls))
+    assert max(counts) == 14
+    assert sum(counts) / len(counts) < 12.1                 # 64 for the full sweep
+
+
+@pytest.mark.parametrize("zero", list(CTRL_CODES))
+def test_search_exact_zero(zero):
+    table = TcTable(rising(1.5, zero))
+    search = search_ctrl(table)
+    assert search.ctrl == zero
+    assert search.differences[zero] == 0.0
+    assert {zero - 1, zero, zero + 1} & set(CTRL_CODES) <= set(table.codes_read())
+
+
+@pytest.mark.parametrize("zero, expected, codes", [
+    (-0.4, 0, [0, 1]),                                     # every difference positive
+    (-40.0, 0, [0, 1]),
+    (31.4, 31, [30, 31]),                                  # every difference negative
+    (80.0, 31, [30, 31]),
+    (0.4, 0, [0, 1, 2]),
+    (0.6, 1, [0, 1, 2]),
+    (30.4, 30, [29, 30, 31]),
+    (30.6, 31, [29, 30, 31]),
+])
+def test_search_at_the_ends(zero, expected, codes):
+    table = TcTable(rising(1.0, zero))
+    assert search_ctrl(table).ctrl == expected == table.full_rule()
+    assert set(codes) <= set(table.codes_read())
+
+
+@pytest.mark.parametrize("lower, expected", [
+    (12, 13),                                              # nearer 16 beats lower
+    (19, 19),
+    (15, 16),
+    (16, 16),
+    (0, 1),
+    (30, 30),
+])
+def test_search_tie_at_the_crossing(lower, expected):
+    # -0.75 mV at lower and +0.75 mV at lower + 1
+    table = TcTable(rising(1.5, lower + 0.5))
+    search = search_ctrl(table)
+    assert search.ctrl == expected == table.full_rule()
+    assert search.bisected
+
+
+@pytest.mark.parametrize("lower", [12, 19])
+def test_search_near_tie_is_not_a_tie(lower):
+    differences = rising(1.5, lower + 0.5)
+    differences[lower] = -0.749999
+    assert search_ctrl(TcTable(differences)).ctrl == lower
+    differences[lower] = -0.750001
+    assert search_ctrl(TcTable(differences)).ctrl == lower + 1
+
+
+def test_search_tie_from_decimal_readings():
+    differences = rising(0.6, 12.5)                        # -0.3 at 12, +0.3 at 13
+    table = TcTable(differences)
+    table.cold[12], table.hot[12] = 200.7, 200.4
+    table.cold[13], table.hot[13] = 100.0, 100.3
+    assert abs(table.hot[12] - table.cold[12]) < abs(table.hot[13] - table.cold[13])    # 12 smaller in binary
+    assert search_ctrl(table).ctrl == 13 == table.full_rule()
+
+
+@pytest.mark.parametrize("differences, expected", [
+    # 11 holds the smallest difference, and 12 lies within TIE_MV of it and nearer 16
+    ({**rising(1.0, 10.7), 12: 0.3 + 5e-10}, 12),
+    # 21 holds the smallest difference, and 20 lies within TIE_MV of it and nearer 16
+    ({**rising(1.0, 21.3), 20: -0.3 - 5e-10}, 20),
+])
+def test_search_tie_beyond_the_crossing_reads_every_code(differences, expected):
+    table = TcTable(differences)
+    search = search_ctrl(table)
+    assert search.ctrl == expected == table.full_rule()
+    assert not search.bisected
+    assert search.readings == len(table.calls) == 64
+    assert len(set(table.calls)) == 64
+
+
+@pytest.mark.parametrize("differences", [
+    # A high reading at 12 puts the crossing between 11 and 12, beside the true smallest at 13
+    {**rising(1.0, 13.3), 12: 0.5},
+    # A low reading at 14 puts the crossing between 14 and 15, beside the true smallest at 13
+    {**rising(1.0, 12.7), 14: -0.5},
+])
+def test_search_falls_back_where_the_differences_fall(differences):
+    table = TcTable(differences)
+    search = search_ctrl(table)
+    assert search.ctrl == 13 == table.full_rule()
+    assert not search.bisected
+    assert table.codes_read() == list(CTRL_CODES)
+    assert len(set(table.calls)) == len(table.calls) == 64
+
+
+def test_search_falls_back_on_swapped_temperatures():
+    table = TcTable(rising(-0.8, 20.3))
+    search = search_ctrl(table)
+    assert search.ctrl == 20 == table.full_rule()
+    assert not search.bisected
+
+
+def test_search_falls_back_on_equal_differences():
+    table = TcTable({ctrl: 3.0 for ctrl in CTRL_CODES})
+    search = search_ctrl(table)
+    assert search.ctrl == 16 == table.full_rule()
+    assert not search.bisected
+
+
+@pytest.mark.parametrize("temperature", [TEMP_LOW_C, TEMP_HIGH_C])
+@pytest.mark.parametrize("bad", ["missing", None, math.nan, math.inf, "300.0"])
+def test_search_bad_reading(temperature, bad):
+    table = TcTable(rising(0.8, 20.3))
+    if bad == "missing":
+        del {TEMP_LOW_C: table.cold, TEMP_HIGH_C: table.hot}[temperature][21]
+    else:
+        {TEMP_LOW_C: table.cold, TEMP_HIGH_C: table.hot}[temperature][21] = bad
+    with pytest.raises(TrimError, match=f"{temperature:g} C for ctrl 21"):
+        search_ctrl(table)
+
+
+def test_search_ignores_codes_it_does_not_need():
+    table = TcTable(rising(0.8, 20.3))
+    for ctrl in (0, 15, 17, 23, 31):
+        del table.hot[ctrl]
+    assert search_ctrl(table).ctrl == 20
+
+
 # SEL SEARCH
 class Recorder:
     def __init__(self, readings):
@@ -403,6 +603,25 @@ def test_sel_walk_at_the_ends(start):
     assert choose_sel(Recorder(high), 125.0, start) == (63, high[63])
 
 
+@pytest.mark.parametrize("shift_mv, expected, calls", [
+    (-9.0, 44, [41, 42, 43, 44, 45]),                      # 124.418 and 127.383 mV at 44 and 45
+    (9.0, 38, [41, 40, 39, 38]),                           # 124.629 and 127.594 mV at 38 and 39
+])
+def test_range1_walk_three_codes_from_start(shift_mv, expected, calls):
+    # Range 0 trims to sel 19, so the walk starts at 41, and mismatch in the lower half of
+    # the string moves every range 1 tap by shift_mv, three codes away from the start
+    readings0 = {sel: vbuf(25.0, 13, sel) for sel in SEL_CODES}
+    sel0, _ = choose_sel(Recorder(readings0), 250.0)
+    start = range1_start(sel0)
+    assert (sel0, start) == (19, 41)
+    readings1 = {sel: vbuf(25.0, 13, sel, 1) + shift_mv for sel in SEL_CODES}
+    assert nearest_sel(readings1, 125.0) == expected
+    assert expected not in (start - 1, start, start + 1)
+    read = Recorder(readings1)
+    assert choose_sel(read, 125.0, start) == (expected, readings1[expected])
+    assert read.calls == calls
+
+
 @pytest.mark.parametrize("start", [-1, 64, 2.5, "3"])
 def test_sel_walk_bad_start(start):
     with pytest.raises(TrimError):
@@ -489,14 +708,46 @@ def test_missing_sel_reading(target, range_code):
             trim_from_table(rows, target)
 
 
-@pytest.mark.parametrize("temperature", [TEMP_LOW_C, TEMP_HIGH_C])
-@pytest.mark.parametrize("ctrl", [0, 7, 31])
-def test_missing_ctrl_reading(temperature, ctrl):
-    rows = [row for row in model_rows()
-            if not (row[0] == temperature and row[1] == 0 and row[2] == ctrl and row[3] == TC_SEL)]
+def without(rows, temperature, ctrl):
+    return [row for row in rows if not (row[0] == temperature and row[1] == 0 and row[2] == ctrl and row[3] == TC_SEL)]
+
+
+@pytest.mark.parametrize("ctrl", [0, 7, 13, 31])
+def test_missing_cold_ctrl_reading(ctrl):
     for target in (250.0, 125.0):
-        with pytest.raises(TrimError, match=f"{temperature:g} C for ctrl {ctrl} "):
-            trim_from_table(rows, target)
+        with pytest.raises(TrimError, match=f"no reading at 25 C for ctrl {ctrl} "):
+            trim_from_table(without(model_rows(), TEMP_LOW_C, ctrl), target)
+
+
+@pytest.mark.parametrize("ctrl", [8, 12, 13, 14, 15, 16])
+def test_missing_hot_ctrl_reading_that_the_search_visits(ctrl):
+    for target in (250.0, 125.0):
+        with pytest.raises(TrimError, match=f"no reading at 65 C for ctrl {ctrl} .*which the ctrl search needs"):
+            trim_from_table(without(model_rows(), TEMP_HIGH_C, ctrl), target)
+
+
+@pytest.mark.parametrize("ctrl", [0, 7, 9, 11, 17, 31])
+def test_missing_hot_ctrl_reading_that_the_search_skips(ctrl):
+    assert trim_from_table(without(model_rows(), TEMP_HIGH_C, ctrl)) == trim_from_table(model_rows())
+
+
+def test_tester_flow_table():
+    # Every code at 25 C and only the visited codes at 65 C
+    rows = [row for row in model_rows()
+            if row[1] == 0 and row[3] == TC_SEL and (row[0] == TEMP_LOW_C or row[2] in (8, 12, 13, 14, 15, 16))
+            or row[0] == TEMP_LOW_C and row[2] == 13]
+    assert sum(row[0] == TEMP_HIGH_C for row in rows) == 6
+    assert trim_from_table(rows) == trim_from_table(model_rows())
+    assert trim_from_table(rows, 125.0) == trim_from_table(model_rows(), 125.0)
+
+
+def test_tester_flow_table_that_falls_back():
+    # A falling difference among the visited codes needs every code at 65 C
+    rows = [row if not (row[0] == TEMP_HIGH_C and row[1] == 0 and row[2] == 14 and row[3] == TC_SEL)
+            else row[:4] + (vbuf(TEMP_LOW_C, 14, TC_SEL) - 2.0,) for row in model_rows()]
+    assert trim_from_table(rows).ctrl == 13
+    with pytest.raises(TrimError, match="no reading at 65 C for ctrl 0 "):
+        trim_from_table(without(rows, TEMP_HIGH_C, 0))
 
 
 def test_temperature_tolerance():
