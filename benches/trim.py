@@ -69,10 +69,28 @@ def tc_readings_mv(macro, celsius):
     return [value * 1e3 for value in macro.sweep_code("ctrl", celsius, BUFFER)["vbuf"]]
 
 
-def first_reading_mv(macro):
-    """The first point of the TC step again (CTRL 0, SEL 32, 25 C), reached the same way."""
-    macro.session.temperature(trim.TEMP_LOW_C)
-    return macro.session.sweep("vctrl_code", 0, 1, 1, BUFFER)["vbuf"][0] * 1e3
+class TcReader:
+    """The TC search's read(temperature, ctrl): vbuf in mV at SEL 32, one operating point a
+    reading. The first reading is kept, so that it can be taken again at the end."""
+
+    def __init__(self, macro):
+        self.macro = macro
+        self.first = None
+
+    def __call__(self, celsius, ctrl):
+        self.macro.set_code("ctrl", ctrl)
+        value = buffer_mv(self.macro, celsius)
+        if self.first is None:
+            self.first = (celsius, ctrl, value)
+        return value
+
+    def again(self):
+        """The first reading again, at the same codes and by the same kind of analysis."""
+        celsius, ctrl, _ = self.first
+        self.macro.set_code("range", trim.TC_RANGE)
+        self.macro.set_code("sel", trim.TC_SEL)
+        self.macro.set_code("ctrl", ctrl)
+        return buffer_mv(self.macro, celsius)
 
 
 def level_step(macro, range_code, start=None):
@@ -108,10 +126,50 @@ def figures(prefix, range_code, sel, reading, vref_mv, at_25c):
     }
 
 
+def compare_tc(macro, mark):
+    """The bisected TC search and the full sweep of both temperatures on one part, in one session."""
+    read = TcReader(macro)
+    search = trim.search_ctrl(read)
+    mark("bisect")
+
+    low = dict(zip(trim.CTRL_CODES, tc_readings_mv(macro, trim.TEMP_LOW_C)))
+    high = dict(zip(trim.CTRL_CODES, tc_readings_mv(macro, trim.TEMP_HIGH_C)))
+    swept = trim.tc_differences(low, high)
+    ctrl = trim.choose_ctrl(swept)
+    mark("sweep")
+
+    again = read.again()
+    mark("reread")
+    macro.close()
+    check_reread(read.first[2], again)
+
+    rising = all(swept[code + 1] > swept[code] for code in trim.CTRL_CODES[:-1])
+    gap = max(abs(search.differences[code] - swept[code]) for code in search.differences)
+    return {
+        "ctrl_bisect": f"{search.ctrl}",
+        "ctrl_sweep": f"{ctrl}",
+        "tc_agree": f"{1 if search.ctrl == ctrl else 0}",
+        "tc_bisected": f"{1 if search.bisected else 0}",
+        "tc_points": f"{search.readings}",
+        "sweep_rising": f"{1 if rising else 0}",
+        "tc_bisect_mv": f"{search.differences[search.ctrl]:.4f}",
+        "tc_sweep_mv": f"{swept[ctrl]:.4f}",
+        "tc_gap_uv": f"{gap * 1e3:.2f}",
+    }
+
+
+def check_reread(first, again):
+    if abs(again - first) > REREAD_LIMIT_MV:
+        raise SimulationError(f"the first reading moved from {first:.6f} to {again:.6f} mV: "
+                              "the part did not keep its mismatch draw")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--double", choices=sorted(JUNCTION_PARAMETERS),
                         help="double the leakage of one junction kind at the taps")
+    parser.add_argument("--compare-tc", action="store_true",
+                        help="run the bisected TC search and the full sweep on the part, and nothing else")
     arguments = parser.parse_args()
     started = time.process_time()
     macro = Macro("trim", ctrl_code=0, sel_code=trim.TC_SEL, trim=1)
@@ -128,11 +186,18 @@ def main():
         double_junctions(macro, arguments.double)
     mark("setup")
 
+    if arguments.compare_tc:
+        printed = compare_tc(macro, mark)
+        printed["cpu_s"] = f"{time.process_time() - started + child_cpu_seconds():.1f}"
+        printed.update(steps)
+        for name, value in printed.items():
+            print(f"{name} = {value}")
+        return 0
+
     # TC STEP
-    low = dict(zip(trim.CTRL_CODES, tc_readings_mv(macro, trim.TEMP_LOW_C)))
-    high = dict(zip(trim.CTRL_CODES, tc_readings_mv(macro, trim.TEMP_HIGH_C)))
-    first = low[0]
-    ctrl = trim.choose_ctrl(trim.tc_differences(low, high))
+    read = TcReader(macro)
+    search = trim.search_ctrl(read)
+    ctrl = search.ctrl
     macro.set_code("ctrl", ctrl)
     mark("tc_step")
 
@@ -152,13 +217,10 @@ def main():
 
     # FIRST POINT AGAIN
     macro.tester(True)
-    macro.set_code("sel", trim.TC_SEL)
-    again = first_reading_mv(macro)
+    again = read.again()
     mark("reread")
     macro.close()
-    if abs(again - first) > REREAD_LIMIT_MV:
-        raise SimulationError(f"the first reading moved from {first:.6f} to {again:.6f} mV: "
-                              "the part did not keep its mismatch draw")
+    check_reread(read.first[2], again)
 
     temperatures = [CHECK_START + index * CHECK_STEP for index in range(len(vref0_mv))]
     curve = [",".join(CURVE_COLUMNS)]
@@ -170,6 +232,8 @@ def main():
     printed.update(figures("range1_", 1, sel1, reading1, vref1_mv, at_25c))
     printed["power_pw"] = f"{supply[at_25c] * macro.vdd * 1e12:.2f}"
     printed["string_ratio"] = f"{string['unit'] / (string['unit'] + string['stack']):.4f}"
+    printed["tc_points"] = f"{search.readings}"
+    printed["tc_bisected"] = f"{1 if search.bisected else 0}"
     printed["cpu_s"] = f"{time.process_time() - started + child_cpu_seconds():.1f}"
     printed.update(steps)
     for name, value in printed.items():
