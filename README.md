@@ -207,9 +207,12 @@ Other targets:
 The tester trims through the readout buffer, with vdd_trim up, trim_en high and 1 uA drawn
 out of ibias.
 
-- TC step in range 0 at SEL = 32: read vbuf at 25 and 65 C for every CTRL code and keep the
-  code with the smallest difference. A tie goes to the code nearer 16, and an exact tie at
-  equal distance to the lower code. Both ranges share this CTRL.
+- TC step in range 0 at SEL = 32: keep the CTRL code whose readings at 25 and 65 C differ
+  least. A tie goes to the code nearer 16, and an exact tie at equal distance to the lower code.
+  Both ranges share this CTRL. The difference rises with CTRL, so the first code whose
+  difference is not negative is found by bisection, and the two codes on each side of that
+  crossing are read as well. Where the differences read do not rise by more than 1e-9 mV from
+  one code to the next, every code is read and the rule is applied to all 32.
 - Level step of range 0 at 25 C with that CTRL: take the SEL whose reading is nearest 250 mV,
   found by bisection and its neighbours. A tie goes to the lower code.
 - Level step of range 1 at 25 C: start at SEL (63 + s0)/2, where s0 is range 0's code, and walk
@@ -222,6 +225,11 @@ out of ibias.
   to range 1 the tester must wait 20 s until that row is met. A faster wait leaves the readings
   lagging, which pushes the TC step toward an end code.
 
+The trim bench bisects at both temperatures, one operating point a reading, and takes at most
+14 readings in place of 64. A tester reads every CTRL code at 25 C first and then bisects at 65 C,
+because a bisection at both temperatures would move the chuck at every step. That is about 38
+waits in place of 64.
+
 One module, `terpico/trim.py`, holds the rule. The trim bench imports it, and so does the
 tester front end:
 
@@ -232,11 +240,13 @@ python3 -m terpico.codes --csv sweep.csv --target-mv 250
 ```
 
 The CSV has the header `temperature_c,range,ctrl,sel,mv` and one row a reading, with the range
-of each reading in its own column. The TC step needs range 0, SEL 32 at 25 and 65 C for every
-CTRL code from 0 to 31. A level step needs 25 C readings of its range at the chosen CTRL for the
-SEL codes that its search visits, and a full sweep of 0 to 63 covers them. `TARGET_MV=125`
-trims range 1. Its CTRL still comes from range 0's TC readings, so the file holds those too;
-from a table the range 1 search bisects, since every code is there to read.
+of each reading in its own column. The TC step needs range 0, SEL 32 at 25 C for every CTRL
+code from 0 to 31, and at 65 C for the five to seven codes that its search visits, or for every
+code where the search falls back to all 32. A level step needs 25 C readings of its range at
+the chosen CTRL for the SEL codes that its search visits, and a full sweep of 0 to 63 covers
+them. `TARGET_MV=125` trims range 1. Its CTRL still comes from range 0's TC readings, so the
+file holds those too; from a table the range 1 search bisects, since every code is there to
+read.
 
 | output | meaning |
 |---|---|
