@@ -228,7 +228,10 @@ out of ibias.
 The trim bench bisects at both temperatures, one operating point a reading, and takes at most
 14 readings in place of 64. A tester reads every CTRL code at 25 C first and then bisects at 65 C,
 because a bisection at both temperatures would move the chuck at every step. That is about 38
-waits in place of 64.
+waits in place of 64. The bisection chose the same CTRL as the full sweep of both temperatures
+on 40 of 40 parts at ss_cold and 40 of 40 at ff_hot, at 0.6 V (bench tc_compare, blocks as
+schematics and the string extracted, `signoff sim ... tc_compare --samples 40 -j 3` on 2026-12-25,
+doc/notes/tc-bisection.md).
 
 One module, `terpico/trim.py`, holds the rule. The trim bench imports it, and so does the
 tester front end:
