@@ -70,16 +70,26 @@ def tc_readings_mv(macro, celsius):
 
 
 class TcReader:
-    """The TC search's read(temperature, ctrl): vbuf in mV at SEL 32, one operating point a
-    reading. The first reading is kept, so that it can be taken again at the end."""
+    """The TC search's read(temperature, ctrl): vbuf in mV at SEL 32. Both temperatures of a code
+    come from one sweep from 25 to 65 C, whose second point continues from the first, so the
+    search's second reading of a code costs a fraction of a cold start. The first reading is
+    kept, so that it can be taken again at the end."""
 
     def __init__(self, macro):
         self.macro = macro
         self.first = None
+        self.readings = {}
+
+    def _sweep(self, ctrl):
+        self.macro.set_code("ctrl", ctrl)
+        step = trim.TEMP_HIGH_C - trim.TEMP_LOW_C
+        values = self.macro.sweep_temperature(trim.TEMP_LOW_C, trim.TEMP_HIGH_C, step, BUFFER)["vbuf"]
+        return dict(zip((trim.TEMP_LOW_C, trim.TEMP_HIGH_C), (value * 1e3 for value in values)))
 
     def __call__(self, celsius, ctrl):
-        self.macro.set_code("ctrl", ctrl)
-        value = buffer_mv(self.macro, celsius)
+        if ctrl not in self.readings:
+            self.readings[ctrl] = self._sweep(ctrl)
+        value = self.readings[ctrl][celsius]
         if self.first is None:
             self.first = (celsius, ctrl, value)
         return value
@@ -89,8 +99,7 @@ class TcReader:
         celsius, ctrl, _ = self.first
         self.macro.set_code("range", trim.TC_RANGE)
         self.macro.set_code("sel", trim.TC_SEL)
-        self.macro.set_code("ctrl", ctrl)
-        return buffer_mv(self.macro, celsius)
+        return self._sweep(ctrl)[celsius]
 
 
 def level_step(macro, range_code, start=None):
@@ -108,7 +117,7 @@ def application_mv(macro, range_code, sel):
     """vref in mV from 0 to 70 C at the range's trimmed code, tester off, with the supply current."""
     macro.set_code("range", range_code)
     macro.set_code("sel", sel)
-    output = macro.session.sweep_temperature(CHECK_START, CHECK_STOP, CHECK_STEP, OUTPUT)
+    output = macro.sweep_temperature(CHECK_START, CHECK_STOP, CHECK_STEP, OUTPUT)
     return [value * 1e3 for value in output["vref"]], output["supply"]
 
 

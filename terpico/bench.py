@@ -7,6 +7,7 @@ from terpico.spice import TREE_OPTIONS, Session, SimulationError, corner_value, 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
 BITS = {"ctrl": 5, "sel": 6, "range": 1}
+HOLD = "v(xdut.xassist.hold)"
 
 
 def deck(ctrl_code, sel_code, trim, range_code=0):
@@ -64,10 +65,25 @@ class Macro:
             raise ValueError(f"{pin} code {code} out of range")
         self.session.alter(f"v{pin}_code", code)
 
+    def released(self, values):
+        """Drops the assist's hold from the readings and fails where it was not released. The DC
+        equations also have a solution with the assist in its pulse state, which a cold start
+        can reach."""
+        hold = values.pop("assist_hold")
+        for level in hold if isinstance(hold, list) else [hold]:
+            if level > self.vdd / 2:
+                raise SimulationError(f"the start-up assist was found in its pulse state (hold at {level:.3f} V)")
+        return values
+
     def sweep_code(self, pin, celsius, probes):
         """Every code of a pin at one temperature, each point continued from the one before."""
         self.session.temperature(celsius)
-        return self.session.sweep(f"v{pin}_code", 0, (1 << BITS[pin]) - 1, 1, probes)
+        return self.released(self.session.sweep(f"v{pin}_code", 0, (1 << BITS[pin]) - 1, 1,
+                                                {**probes, "assist_hold": HOLD}))
+
+    def sweep_temperature(self, start, stop, step, probes):
+        """A temperature sweep at the present codes, each point continued from the one before."""
+        return self.released(self.session.sweep_temperature(start, stop, step, {**probes, "assist_hold": HOLD}))
 
     def tester(self, on):
         level = self.vtrim if on else 0.0
@@ -77,7 +93,7 @@ class Macro:
 
     def read(self, celsius, probes):
         self.session.temperature(celsius)
-        return self.session.op(probes)
+        return self.released(self.session.op({**probes, "assist_hold": HOLD}))
 
     def close(self):
         self.session.close()
