@@ -392,3 +392,47 @@ range 1 start code against a 2-code bow at ss, 25 C, and line sensitivity of 0.4
 off pass devices; the kit's models carry that capacitance in every simulation. It did not
 check range toggles, start-up with the real core, the dips, GIDL at 1.8 V, mismatch, tt, the
 buffer, noise or PSRR.
+
+Review of the mux rails
+-----------------------
+
+The clean-clone CI run of the second range showed a fault of the plan itself, and the plan's
+change (the tree's wells and gate high level on two rails that follow the string, range 1's
+trim window, a bisected TC step) was given to one reviewer with the specification, the plan and
+the built netlists and notes. Its cases M3 and M4, on the trim's CPU and range 1's start code,
+are below. M0 to M2 belong to the rails and stay with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M3
+     - The nominal part at tt cost 123 s (TC step 85.7 s, level steps 7.7 s, check 26.8 s,
+       reread 2.0 s). Bisection alone leaves about 14 of the 64 TC readings, so about 55 s at
+       tt, 85 s at ss_cold and up to 150 s for the slowest ss part, against 60 s. A tester that
+       bisects at both temperatures moves the chuck at every step.
+     - moderate
+     - The TC step bisects on the sign of the 25 to 65 C difference and reads the codes on each
+       side of the crossing (12 readings on every part run). The cause of the cost of each
+       reading was found (note operating-point): in the kit's HSPICE mode every DC point started
+       cold and ended in gmin stepping. The command benches now take XSPICE's DC path, where a
+       point continues from the one before, and a cold start goes straight to gmin stepping.
+       The tester reads all 32 codes at 25 C and bisects at 65 C (37 to 39 waits).
+     - trim bench cpu_s and its split by step at tt, ss_cold and ff_hot (note operating-point);
+       the part-by-part agreement of the search and the full sweep on the 40-part draws at
+       ss_cold and ff_hot (note tc-bisection); tests of terpico/trim.py and terpico/codes.py
+       for the tester's table; wall time of `.ci/run`
+   * - M4
+     - Any mismatch part: the error of s1 = (63 + s0)/2 has a sigma of 4.2 to 5.1 unit sigmas,
+       so the nearest range 1 code lies one to three codes from s1, and reading s1 and its
+       neighbours misses it in a quarter to a half of the parts.
+     - moderate
+     - Range 1's level step walks from s1 one code at a time until two readings bracket 125 mV,
+       and every point it reads counts in cpu_s.
+     - tests of terpico/trim.py with the nearest code three codes above and three below s1;
+       range 1 rows of the trim bench (function_range1, yield_range1)

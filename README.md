@@ -225,8 +225,8 @@ out of ibias.
   to range 1 the tester must wait 20 s until that row is met. A faster wait leaves the readings
   lagging, which pushes the TC step toward an end code.
 
-The trim bench bisects at both temperatures, one operating point a reading, and takes at most
-14 readings in place of 64. A tester reads every CTRL code at 25 C first and then bisects at 65 C,
+The trim bench bisects at both temperatures, reading both temperatures of a code in one sweep
+from 25 to 65 C, and takes at most 14 readings in place of 64. A tester reads every CTRL code at 25 C first and then bisects at 65 C,
 because a bisection at both temperatures would move the chuck at every step. That is about 38
 waits in place of 64. The bisection chose the same CTRL as the full sweep of both temperatures
 on 40 of 40 parts at ss_cold and 40 of 40 at ff_hot, at 0.6 V (bench tc_compare, blocks as

@@ -125,9 +125,13 @@ must take the hot, fast figure, not the 25 C one.
 The tester trims each part in two steps through the readout buffer, with vdd at 0.6 V, vdd_trim
 at 1.8 V, trim_en high and 1 uA drawn out of ibias.
 
-1. TC step. Set SEL to 32. At 25 C and at 65 C read vbuf for every CTRL code from 0 to 31. Keep
-   the CTRL code with the smallest difference between the two readings. A tie goes to the code
-   nearer 16, and a tie at equal distance to the lower code.
+1. TC step. Set SEL to 32. At 25 C read vbuf for every CTRL code from 0 to 31. At 65 C find by
+   bisection the first code whose reading is not below its 25 C reading, and read the two codes
+   on each side of it (five to seven codes in all). Keep the CTRL code with the smallest
+   difference between the two readings. A tie goes to the code nearer 16, and a tie at equal
+   distance to the lower code. Where the differences read do not rise with CTRL, read every
+   code at 65 C and apply the same rule to all 32. The rule is the one of `make codes`, which
+   accepts a table of just these readings.
 2. Level step. At 25 C, with that CTRL and RANGE at 0, take the SEL code whose reading is
    nearest 250 mV. A tie goes to the lower code.
 3. Second range. At 25 C, with the same CTRL and RANGE at 1, start at SEL (63 + s0)/2, where s0

@@ -16,7 +16,7 @@ Each bisection step needs both temperatures, so a tester that bisected at both w
 
 ## Trim bench
 
-The bench bisects at both temperatures, one operating point a reading, after altering the CTRL source. The first reading (CTRL 16 at 25 C) is taken again at the end by the same kind of analysis, and the bench fails if it moved by more than 1 uV. It passed in every run below.
+The bench bisects at both temperatures after altering the CTRL source. The first cut read each point as an operating point of its own. Once the DC sweeps continued from their neighbours (doc/notes/operating-point.md), each code was read through one temperature sweep from 25 to 65 C, whose 65 C point continues from the 25 C one, and the search takes both readings of a code from it. The first reading (CTRL 16 at 25 C) is taken again at the end by the same sweep, and the bench fails if it moved by more than 1 uV. It passed in every run below.
 
 The CPU of the nominal part at tt, all from `signoff sim signoff/terpico.toml trim --corner tt --samples 0` on 2026-12-25 (blocks as schematics, the string extracted). The two runs marked loaded had two other engineers' ngspice jobs running beside them. Every run gave CTRL 13, SEL 19 (range 0) and 41 (range 1), error_mv 1.1108 and range1_error_mv 2.4232.
 
