@@ -270,7 +270,8 @@ copy) and names the benches.
 
 | bench | kind | figures |
 |---|---|---|
-| trim | command (benches/trim.py), one ngspice session a part | ctrl_code, sel_code, tc_mv, error_mv, error_25c_mv, within, power_pw, string_ratio, cpu_s |
+| trim | command (benches/trim.py), one ngspice session a part | ctrl_code, sel_code, tc_mv, error_mv, error_25c_mv, within, the same with range1_ for range 1, power_pw, string_ratio, tc_points, tc_bisected, cpu_s and its split by step |
+| tc_compare | command (benches/trim.py --compare-tc), no row reads it | the bisected TC search and the full 32-code sweep on one part: both codes, tc_agree, the largest gap between their differences, the CPU of each |
 | core | command (benches/core.py) | slope at CTRL 0, 16 and 31, 0 to 70 C spread, TC-zero code, Vcore there |
 | supply | deck: trims the nominal part inside the deck by the tester's rule (read at vref), then sweeps vdd from 0.6 to 1.8 V, then temperature from 0 to 70 C at 0.6 and 1.8 V | line_pct_per_v, the codes used, supply current at each temperature |
 | psrr | deck, AC at 10 Hz, worst of CTRL 0, 16, 31 against SEL 0, 32, 63 | psrr_db and its codes |
@@ -298,7 +299,11 @@ tap that SEL names) and two neighbouring string n-wells merged (tests/faults/mer
 caught by LVS).
 
 The trim bench holds one part in one ngspice session and sets the codes by altering the pin
-sources, so a mismatch part keeps its draw. It reads its first point again at the end and
+sources, so a mismatch part keeps its draw. The command benches take ngspice's XSPICE path for
+DC sweeps (one digital pull-up on a node of its own), because in the kit's HSPICE mode every
+sweep point otherwise starts cold and ends in gmin stepping, and a cold start goes straight to
+gmin stepping with a factor of 30 (doc/notes/operating-point.md). Every read also checks that
+the start-up assist is released. It reads its first point again at the end and
 fails if it moved by more than 1 uV. Every read starts from a sentinel, and any error, abort or
 transient fallback of an operating point stops the bench with a non-zero exit.
 

@@ -39,4 +39,11 @@ The bench's `--compare-tc` option (bench tc_compare, which no row reads, so `sig
 | ss_cold | `signoff sim signoff/terpico.toml tc_compare --corner ss_cold --samples 40 -j 3 --out build/tc_compare_ss` | 40 of 40 | 11 to 23 | 9.73 | 25.2 (13.6 to 44.2) | 143.0 (87.0 to 205.9) |
 | ff_hot | `signoff sim signoff/terpico.toml tc_compare --corner ff_hot --at vdd=0.6 --samples 40 -j 3 --out build/tc_compare_ff` | 40 of 40 | 6 to 10 | 0.05 | 13.1 (8.7 to 23.6) | 69.8 (54.2 to 89.0) |
 
-There were no misses. Every part took 12 readings, none fell back to every code, and the swept differences rose at every code on all 80 parts. The two analyses' differences agreed within 1 uV on 35 of the ss_cold parts and on every ff_hot part. The largest gap (9.73 uV, ss_cold sample 3) is of the order of a near tie between two codes, so on another draw the two analyses can still split a tie that the search itself would keep. The record should be repeated when the operating point or its options change. The blocks were schematics and the string its extraction. The runs shared the machine with other jobs, so the CPU figures carry the spread noted above.
+The same record was taken again after the DC sweeps were made to continue from their neighbours and the bench read both temperatures of a code in one sweep (doc/notes/operating-point.md), eight parts at a time:
+
+| corner | command, 2026-12-25 | parts that agree | ctrl_sweep | tc_gap_uv, largest | cpu_bisect_s, mean | cpu_sweep_s, mean |
+|---|---|---|---|---|---|---|
+| ss_cold | `signoff sim signoff/terpico.toml tc_compare --corner ss_cold --at vdd=0.6 --samples 40 -j 8 --out build/tcc_ss_cold` | 40 of 40 | 11 to 23 | 6.70 | 16.1 | 56.3 |
+| ff_hot | `signoff sim signoff/terpico.toml tc_compare --corner ff_hot --at vdd=0.6 --samples 40 -j 8 --out build/tcc_ff_hot` | 40 of 40 | 6 to 10 | 16.28 | 7.0 | 9.7 |
+
+There were no misses in either record. Every part took 12 readings, none fell back to every code, and the swept differences rose at every code on all 80 parts. The two analyses' differences agreed within 1 uV on 35 of the ss_cold parts and on every ff_hot part. The largest gap (9.73 uV, ss_cold sample 3) is of the order of a near tie between two codes, so on another draw the two analyses can still split a tie that the search itself would keep. The record should be repeated when the operating point or its options change. The blocks were schematics and the string its extraction. The runs shared the machine with other jobs, so the CPU figures carry the spread noted above.
