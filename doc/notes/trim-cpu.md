@@ -36,3 +36,12 @@ Attempts at the bench's cost, each on that copy:
 3. Solver and stepping options: pivtol, pivrel, gminfactor 30 to 1000, itl2 15 (no gain); gminsteps 6 (174 iterations a point, but 3 and 10 fail outright, so it is too fragile for 40-part yields); KLU in place of Sparse 1.3 (singular-matrix warnings at n0 during stepping at its default pivot threshold, none with pivrel 1e-6, but no gain in the whole bench: tc_step 85.1 s against 85.7 s, and the 30 to 80 uV difference between the two solvers' answers moved the nominal part from CTRL 12 to 13). Dropped.
 
 The 60 s budget a part stays unmet at 123 s (tt) and stands in signoff/pending.
+
+## Cause found
+
+Each reading cost a cold start because the kit's HSPICE mode makes ngspice start every DC point
+cold, and a cold start never settles the tree without gmin stepping. With the sweeps on XSPICE's
+DC path, cold starts sent straight to gmin stepping, and the TC step bisected, the part costs
+17.1 s at tt, 27.6 s at ss_cold and 20.1 s at ff_hot alone, and 48.2 s (ss_cold) and 18.8 s
+(ff_hot) as the mean of 40 yield parts run eight at a time (doc/notes/operating-point.md,
+doc/notes/tc-bisection.md).
