@@ -331,8 +331,9 @@ its extraction).
        against 8 for a bisection).
      - the trim bench's cpu_s: 123 s at tt, 113 to 154 s at ss_cold and ff_hot alone
        (build/trim_tt, build/nwell2, build/pplus2), 150 and 334 s at ff_hot and ss_cold eight at
-       a time in the CI run, against 60 s; pending as trim_cpu with three attempts in
-       doc/notes/trim-cpu.md; the CI run took 4653 s of wall time, against 30 minutes
+       a time in the CI run, against 60 s, with three attempts in doc/notes/trim-cpu.md; the CI
+       run took 4653 s of wall time, against 30 minutes. Met since M3 of the review of the mux
+       rails: 52.1 and 26.5 s at ss_cold and ff_hot and a CI run of 1302 s
 
 Review of the second range's form
 ---------------------------------
@@ -383,7 +384,7 @@ ff) in for the current source and stack, so Vcore was flat with temperature.
      - One trimmed part: about 90 operating points at 1.6 to 4 s each, 144 to 369 s against 60 s.
      - moderate
      - The TC step is one DC sweep a temperature. Still over budget.
-     - trim bench cpu_s (S5); pending trim_cpu
+     - trim bench cpu_s (S5), met since M3 of the review of the mux rails
 
 Cases that held in the reviewer's decks: selection error at the trim codes (under 300 uV at ss
 from 0 to 70 C and at ff, 70 C), convergence of all sixteen operating points at ff, 70 C, the

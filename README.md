@@ -34,21 +34,18 @@ extraction. Several rows are still missed; they are listed below and in `signoff
 ## Results
 
 The figures come from `signoff run signoff/terpico.toml` as `.ci/run` ran it on a clean clone of
-commit 3befcf0 on 2026-12-25 (the CI run; wall time 4653 s). The blocks are transistor
-netlists with junction areas and estimated wire loads (schematic), and the tap string is its
-extracted layout, capacitance only. The string's own row comes from
-`signoff run signoff/tap_string.toml` in the same run. The run ended SIGNOFF FAIL. Three rows that
-signoff/pending did not yet list were missed (psrr, model, yield_range1), the tap_mux bench at
-ss_cold needed the transient fallback at one operating point, and so each of the three planted
-faults aimed at a row that already failed without it. The three rows and the shifted-taps fault
-are listed now, and the bench was corrected after the run (doc/notes/mux-well-resistance.md).
-Its ss_cold figures below come from `signoff sim signoff/terpico.toml tap_mux --corner ss_cold
---samples 0` (build/mux_ss3) on the corrected bench.
+commit 5f6b343, with an empty HOME, on 2026-12-25 (the CI run; wall time 1302 s, of which the
+rows took 1008 s and the planted faults 267 s). The blocks are transistor netlists with
+junction areas and estimated wire loads (schematic), and the tap string is its extracted layout,
+capacitance only. The string's own row comes from `signoff run signoff/tap_string.toml` in the
+same run, which ended SIGNOFF PASS. The macro's run ended SIGNOFF OPEN: every row and fault it
+failed is on signoff/pending. No operating point of any bench converged by the transient
+fallback (op_fallbacks = 0 in all 102 deck runs, and the command benches fail on it).
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
 | power, 0.6 V, 25 C, buffer off, trimmed | at most 300 pW | 139.9 pW | tt | met |
-| output max minus min after TC trim, 0 to 70 C | at most 6 mV | 0.67, 3.68, 0.42 mV | tt, ss_cold, ff_hot | met |
+| output max minus min after TC trim, 0 to 70 C | at most 6 mV | 0.66, 3.67, 0.42 mV | tt, ss_cold, ff_hot | met |
 | yield, 40 mismatch parts trimmed through the buffer | at least 38 of 40 | 40 of 40 at ss_cold (worst 6.98 mV, SEL 2 to 14), 40 of 40 at ff_hot (worst 2.59 mV, SEL 32 to 45) | ss_cold, ff_hot | met |
 | line sensitivity, 0.6 to 1.8 V, 25 C | at most 1 %/V | 0.40, 0.19, 0.53 %/V | tt, ss_cold, ff_hot | met |
 | PSRR at 10 Hz, worst of nine code pairs | at least 30 dB | 31.2, 17.6, 47.5 dB | tt, ss_cold, ff_hot | missed at ss_cold (SEL 63), pending |
@@ -56,28 +53,28 @@ Its ss_cold figures below come from `signoff sim signoff/terpico.toml tap_mux --
 | buffer phase margin into 20 pF | at least 55 deg | 71.8, 77.5, 65.5 deg | tt, ss_cold, ff_hot | met |
 | buffer offset sigma, 250 mV input | at most 1.5 mV | 0.42 mV | tt, 40 samples | met |
 | string current over core current, 70 C | at most 0.1 | 0.077 | ff_hot | met |
-| trimmed output at 25 C | within 2 mV | 0.44 mV | tt | met |
+| trimmed output at 25 C | within 2 mV | 0.45 mV | tt | met |
 | worst error from 250 mV after trim, 0 to 70 C | at most 10 mV | 1.11, 2.20, 0.70 mV | tt, ss_cold, ff_hot | met |
-| model against the transistors, nine CTRL and SEL pairs, 0 to 70 C | within 1 mV | 0.49, 2.02, 0.72 mV (model against schematic) | tt, ss_cold, ff_hot | missed at ss_cold, pending |
+| model against the transistors, nine CTRL and SEL pairs, 0 to 70 C | within 1 mV | 0.49, 1.97, 0.72 mV (model against schematic) | tt, ss_cold, ff_hot | missed at ss_cold, pending |
 | range 1: trimmed output at 25 C | within 2 mV | 0.72 mV | tt | met |
 | range 1: worst error from 125 mV after trim, 0 to 70 C | at most 6 mV | 2.42, 3.16, 1.33 mV | tt, ss_cold, ff_hot | met |
 | output noise, 0.1 Hz to 1 kHz, worst of nine code pairs (stretch) | at most 80 uV rms | 35.3, 18.4, 40.8 uV | tt, ss_cold, ff_hot | met |
-| max minus min after trim (stretch) | at most 3 mV | 3.68 mV | ss_cold | missed |
+| max minus min after trim (stretch) | at most 3 mV | 3.67 mV | ss_cold | missed |
 
 Project rows of the same run:
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| range 1 yield, 40 mismatch parts | at least 38 of 40 within 6 mV | 35 of 40 at ss_cold (worst 7.32 mV, SEL 30 to 38), 40 of 40 at ff_hot (worst 5.19 mV, SEL 46 to 56) | ss_cold, ff_hot | missed at ss_cold, pending |
+| range 1 yield, 40 mismatch parts | at least 38 of 40 within 6 mV | 36 of 40 at ss_cold (worst 7.32 mV, SEL 30 to 38), 40 of 40 at ff_hot (worst 5.19 mV, SEL 46 to 56) | ss_cold, ff_hot | missed at ss_cold, pending |
 | start-up at range 0 SEL 32 and 63, 0.6 V | at most 15 s | 4.80, 7.90 s | ss_cold | met |
 | start-up at 1.8 V, range 0 SEL 32 (slowest of the scan) | at most 15 s | 6.52 s | ss_cold | met |
 | start-up in range 1, SEL 0 (slowest of the scan), 0.6 and 1.8 V | at most 15 s | 64.1, 65.9 s | ss_cold | missed, pending |
 | back within 5 % after a dip from 1.8 V, range 1 SEL 63 | at most 15 s | 30.0 s | ss_cold | missed, pending |
 | assist copy offset at release, 0.6 and 1.8 V, taps 0.125 to 0.47 V | within 2 % | 0.95 % | ss_cold | met |
 | assist current after release | at most 1 pA | 0.015, 0.85 pA | tt, ff_hot | met |
-| core slope at CTRL 0, negative | -5000 to 0 uV/K | -366, -437, -284 uV/K | tt, ss_cold, ff_hot | met |
+| core slope at CTRL 0, negative | -5000 to 0 uV/K | -367, -442, -284 uV/K | tt, ss_cold, ff_hot | met |
 | core slope at CTRL 31, positive | 0 to 5000 uV/K | 195, 53, 287 uV/K | tt, ss_cold, ff_hot | met |
-| TC-zero code | 3 to 28 | 12.6, 23.9, 7.9 | tt, ss_cold, ff_hot | met |
+| TC-zero code | 3 to 28 | 12.7, 24.1, 7.9 | tt, ss_cold, ff_hot | met |
 | Vcore at the TC zero | 260 to 480 mV | 380, 458, 310 mV | tt, ss_cold, ff_hot | met |
 | n-well leakage over the string current, 70 C | at most 1 % | 62.1, 0.45 % | ss_cold, ff_hot | missed at ss, pending |
 | mux leakage out of the taps, 70 C | at most 1 % | 20.6, 0.013 % | ss_cold, ff_hot | missed at ss, pending |
@@ -91,8 +88,8 @@ Project rows of the same run:
 | vref current into the unpowered buffer, 70 C | at most 1 fA | 0 fA | ff_hot | met |
 | vbuf settling after trim_en rises, after SEL 32 to 16 | at most 10 s | 7.5, 8.1 s | ss, 25 C | met |
 | vbuf settling after RANGE falls, after RANGE rises | at most 10 s | 8.8, 14.6 s | ss, 25 C | missed on the rise, pending |
-| mux selection error, eight codes of range 0, two cores | at most 1450 uV | 7.1 (tt), 0.41 (ss_cold, build/mux_ss3), 0.97 uV (ff_hot) | tt, ss_cold, ff_hot | met |
-| mux selection error, eight codes of range 1, two cores | at most 1450 uV | 85.5 (tt), 1067 (ss_cold, build/mux_ss3), 22.0 uV (ff_hot) | tt, ss_cold, ff_hot | met |
+| mux selection error, eight codes of range 0, two cores | at most 1450 uV | 7.1, 0.41, 0.97 uV | tt, ss_cold, ff_hot | met |
+| mux selection error, eight codes of range 1, two cores | at most 1450 uV | 85.5, 1067, 22.0 uV | tt, ss_cold, ff_hot | met |
 | mux selection error at SEL 0 of each range, 1.8 V | at most 1450 uV | 0.17 uV (range 0), 1051 uV (range 1) | ss_cold | met |
 | largest tap step over mean step, 20 parts | at most 1.4 | 1.93 to 3.49 | ss_cold | missed, pending |
 | string division at 70 C (signoff/tap_string.toml, extracted) | at most 1450 uV | met, SIGNOFF PASS | tt, ss_cold, ff_hot | met |
@@ -100,16 +97,18 @@ Project rows of the same run:
 Other figures of the same run:
 - Trimmed codes of the nominal part: CTRL 13, SEL 19 (range 0) and 41 (range 1) at tt; CTRL 17,
   SEL 6 and 34 at ss_cold; CTRL 8, SEL 38 and 50 at ff_hot.
-- A trimmed part (both ranges) took 150 s of one core at ff_hot and 334 s at ss_cold (means of
-  41 parts, eight at a time) against the 60 s the plan budgets; alone, 123 to 160 s
-  (doc/notes/trim-cpu.md).
+- A trimmed part (both ranges) took 52.1 s of one core at ss_cold and 26.5 s at ff_hot (means of
+  the 40 yield parts, eight at a time; the slowest 88.5 s), and the nominal part 16.6 s at tt,
+  against the 60 s the plan budgets. At ss_cold the mean splits into 16.7 s for the TC step,
+  15.3 and 8.0 s for the two level steps, 8.0 s for the 0 to 70 C check and 2.7 s for the reread.
+  The model bench took 91 to 93 s of CPU at tt and ss_cold and 67 s at ff_hot
+  (doc/notes/operating-point.md, doc/notes/tc-bisection.md).
 - The drawn string is 388 um by 2.24 um (868.7 um2), with 120.9 fF of wiring capacitance.
 
-The tap_mux bench's runs at tt, ff_hot and ss_cold at 1.8 V converged in the CI run. Its run at
-ss_cold and 0.6 V needed the transient fallback at one operating point, with the wells joined to
-the ideal core tap through the top level's 1 kOhm; the bench now joins them directly, as before
-the well resistance, and its ss_cold figures come from build/mux_ss3 on that bench, with no
-fallback. The same bench form gave the CI run's tt and ff_hot figures again (build/mux_tf).
+The core's slope at CTRL 0 at ss_cold moved from -437 to -442 uV/K against the run before. The
+earlier operating points at ss, 25 C carried a bias of 0.07 to 0.2 mV left by a failed plain
+Newton before gmin stepping, which the command benches no longer take
+(doc/notes/operating-point.md). The trimmed codes did not move at any corner.
 
 The datasheet (doc/datasheet.md) still gives the figures of the run before the second range,
 which are listed with it; `make population` trims model parts in range 0 only
@@ -180,9 +179,8 @@ Verilog-A compiler), `signoff` (the sign-off command), `make`, `git` and Python 
 and numpy (`requirements.txt`). `make plots` and `make population` also need matplotlib
 (`doc/plots/requirements.txt`). The kit is sky130A under `$PDK_ROOT`.
 `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
-The last clean-clone run (commit 3befcf0, see Results) ended `SIGNOFF FAIL`. The rows it
-missed are now listed in `signoff/pending`, so the next run is expected to end `SIGNOFF OPEN`,
-but no full run has been made since.
+The last clean-clone run (commit 5f6b343, see Results) ended `SIGNOFF OPEN`, with every row it
+missed listed in `signoff/pending`, so the macro is not signed off.
 
 ```
 make typical      # the whole reference at 0.6 V, tt, trimmed and checked from 0 to 70 C
