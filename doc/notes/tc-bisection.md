@@ -47,3 +47,10 @@ The same record was taken again after the DC sweeps were made to continue from t
 | ff_hot | `signoff sim signoff/terpico.toml tc_compare --corner ff_hot --at vdd=0.6 --samples 40 -j 8 --out build/tcc_ff_hot` | 40 of 40 | 6 to 10 | 16.28 | 7.0 | 9.7 |
 
 There were no misses in either record. Every part took 12 readings, none fell back to every code, and the swept differences rose at every code on all 80 parts. The two analyses' differences agreed within 1 uV on 35 of the ss_cold parts and on every ff_hot part. The largest gap (9.73 uV, ss_cold sample 3) is of the order of a near tie between two codes, so on another draw the two analyses can still split a tie that the search itself would keep. The record should be repeated when the operating point or its options change. The blocks were schematics and the string its extraction. The runs shared the machine with other jobs, so the CPU figures carry the spread noted above.
+
+## Not yet on the same rule
+
+The supply bench (benches/supply.sp) still trims its nominal part inside the deck with the full
+rule, every CTRL code at 25 and 65 C. It returns the search's code wherever the differences rise
+with CTRL, which they did on every part above, but it is a second copy of the rule in the deck's
+own language and has not been moved onto the search.
