@@ -3,13 +3,15 @@ session per block. The readings are what terpico/model.py fits."""
 import re
 
 from terpico.bench import ROOT
-from terpico.spice import TREE_OPTIONS, Session, SimulationError, signoff_inputs
+from terpico.spice import TREE_OPTIONS, Session, SimulationError, read_table, signoff_inputs
 
 TAPS = 128
+LEVELS = 6
 TEMPERATURES = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0]
 CORE_VOLTAGES = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55]
 SOURCE_SUPPLIES = [0.6, 1.2, 1.8]
 STACK_CURRENTS = [3e-12 * 1.6 ** step for step in range(20)]     # 3 pA to 22 nA
+STRING_CORES = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.3]     # units at 0.8 to 10 mV, as leakage bends them
 
 
 def _deck(title, body, options=()):
@@ -49,15 +51,143 @@ def well_junction():
     return match.group(1), float(match.group(2)), float(match.group(3))
 
 
-def mux_well_resistor():
-    """The top level's resistor from the mux wells to n0, as a line for a block deck."""
-    match = _top_level_match(r"^Rmuxwell muxwell n0 (\S+)", "mux well resistor Rmuxwell")
-    return f"Rmuxwell muxwell n0 {match.group(1)}"
+MUX_CODES = "sel0 sel1 sel2 sel3 sel4 sel5 range tap"
+
+
+def mux_form():
+    """Whether the mux in the netlist that signoff hands the bench has its wells on rails
+    ("rails") or on one well port tied to n0 ("core"), from the port list of tap_mux."""
+    _, netlist, _ = signoff_inputs()
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "tap_mux"]:
+            wells = words[4:words.index("sel0")] if "sel0" in words else None
+            if wells == ["rail0", "well0", "rail1", "well1"]:
+                return "rails"
+            if wells == ["well"]:
+                return "core"
+            raise SimulationError(f"tap_mux has well ports {wells}, neither the rails' nor the core's")
+    raise SimulationError(f"{netlist.name} holds no tap_mux")
+
+
+def _subcircuit(name):
+    """The lines of one subcircuit in the netlist that signoff hands the bench."""
+    _, netlist, _ = signoff_inputs()
+    lines, inside = [], False
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            return lines
+        elif inside and words and not words[0].startswith("*"):
+            lines.append(words)
+    raise SimulationError(f"{netlist.name} holds no complete {name}")
+
+
+MUX_CLASSES = ("short", "long", "dummy", "range")
+
+
+def mux_structure():
+    """The tree's device sizes by class and how far down the string its long pass devices reach.
+    The model takes the pass device of SEL level l and child c as long when all its taps, c 2^(l-1)
+    to (c + 1) 2^(l-1) - 1 of the whole tree, lie above that reach, and short otherwise; a tree
+    drawn otherwise fails, as does a class of mixed sizes."""
+    passes, sizes = {}, {name: set() for name in MUX_CLASSES}
+    for words in _subcircuit("tap_mux"):
+        match = re.fullmatch(r"X([pd])(\d+)_(\d+)", words[0], re.IGNORECASE)
+        if not match:
+            continue
+        size = dict(word.split("=", 1) for word in words if "=" in word)
+        device = (words[5], float(size["w"]), float(size["l"]))
+        kind, level = match.group(1).lower(), int(match.group(2))
+        if kind == "d":
+            sizes["dummy"].add(device)
+        elif level > LEVELS:
+            sizes["range"].add(device)
+        else:
+            passes[level, int(match.group(3))] = device
+    if len(passes) != 2 * (TAPS - 2):
+        raise SimulationError(f"tap_mux holds {len(passes)} pass devices on its SEL levels, not {2 * (TAPS - 2)}")
+    longest = max(length for _, _, length in passes.values())
+    reach = max((child + 1) << (level - 1) for (level, child), (_, _, length) in passes.items() if length == longest)
+    if all(length == longest for _, _, length in passes.values()):
+        reach = TAPS
+    for (level, child), device in passes.items():
+        long = (child + 1) << (level - 1) <= reach
+        if long != (device[2] == longest):
+            raise SimulationError(f"tap_mux pass device p{level}_{child} breaks the long-device rule of the model")
+        sizes["long" if long else "short"].add(device)
+    for name, found in sizes.items():
+        if len(found) > 1:
+            raise SimulationError(f"tap_mux {name} devices come in {len(found)} sizes")
+    return reach, {name: next(iter(found)) if found else None for name, found in sizes.items()}
+
+
+# PASS DEVICES
+DEVICE_SOURCES = [0.05 + 0.05 * step for step in range(11)]       # V, source with the gate at 0.6 V
+DEVICE_DRAINS = [0.005, 0.02, 0.06, 0.15, 0.3]                      # V, source minus drain
+DEVICE_WELLS = [0.0, 0.12, 0.25]                                    # V, well minus source
+DEVICE_GATE = 0.6
+
+
+def pass_devices(sizes):
+    """Channel current of one off device of each class at a gate of 0.6 V, its junctions shrunk
+    to nothing: {(class, vsource, vdrain, vwell, celsius): amps} with vdrain and vwell taken from
+    the source. Junction areas of exactly zero are avoided, since the kit's model then passes a
+    constant 10 fA from the well into the drain."""
+    classes = [name for name in MUX_CLASSES if sizes.get(name)]
+    body = [f"Vgate gate 0 {DEVICE_GATE}", "Vsource source 0 0.3", "Vwell well source 0"]
+    for name in classes:
+        model, width, length = sizes[name]
+        body += [f"Vdrain_{name} source drain_{name} 0.02",
+                 f"X{name} drain_{name} gate source well {model} w={width:g} l={length:g} ad=1e-6 as=1e-6 pd=1e-6 ps=1e-6"]
+    session = Session(_deck("model: mux pass devices", body), signoff_inputs()[2], "block_pass")
+    readings = {}
+    for celsius in TEMPERATURES:
+        session.temperature(celsius)
+        for well in DEVICE_WELLS:
+            session.alter("vwell", well)
+            for drain in DEVICE_DRAINS:
+                for name in classes:
+                    session.alter(f"vdrain_{name}", drain)
+                sweep = session.sweep("vsource", DEVICE_SOURCES[0], DEVICE_SOURCES[-1],
+                                      DEVICE_SOURCES[1] - DEVICE_SOURCES[0],
+                                      {name: f"-i(vdrain_{name})" for name in classes})
+                for name in classes:
+                    for source, current in zip(DEVICE_SOURCES, sweep[name]):
+                        readings[name, round(source, 4), drain, well, celsius] = current
+    session.close()
+    return readings
+
+
+def _top_level_line(name, nodes, what):
+    """The top level's line of a named element on the given nodes, with vss as the deck's 0."""
+    pattern = rf"^{name} {nodes} (.+?)(\s+\$.*)?$"
+    match = _top_level_match(pattern, what)
+    return f"{name} {nodes.replace('vss', '0')} {match.group(1)}"
+
+
+def mux_wells(form):
+    """The mux instance and its well elements as the top level sizes them. The core form draws
+    the wells' current from n0 through the sense source vwell_feed."""
+    nodes = " ".join(f"n{k}" for k in range(TAPS))
+    if form == "rails":
+        return [f"Xmux vdd 0 rail0 well0 rail1 well1 {MUX_CODES} {nodes} tap_mux",
+                _top_level_line("Rwell0", "rail0 well0", "rail0 well resistor Rwell0"),
+                _top_level_line("Rwell1", "rail1 well1", "rail1 well resistor Rwell1"),
+                _top_level_line("Dwell_rail0", "vss well0", "rail0 well junction Dwell_rail0"),
+                _top_level_line("Dwell_rail1", "vss well1", "rail1 well junction Dwell_rail1")]
+    resistor = _top_level_line("Rmuxwell", "muxwell n0", "mux well resistor Rmuxwell")
+    return [f"Xmux vdd 0 muxwell {MUX_CODES} {nodes} tap_mux",
+            "Vwell_feed n0 muxfeed 0",
+            resistor.replace(" muxwell n0 ", " muxwell muxfeed "),
+            _top_level_line("Dmuxwell", "vss muxwell", "mux well junction Dmuxwell")]
 
 
 # SOURCE
 def source(vdd_list=SOURCE_SUPPLIES):
-    """Current out of the source into a forced core node: {(vdd, vcore, celsius): [32 codes]}."""
+    """Current out of the source into a forced core node: {(vdd, vcore, celsius): [CTRL 0, CTRL 31]}."""
     body = ["Vsupply vdd 0 0.6", "Vcore core 0 0.4",
             *_code_drivers("ctrl", 5, "vdd"),
             "Xsource vdd core ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 0 current_source"]
@@ -69,7 +199,7 @@ def source(vdd_list=SOURCE_SUPPLIES):
             session.temperature(celsius)
             for vcore in CORE_VOLTAGES:
                 session.alter("vcore", vcore)
-                sweep = session.sweep("vctrl_code", 0, 31, 1, {"current": "i(vcore)"})
+                sweep = session.sweep("vctrl_code", 0, 31, 31, {"current": "i(vcore)"})
                 readings[vdd, vcore, celsius] = sweep["current"]
     session.close()
     return readings
@@ -101,7 +231,7 @@ def string():
     readings = {}
     for celsius in TEMPERATURES:
         session.temperature(celsius)
-        for vcore in CORE_VOLTAGES:
+        for vcore in STRING_CORES:
             session.alter("vtop", vcore)
             values = session.op({"top": "-i(vtop)", "bottom": "i(vbottom)"})
             readings[vcore, celsius] = (values["top"], values["bottom"])
@@ -125,38 +255,123 @@ def nwell():
     return readings
 
 
+# PASS JUNCTIONS
+JUNCTION_BIASES = (0.0, 0.6, 0.02)                # V, well above the diffusions
+
+
+def junction(sizes):
+    """Reverse current from a well into the two diffusions of one short pass device, each shared
+    with its neighbour as in the tree: {(volts, celsius): amps}. The current is read where it
+    leaves the diffusions, since the well's own source sums the model's body network and reads
+    tens of aA of noise."""
+    model, width, length = sizes["short"]
+    shared = 0.28 * width / 2
+    body = ["Vwell well 0 0.1", "Vdiffusion diffusion 0 0",
+            f"Xjunction diffusion well diffusion well {model} w={width:g} l={length:g} ad={shared:g} as={shared:g} "
+            f"pd={width + 0.28:g} ps={width + 0.28:g}"]
+    session = Session(_deck("model: pass junction", body), signoff_inputs()[2], "block_junction")
+    start, stop, step = JUNCTION_BIASES
+    readings = {}
+    for celsius in TEMPERATURES:
+        session.temperature(celsius)
+        sweep = session.sweep("vwell", start, stop, step, {"current": "i(vdiffusion)"})
+        for index, current in enumerate(sweep["current"]):
+            readings[round(start + index * step, 4), celsius] = current
+    session.close()
+    return readings
+
+
+# OUTPUT NODE
+OUTPUT_VOLTS = (0.01, 0.55, 0.02)                  # V, the mux output forced from 10 to 550 mV
+HOLD = "v(xassist.hold)"
+
+
+def output_lines(form):
+    """What hangs on the mux output in the top level: the start-up assist and, behind its switch,
+    vref with its loads."""
+    lines = ["Xassist tap vref vdd 0 startup_assist",
+             _top_level_line("Dwell_assist", "vss vref", "assist well junction Dwell_assist"),
+             "Xbuffer vref vbuf 0 0 0 0 readout_buffer",
+             "XCout0 vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",
+             "XCout1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3"]
+    if form == "rails":
+        lines.append(_top_level_line("Dwell_range1", "vss tap", "lower RANGE well junction Dwell_range1"))
+    return lines
+
+
+def output(form, vdd=0.6):
+    """Current that the output network draws from a forced mux output: {(volts, celsius): amps}.
+    The assist must sit released, since its DC equations also hold in the pulse state."""
+    body = [f"Vsupply vdd 0 {vdd}", "Vtap tap 0 0.1", *output_lines(form)]
+    session = Session(_deck("model: output node", body), signoff_inputs()[2], "block_output")
+    start, stop, step = OUTPUT_VOLTS
+    readings = {}
+    for celsius in TEMPERATURES:
+        session.temperature(celsius)
+        sweep = session.sweep("vtap", start, stop, step, {"current": "-i(vtap)", "hold": HOLD})
+        if max(sweep["hold"]) > vdd / 2:
+            raise SimulationError(f"the start-up assist sat in its pulse state on the output bench at {celsius} C")
+        for index, current in enumerate(sweep["current"]):
+            readings[round(start + index * step, 4), celsius] = current
+    session.close()
+    return readings
+
+
 # DIVIDER
-DIVIDER_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
-# Cores near vdd at 0.6 V turn the off pass devices partly on, which no leakage term follows;
-# a part's core stays below 0.48 V.
-DIVIDER_CORES = [0.30, 0.40]
+# Range 1 is read inside its trim window only, since the output below SEL 24 is not specified.
+DIVIDER_CODES = {0: [0, 32, 63], 1: [24, 40, 63]}
+DIVIDER_CORES = [0.26, 0.33, 0.40, 0.47]
 
 
-def divider(vdd=0.6, codes=DIVIDER_CODES):
-    """The string with its n-well junctions, the mux and what hangs on its output, hung from a
-    forced core node: vref at the chosen SEL codes, {(vcore, celsius): [volts per code]}."""
+def selected_tap(range_code, sel_code):
+    return 64 * range_code + 63 - sel_code
+
+
+def _sweep_columns(session, variable, start, stop, step, probes):
+    """As Session.sweep_table, with the expressions handed to wrdata as they stand: a let for each
+    of several hundred probes cost some 5 s a sweep at the slow corner."""
+    points = int(round((stop - start) / step)) + 1
+    table = session.folder / "divider_table.txt"
+    table.unlink(missing_ok=True)
+    expressions = list(probes.values())
+    if any(" " in expression or expression.startswith("-") for expression in expressions):
+        raise SimulationError("a divider probe holds a space or a leading minus, which would merge or split columns")
+    output = session.command(["destroy all", f"dc {variable} {start:g} {stop:g} {step:g}",
+                              "set wr_singlescale", "set wr_vecnames", f"wrdata {table} " + " ".join(expressions)])
+    session.check(output, f"sweep of {variable}")
+    return read_table(table, list(probes), points)
+
+
+def divider(vdd=0.6, cores=DIVIDER_CORES, codes=DIVIDER_CODES):
+    """The string with its n-well junctions, the mux with its wells and what hangs on its output,
+    hung from a forced core node. Returns the mux form and one record a point: range, code, vcore,
+    celsius, vref, the core source's current (core), the wells' feed from n0 (feed) or the two
+    rails, and node, the 128 string node voltages."""
     model, area, perimeter = well_junction()
+    form = mux_form()
     nodes, nodeset = _string_nodes()
     body = [f"Vsupply vdd 0 {vdd}", ".param vcore=0.4", "Vcore n0 0 {vcore}", nodeset,
             f"Xstring {nodes} 0 tap_string"]
     body += [f"Dwell{k} 0 n{k} {model} area={area} pj={perimeter}" for k in range(TAPS)]
-    body += [*_code_drivers("sel", 6, "vdd"),
-             f"Xmux vdd 0 muxwell sel0 sel1 sel2 sel3 sel4 sel5 0 tap {nodes} tap_mux",   # range 0
-             mux_well_resistor(),
-             "Xassist tap vref vdd 0 startup_assist",
-             "Xbuffer vref vbuf 0 0 0 0 readout_buffer",
-             "XCout0 vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3",
-             "XCout1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3"]
+    body += [*_code_drivers("sel", 6, "vdd"), "Vrange range 0 0", *mux_wells(form), *output_lines(form)]
+    wells = {"feed": "i(vwell_feed)"} if form == "core" else {"rail0": "v(rail0)", "rail1": "v(rail1)"}
+    # wrdata reads a leading minus as a subtraction from the column before it
+    probes = {"vref": "v(vref)", "source": "i(vcore)", **wells, **{f"node{k}": f"v(n{k})" for k in range(TAPS)}}
     session = Session(_deck("model: divider", body, TREE_OPTIONS), signoff_inputs()[2], "block_divider")
     # Each code is swept over temperature, so every point starts from its neighbour's solution.
-    readings = {(vcore, celsius): [None] * len(codes) for vcore in DIVIDER_CORES for celsius in TEMPERATURES}
-    for index, code in enumerate(codes):
-        session.alter("vsel_code", code)
-        for vcore in DIVIDER_CORES:
-            session.alter("vcore", vcore)
-            sweep = session.sweep_table("temp", TEMPERATURES[0], TEMPERATURES[-1],
-                                        TEMPERATURES[1] - TEMPERATURES[0], {"vref": "v(vref)"})
-            for celsius, value in zip(TEMPERATURES, sweep["vref"]):
-                readings[vcore, celsius][index] = value
+    records = []
+    for range_code, range_codes in codes.items():
+        session.alter("vrange", vdd * range_code)
+        for code in range_codes:
+            session.alter("vsel_code", code)
+            for vcore in cores:
+                session.alter("vcore", vcore)
+                sweep = _sweep_columns(session, "temp", TEMPERATURES[0], TEMPERATURES[-1],
+                                       TEMPERATURES[1] - TEMPERATURES[0], probes)
+                for index, celsius in enumerate(TEMPERATURES):
+                    records.append({"range": range_code, "code": code, "vcore": vcore, "celsius": celsius,
+                                    **{name: sweep[name][index] for name in ("vref", *wells)},
+                                    "core": -sweep["source"][index],
+                                    "node": [sweep[f"node{k}"][index] for k in range(TAPS)]})
     session.close()
-    return readings
+    return form, records

@@ -12,7 +12,8 @@ import tomllib
 from pathlib import Path
 
 from terpico import trim
-from terpico.bench import ROOT, model_card, model_deck
+from terpico.bench import ROOT, model_card
+from terpico.model import model_deck
 from terpico.model import thermal_voltage
 from terpico.spice import Session, SimulationError
 
@@ -55,7 +56,7 @@ def corner_parameters(build, corner):
     stack = sample_values(Path(build, "spread"), "spread", corner, "stack_log_current")
     stack_slope = sample_values(Path(build, "spread"), "spread", corner, "stack_log_slope")
     offset = sample_values(Path(build, "offset"), "buffer_offset", corner, "offset_mv")
-    spreads = {"str_sigma_vth": statistics.mean(string) * vt / parameters["str_inv_n"],
+    spreads = {"str_sigma_vth": statistics.mean(string) * vt / parameters["str_x1"],
                "src_sigma_vth": statistics.mean(source) * vt / SOURCE_INVERSE_SLOPE,
                "src_inv_n": SOURCE_INVERSE_SLOPE,
                "stk_sigma": statistics.stdev(stack) / statistics.mean(stack_slope),
@@ -103,7 +104,7 @@ def run_corner(build, corner, parts, vdd, vtrim):
     parameters, spreads, counts = corner_parameters(build, corner)
     folder = Path(build, "parts", corner)
     library = Path(build, "terpico.osdi").resolve()
-    deck = model_deck(model_card(parameters, "terpico_part"), "terpico_part", 0, trim.TC_SEL, 1, vdd, vtrim, "seed=1")
+    deck = model_deck(model_card(parameters, "terpico_part"), "terpico_part", 0, 0, trim.TC_SEL, 1, vdd, vtrim, "seed=1")
     session = Session(deck, folder, "population", init=[f"osdi {library}"])
     results = []
     for seed in range(1, parts + 1):

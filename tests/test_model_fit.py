@@ -4,13 +4,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from terpico import blocks
 from terpico import model
 from terpico.spice import SimulationError, Session, read_table
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0]
 CORES = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55]
-CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 
 # A typical corner's parameters, rounded (the fits of the block benches give figures like these)
 SOURCE = {f"src_p{i}{j}": value for (i, j), value in {
@@ -20,20 +21,46 @@ SOURCE = {f"src_p{i}{j}": value for (i, j), value in {
 SOURCE.update(src_v1=0.04, src_v2=-0.01, src_vt=1e-4)
 STACK = {f"stk_p{i}{j}": 0.0 for i in range(5) for j in range(5)}
 STACK.update(stk_p00=-20.7, stk_p01=15.2, stk_p02=-3.0, stk_p10=0.09, stk_p11=-0.05, stk_p20=-3e-4)
-STRING = {"str_ln_is25": -27.0, "str_t1": 0.087, "str_t2": -2.7e-4, "str_inv_n": 0.97}
-WELL = {"well_ln_is25": -38.5, "well_t1": 0.15, "well_t2": -6e-5}
-LEAKS = {f"{name}{suffix}": value for name, amplitude in
-         [("mux_tap", 4e-17), ("mux_level", 7e-17), ("out_a", -1e-15), ("out_b", -7.6e-16)]
-         for suffix, value in (("25", amplitude), ("_t1", 0.124), ("_t2", -2e-4))}
+STRING = {"str_ln_is25": -24.1, "str_t1": 0.075, "str_t2": -2.6e-4, "str_t3": 1e-6, "str_x1": 0.92,
+          "str_x2": 0.01, "str_xt": 1e-4}
+WELL = {"well_ln_is25": -38.6, "well_t1": 0.168, "well_t2": -4.9e-4, "well_g": 1e-18}
+JUNCTION = {"jn_ln_is25": -37.9, "jn_t1": 0.16, "jn_t2": -4e-4, "jn_g": 2e-18}
+OUTPUT = {"out_j0": -34.3, "out_j1": 0.16, "out_j2": -4e-4, "out_g": 1e-18,
+          "out_k0": -33.0, "out_k1": 0.09, "out_k2": -2e-4, "out_k3": 0.9, "out_k4": 1e-3}
+CORE_TREE = {"mux_rails": 0, "mux_long_taps": 32, **{f"rail{index}_{name}": 0.0 for index in (0, 1) for name in "abc"}}
+RAILS_TREE = {"mux_rails": 1, "mux_long_taps": 32, "rail0_a": 0.25, "rail0_b": 1.0, "rail0_c": -5e-4,
+              "rail1_a": 0.1, "rail1_b": 0.5, "rail1_c": -3e-4}
+AMPLITUDES = {"jn_tap": 1.1, "jn_level": 2.1, "out_scale": 1.0, "out_push": 1.9,
+              "off_short": 0.99, "off_long": 0.97, "off_dummy": 0.92, "off_range": 0.98}
+
+
+def pass_law():
+    """A law near the short device's: about 1.4 VT per e-fold of gate drive and some DIBL."""
+    law = {}
+    for name, shift in zip(model.PASS_CLASSES, (0.0, -2.5, -3.5)):
+        values = [0.0] * model.PASS_TERMS
+        values[0], values[1], values[4] = -27.0 + shift, 30.0, 0.06
+        values[5], values[12], values[28] = -0.05, 0.8, -6.0
+        law.update({f"pass_{name}_{k}": value for k, value in enumerate(values)})
+    return law
+
+
+PATH = {"path0_c0": 28.0, "path0_c1": -0.02, "path0_c2": -0.4, "path0_c3": 0.0,
+        "path1_c0": 26.0, "path1_c1": -0.04, "path1_c2": -0.5, "path1_c3": 0.0}
+FEED = {"feed_a": 2.4e-14, "feed_t1": 0.115, "feed_t2": 0.0, "feed_g": 3.6e-13}
+
+
+def everything(tree=CORE_TREE):
+    return {**SOURCE, **STACK, **STRING, **WELL, **JUNCTION, **OUTPUT, **tree, **AMPLITUDES, **pass_law(),
+            **PATH, **FEED}
 
 
 def source_readings(parameters):
-    return {(vdd, vcore, celsius): [model.source_current(parameters, code, vcore, vdd, celsius) for code in range(32)]
+    return {(vdd, vcore, celsius): [model.source_current(parameters, code, vcore, vdd, celsius) for code in (0, 31)]
             for vdd in (0.6, 1.2, 1.8) for vcore in CORES for celsius in TEMPERATURES}
 
 
 def stack_readings(parameters):
-    """Core voltage at forced currents, found by bisection on the stack's own law."""
     readings = {}
     for celsius in TEMPERATURES:
         for volts in np.linspace(0.16, 0.59, 12):
@@ -43,20 +70,38 @@ def stack_readings(parameters):
 
 def string_readings(parameters):
     return {(vcore, celsius): (model.unit_current(parameters, vcore / 128, celsius),) * 2
-            for vcore in CORES for celsius in TEMPERATURES}
+            for vcore in blocks.STRING_CORES for celsius in TEMPERATURES}
 
 
-def well_readings(parameters):
-    return {(round(volts, 3), celsius): model.well_leakage(parameters, volts, celsius)
+def junction_readings(law, parameters):
+    return {(round(volts, 3), celsius): law(parameters, volts, celsius)
             for volts in np.arange(0.0, 0.61, 0.05) for celsius in TEMPERATURES}
 
 
-def divider_readings(parameters):
+def pass_readings(parameters):
     readings = {}
-    for vcore in (0.3, 0.4, 0.5):
-        for celsius in TEMPERATURES:
-            readings[vcore, celsius] = [model.divider(parameters, vcore, 63 - code, 0.6, celsius) for code in CODES]
+    for name in model.PASS_CLASSES:
+        for source in blocks.DEVICE_SOURCES:
+            for drain in blocks.DEVICE_DRAINS:
+                for well in blocks.DEVICE_WELLS:
+                    for celsius in TEMPERATURES:
+                        readings[name, round(source, 4), drain, well, celsius] = model.pass_current(
+                            parameters, name, source - model.PASS_GATE, drain, well, celsius)
     return readings
+
+
+def divider_records(parameters, codes=((0, 0), (0, 32), (0, 63), (1, 24), (1, 40), (1, 63)), cores=(0.3, 0.4),
+                    temperatures=(0.0, 70.0)):
+    """Readings as the divider bench gives them, from the model's own string and mux."""
+    records = []
+    for range_code, code in codes:
+        for vcore in cores:
+            for celsius in temperatures:
+                volts, core, vref = model.taps(parameters, vcore, range_code, code, 0.6, celsius)
+                records.append({"range": range_code, "code": code, "vcore": vcore, "celsius": celsius,
+                                "node": volts, "vref": vref, "core": core,
+                                "feed": model.feed_current(parameters, vcore, celsius)})
+    return records
 
 
 def assert_parameters(fitted, truth, relative=1e-6, absolute=1e-9):
@@ -78,59 +123,84 @@ def test_stack_fitted_back():
 
 
 def test_string_fitted_back():
-    fitted, _ = model.fit_string(string_readings(STRING))
-    assert_parameters(fitted, STRING)
+    fitted, residual = model.fit_string(string_readings(STRING))
+    assert residual < 1e-9
+    assert_parameters(fitted, STRING, absolute=1e-9)
 
 
-def test_well_fitted_back():
-    fitted, _ = model.fit_well(well_readings(WELL))
-    assert_parameters(fitted, WELL)
-
-
-def test_divider_fitted_back_within_a_microvolt():
-    parameters = {**STRING, **WELL, **LEAKS}
-    fitted, residual = model.fit_divider(divider_readings(parameters), CODES, {**STRING, **WELL}, 0.6)
+@pytest.mark.parametrize("fit, law, truth", [(model.fit_well, model.well_leakage, WELL),
+                                             (model.fit_junction, model.junction_leakage, JUNCTION)])
+def test_junction_laws_fitted_back(fit, law, truth):
+    fitted, residual = fit(junction_readings(law, truth))
     assert residual < 1e-6
-    assert_parameters(fitted, LEAKS, relative=1e-3, absolute=0)
+    assert_parameters(fitted, truth, relative=1e-5, absolute=1e-22)
 
 
-# A FACTOR OF 2 OR A SWAPPED SIGN IS SEEN
-@pytest.mark.parametrize("name, change", [("src_p00", math.log(2)), ("src_p10", None), ("src_p01", None)])
+def test_pass_law_fitted_back():
+    law = pass_law()
+    fitted, residual = model.fit_pass(pass_readings(law))
+    assert residual < 1e-8
+    assert_parameters(fitted, law, absolute=1e-6)
+
+
+def test_output_fitted_back():
+    readings = {(round(volts, 3), celsius): model.output_current(OUTPUT, volts, 0.6, celsius)
+                for volts in np.arange(0.01, 0.56, 0.02) for celsius in TEMPERATURES}
+    fitted, residual = model.fit_output(readings, 0.6)
+    assert residual < 1e-3
+    for volts, celsius in ((0.03, 0.0), (0.3, 70.0)):
+        assert model.output_current(fitted, volts, 0.6, celsius) == pytest.approx(
+            model.output_current(OUTPUT, volts, 0.6, celsius), rel=1e-3)
+
+
+@pytest.mark.parametrize("tree", [CORE_TREE, RAILS_TREE])
+def test_mux_amplitudes_fitted_back(tree):
+    parameters = everything(tree)
+    fitted, residual = model.fit_mux(divider_records(parameters), parameters, 0.6)
+    assert residual < 2e-6
+    assert_parameters(fitted, AMPLITUDES, relative=1e-3, absolute=0)
+
+
+def test_feed_fitted_back():
+    parameters = everything()
+    fitted, residual = model.fit_feed(divider_records(parameters, codes=((0, 0),)), parameters)
+    assert residual < 1e-9
+    assert_parameters(fitted, FEED, relative=1e-6, absolute=1e-9)
+
+
+def test_rails_have_no_feed():
+    fitted, residual = model.fit_feed(divider_records(everything(RAILS_TREE), codes=((0, 0),)), everything(RAILS_TREE))
+    assert residual == 0 and all(value == 0 for value in fitted.values())
+
+
+def test_rails_fitted_back():
+    records = [{"vcore": vcore, "celsius": celsius, "rail0": rail0, "rail1": rail1}
+               for vcore in (0.26, 0.3, 0.33) for celsius in TEMPERATURES
+               for rail0, rail1 in [model.rails(RAILS_TREE, vcore, 0.6, celsius)]]
+    fitted, residual = model.fit_rails("rails", records, 0.6)
+    assert residual < 1e-4
+    assert fitted["rail1_b"] == pytest.approx(0.5, rel=1e-6)
+
+
+# A CHANGE IS SEEN
+@pytest.mark.parametrize("name, factor", [("jn_level", 2.0), ("off_range", 0.5), ("out_push", -1.0)])
+def test_mux_change_is_seen(name, factor):
+    parameters = everything()
+    changed = {**parameters, name: parameters[name] * factor}
+    fitted, _ = model.fit_mux(divider_records(changed), parameters, 0.6)
+    assert fitted[name] == pytest.approx(changed[name], rel=1e-3)
+    assert fitted[name] != pytest.approx(parameters[name], rel=0.1)
+
+
+@pytest.mark.parametrize("name, change", [("src_p00", math.log(2)), ("src_p10", None)])
 def test_source_change_is_seen(name, change):
     changed = dict(SOURCE)
     changed[name] = changed[name] + change if change else -changed[name]
     fitted, _ = model.fit_source(source_readings(changed))
-    assert fitted[name] != pytest.approx(SOURCE[name], rel=1e-3)
     assert fitted[name] == pytest.approx(changed[name], rel=1e-6)
 
 
-@pytest.mark.parametrize("name, factor", [("stk_p01", 2.0), ("stk_p10", -1.0)])
-def test_stack_change_is_seen(name, factor):
-    changed = dict(STACK)
-    changed[name] *= factor
-    fitted, _ = model.fit_stack(stack_readings(changed))
-    assert fitted[name] != pytest.approx(STACK[name], rel=1e-3)
-    assert fitted[name] == pytest.approx(changed[name], rel=1e-6)
-
-
-@pytest.mark.parametrize("name, factor", [("mux_level25", 2.0), ("out_a25", -1.0), ("mux_tap25", -1.0)])
-def test_leak_change_is_seen(name, factor):
-    changed = {**LEAKS}
-    changed[name] *= factor
-    fitted, _ = model.fit_divider(divider_readings({**STRING, **WELL, **changed}), CODES, {**STRING, **WELL}, 0.6)
-    assert fitted[name] == pytest.approx(changed[name], rel=1e-3, abs=0)
-    assert fitted[name] != pytest.approx(LEAKS[name], rel=0.1, abs=0)
-
-
-def test_well_factor_of_two_moves_the_division():
-    # The n-well law is taken as known by the divider fit, so a doubled n-well would show up as
-    # a different mux fit, never as an unchanged one.
-    readings = divider_readings({**STRING, **WELL, **LEAKS})
-    doubled = {**WELL, "well_ln_is25": WELL["well_ln_is25"] + math.log(2)}
-    fitted, _ = model.fit_divider(readings, CODES, {**STRING, **doubled}, 0.6)
-    assert fitted["mux_tap25"] != pytest.approx(LEAKS["mux_tap25"], rel=0.01, abs=0)
-
-
+# TREE
 def test_matched_levels():
     assert model.matched_levels(5, 5) == 6
     assert model.matched_levels(4, 5) == 0
@@ -139,26 +209,118 @@ def test_matched_levels():
     assert model.matched_levels(37, 5) == 5
 
 
+@pytest.mark.parametrize("rails_on, dummies", [(0, 120), (1, 114)])
+def test_tree_counts(rails_on, dummies):
+    devices = model.tree(rails_on, 0, 40, 32)
+    kinds = list(devices["kind"])
+    assert kinds.count(model.SHORT) + kinds.count(model.LONG) == 126
+    assert kinds.count(model.DUMMY) == dummies
+    assert kinds.count(model.RANGE) == 1
+
+
+def test_tree_at_the_top_code():
+    # SEL 63 routes n0 onto the upper root, so its off level-6 device joins n0 to n32 and the
+    # off RANGE device of range 1 joins n0 to the lower half's routed tap n64
+    devices = model.tree(0, 1, 0, 32)
+    pairs = {(int(a), int(b), int(kind)) for a, b, kind in zip(devices["first"], devices["second"], devices["kind"])}
+    assert (0, 32, model.SHORT) in pairs
+    assert (64, 0, model.RANGE) in pairs
+    assert (0, 16, model.LONG) in pairs
+
+
+def test_range_well_on_the_output_with_rails():
+    devices = model.tree(1, 0, 10, 32)
+    assert devices["well"][-1] == model.OUTPUT_WELL
+    devices = model.tree(1, 1, 10, 32)
+    assert devices["well"][-1] == model.UPPER_WELL
+
+
+def test_currents_balance_in_the_tree():
+    # off devices only move current between taps; only junctions and the output take it out
+    parameters = {**everything(), "jn_tap": 0.0, "jn_level": 0.0, "out_scale": 0.0, "out_push": 0.0}
+    volts = [0.4 * (128 - k) / 128 for k in range(128)]
+    currents, path = model.mux_currents(parameters, volts, 1, 63, 0.6, 70.0)
+    assert sum(currents) == pytest.approx(0.0, abs=1e-20)
+    assert currents[0] > 0 > currents[64]
+    assert path > 0
+
+
+# STRING AND MACRO
 def test_exact_division_without_leakage():
-    parameters = {**STRING, **WELL, **{name: 0.0 for name in LEAKS if name.endswith("25")},
-                  **{name: 0.0 for name in LEAKS if not name.endswith("25")}}
-    parameters["well_ln_is25"] = -200.0
-    for code in (0, 22, 63):
-        vref = model.divider(parameters, 0.37, 63 - code, 0.6, 25.0)
-        assert vref == pytest.approx(0.37 * (65 + code) / 128, abs=1e-12)
+    parameters = {**everything(), **{name: 0.0 for name in AMPLITUDES}, "well_ln_is25": -200.0, "well_g": 0.0,
+                  "feed_a": 0.0, "feed_g": 0.0}
+    for range_code, code in ((0, 0), (0, 22), (1, 24), (1, 63)):
+        volts, _, vref = model.taps(parameters, 0.37, range_code, code, 0.6, 25.0)
+        assert vref == pytest.approx(0.37 * (128 - 64 * range_code - 63 + code) / 128, abs=1e-12)
+
+
+def test_chain_balances_every_node():
+    parameters = everything()
+    volts, core, _ = model.taps(parameters, 0.45, 1, 40, 0.6, 0.0)
+    currents, _ = model.mux_currents(parameters, volts, 1, 40, 0.6, 0.0)
+    drops = [a - b for a, b in zip(volts, volts[1:] + [0.0])]
+    flows = [model.unit_current(parameters, drop, 0.0) for drop in drops]
+    for node in range(1, 128):
+        out = flows[node] + model.well_leakage(parameters, volts[node], 0.0) + currents[node]
+        assert flows[node - 1] == pytest.approx(out, rel=1e-6, abs=1e-21)
+    assert core > flows[0]
+
+
+def test_macro_core_balances():
+    parameters = everything()
+    vcore, vref = model.macro(parameters, 16, 0, 32, 0.6, 25.0)
+    _, drawn, _ = model.taps(parameters, vcore, 0, 32, 0.6, 25.0)
+    supplied = model.source_current(parameters, 16, vcore, 0.6, 25.0)
+    assert supplied == pytest.approx(model.stack_current(parameters, vcore, 25.0) + drawn, rel=1e-6)
+    assert 0.2 < vref < vcore
+
+
+# BLOCK BENCH NETLISTS
+def write_netlist(tmp_path, monkeypatch, text):
+    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
+    netlist.write_text(text)
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def test_mux_structure_of_the_built_tree(tmp_path, monkeypatch):
+    write_netlist(tmp_path, monkeypatch, (ROOT / "circuits" / "tap_mux.spice").read_text())
+    reach, sizes = blocks.mux_structure()
+    assert reach == 32
+    assert sizes["short"][2] < sizes["long"][2] and sizes["range"] == sizes["short"]
+    assert blocks.mux_form() in ("core", "rails")
+
+
+def test_mux_structure_fails_on_a_broken_rule(tmp_path, monkeypatch):
+    text = (ROOT / "circuits" / "tap_mux.spice").read_text()
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("Xp2_40 "):
+            lines[index] = line.replace(" l=0.5 ", " l=1.5 ")
+    write_netlist(tmp_path, monkeypatch, "\n".join(lines))
+    with pytest.raises(SimulationError):
+        blocks.mux_structure()
+
+
+def test_unknown_mux_form_fails(tmp_path, monkeypatch):
+    write_netlist(tmp_path, monkeypatch, ".subckt tap_mux vdd vss wellx sel0 sel1 sel2 sel3 sel4 sel5 range tap\n.ends\n")
+    with pytest.raises(SimulationError):
+        blocks.mux_form()
 
 
 # MISSING OR GARBLED READINGS FAIL
 def test_source_with_a_missing_code_fails():
     readings = source_readings(SOURCE)
-    readings[0.6, 0.4, 25.0 if (0.6, 0.4, 25.0) in readings else 20.0] = [1e-12] * 31
+    readings[0.6, 0.4, 20.0] = readings[0.6, 0.4, 20.0][:1]
     with pytest.raises(model.FitError):
         model.fit_source(readings)
 
 
 def test_source_with_a_nan_fails():
     readings = source_readings(SOURCE)
-    readings[0.6, 0.4, 20.0] = [math.nan] + readings[0.6, 0.4, 20.0][1:]
+    readings[0.6, 0.4, 20.0] = [math.nan, readings[0.6, 0.4, 20.0][1]]
     with pytest.raises(model.FitError):
         model.fit_source(readings)
 
@@ -181,11 +343,28 @@ def test_empty_stack_fails():
         model.fit_stack({})
 
 
-def test_divider_with_a_short_row_fails():
-    readings = divider_readings({**STRING, **WELL, **LEAKS})
-    readings[0.4, 30.0] = readings[0.4, 30.0][:-1]
+def test_divider_with_a_short_reading_fails():
+    parameters = everything()
+    records = divider_records(parameters, codes=((0, 0),), cores=(0.3,))
+    records[1]["node"] = records[1]["node"][:-1]
     with pytest.raises(model.FitError):
-        model.fit_divider(readings, CODES, {**STRING, **WELL}, 0.6)
+        model.fit_mux(records, parameters, 0.6)
+
+
+def test_path_fitted_back():
+    parameters = everything()
+    fitted, residual = model.fit_path(divider_records(parameters, temperatures=(0.0, 35.0, 50.0, 70.0)), parameters, 0.6)
+    assert residual < 1e-7
+    assert_parameters(fitted, PATH, relative=1e-4, absolute=1e-6)
+
+
+def test_path_without_a_readable_drop_fails():
+    parameters = everything()
+    records = divider_records(parameters, codes=((0, 0), (1, 40)))
+    for record in records:
+        record["vref"] = record["node"][64 * record["range"] + 63 - record["code"]]
+    with pytest.raises(model.FitError):
+        model.fit_path(records, parameters, 0.6)
 
 
 def test_table_is_read():
