@@ -41,12 +41,17 @@ vr dr 0 0
 rr dr range 10k
 
 * DUT
-* The wells sit on the core tap directly. This bench has no transient, and with the top
-* level's well resistance one of its operating points at ss_cold needed the transient fallback.
-xdut vdd 0 n0 sel0 sel1 sel2 sel3 sel4 sel5 range vref
+* Each rail reaches its well through the top level's 1 kOhm and well junction, so the rails
+* carry their whole load.
+xdut vdd 0 rail0 well0 rail1 well1 sel0 sel1 sel2 sel3 sel4 sel5 range vref
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 n47 n48 n49 n50 n51 n52 n53 n54 n55 n56 n57 n58 n59 n60 n61 n62 n63
 + n64 n65 n66 n67 n68 n69 n70 n71 n72 n73 n74 n75 n76 n77 n78 n79 n80 n81 n82 n83 n84 n85 n86 n87 n88 n89 n90 n91 n92 n93 n94 n95 n96 n97 n98 n99 n100 n101 n102 n103 n104 n105 n106 n107 n108 n109 n110 n111 n112 n113 n114 n115 n116 n117 n118 n119 n120 n121 n122 n123 n124 n125 n126 n127
 + tap_mux
+rwell0 rail0 well0 1k
+dwell_rail0 0 well0 sky130_fd_pr__model__parasitic__diode_ps2nw area=300 pj=420
+rwell1 rail1 well1 1k
+dwell_rail1 0 well1 sky130_fd_pr__model__parasitic__diode_ps2nw area=270 pj=390
+dwell_range1 0 vref sky130_fd_pr__model__parasitic__diode_ps2nw area=2.3324 pj=6.15
 
 * LOAD
 * Readout buffer in application mode: vdd_trim and trim_en at 0 V, ibias to vss.
@@ -71,13 +76,21 @@ let supply = v(vdd)
 set high = "$&supply"
 
 * SELECTION ERROR
-* Eight codes of each range at the corner's cores, read from one sweep of all 64 codes. Every
-* sweep starts from an empty set of plots, so a failed one leaves no old vref to read.
+* Eight codes of each range at the corner's cores, read from one sweep of all 64 codes. Range 1
+* is read inside its trim window, SEL 24 to 63. Every sweep starts from an empty set of plots,
+* so a failed one leaves no old vref to read.
 set worst0 = 0
 set worst1 = 0
 set worst_sel0_range0 = 0
-set worst_sel0_range1 = 0
+set worst_sel24_range1 = 0
+set sel63_range1_low = -1
 set failed = 0
+
+* RAIL MARGINS
+* rail0 over n0 and rail1 over n64, smallest and largest over every operating point.
+set rail0_min = 1e9
+set rail1_min = 1e9
+set rail1_max = -1e9
 foreach range 0 1
   let range_level = $range * $high
   alter vr dc = $&range_level
@@ -99,7 +112,11 @@ foreach range 0 1
     destroy all
     dc vcode 0 63 1
     if length(v(vref)) = 64
-      foreach code 0 1 22 31 32 42 62 63
+      set codes = ( 0 1 22 31 32 42 62 63 )
+      if $range = 1
+        set codes = ( 24 25 31 32 40 42 62 63 )
+      end
+      foreach code $codes
         let t = 63 + 64 * $range - $code
         set tap = n$&t
         let error = abs(v(vref)[$code] - v($tap)[$code]) * 1e6
@@ -115,10 +132,27 @@ foreach range 0 1
           if error > $worst1
             set worst1 = "$&error"
           end
-          if $code = 0 & error > $worst_sel0_range1
-            set worst_sel0_range1 = "$&error"
+          if $code = 24 & error > $worst_sel24_range1
+            set worst_sel24_range1 = "$&error"
+          end
+          if $code = 63 & $pass = 0
+            set sel63_range1_low = "$&error"
           end
         end
+      end
+      let margin0 = vecmin(v(rail0) - v(n0)) * 1000
+      let margin1_low = vecmin(v(rail1) - v(n64)) * 1000
+      let margin1_high = vecmax(v(rail1) - v(n64)) * 1000
+      echo "rail0_margin_range{$range}_{$corename}_mv = $&margin0"
+      echo "rail1_margin_range{$range}_{$corename}_mv = $&margin1_low"
+      if margin0 < $rail0_min
+        set rail0_min = "$&margin0"
+      end
+      if margin1_low < $rail1_min
+        set rail1_min = "$&margin1_low"
+      end
+      if margin1_high > $rail1_max
+        set rail1_max = "$&margin1_high"
       end
       let core_mv = v(tapcore)[0] * 1000
       echo "core_{$corename}_mv = $&core_mv"
@@ -194,13 +228,33 @@ let leak_out = drawn * 1e15
 let leak_in = pushed * 1e15
 let leak_net = (drawn - pushed) * 1e15
 let supply_current = -i(vsup) * 1e15
+let margin0 = (v(rail0) - v(n0)) * 1000
+let margin1 = (v(rail1) - v(n64)) * 1000
+echo "rail0_margin_70c_mv = $&margin0"
+echo "rail1_margin_70c_mv = $&margin1"
+if margin0 < $rail0_min
+  set rail0_min = "$&margin0"
+end
+if margin1 < $rail1_min
+  set rail1_min = "$&margin1"
+end
+if margin1 > $rail1_max
+  set rail1_max = "$&margin1"
+end
 
 * FIGURES
-* leak_net_fa is positive when the mux takes more current out of the taps than it puts in.
-echo "select_error_uv = $worst0"
-echo "select_error_range1_uv = $worst1"
-echo "select_error_sel0_uv = $worst_sel0_range0"
-echo "select_error_sel0_range1_uv = $worst_sel0_range1"
+* leak_net_fa is positive when the mux takes more current out of the taps than it puts in. A
+* failed code sweep withholds the selection and rail figures, so their rows cannot pass.
+if $failed = 0
+  echo "select_error_uv = $worst0"
+  echo "select_error_range1_uv = $worst1"
+  echo "select_error_sel0_uv = $worst_sel0_range0"
+  echo "select_error_sel24_range1_uv = $worst_sel24_range1"
+  echo "select_error_sel63_range1_low_uv = $sel63_range1_low"
+  echo "rail0_margin_mv = $rail0_min"
+  echo "rail1_margin_min_mv = $rail1_min"
+  echo "rail1_margin_max_mv = $rail1_max"
+end
 echo "path_resistance_gohm = $rworst"
 echo "leak_out_fa = $&leak_out"
 echo "leak_in_fa = $&leak_in"

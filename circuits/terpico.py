@@ -11,11 +11,14 @@ PORTS = "vdd vss vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel
 WELL_AREA = 2.3324
 WELL_PERIMETER = 6.15
 
-# The mux's n-wells sit on n0. Estimate until the mux is drawn: level 1 under the string, the
-# upper levels and inverters in rows below, in um^2 and um.
-MUX_WELL_AREA = 540
-MUX_WELL_PERIMETER = 780
-MUX_WELL_RESISTANCE = "1k"
+# The mux's n-wells, an estimate until the mux is drawn, in um^2 and um. well0 holds level 1 of
+# the upper half under the string, its upper levels, its RANGE device and the select inverters'
+# row; well1 holds the lower half. The lower RANGE device has a minimum well of its own.
+RAIL0_WELL_AREA = 300
+RAIL0_WELL_PERIMETER = 420
+RAIL1_WELL_AREA = 270
+RAIL1_WELL_PERIMETER = 390
+WELL_RESISTANCE = "1k"
 
 
 def netlist():
@@ -29,7 +32,7 @@ def netlist():
              "",
              "* DIVIDER AND SELECTION",
              f"Xstring {nodes} vss tap_string",
-             f"Xmux vdd vss muxwell sel0 sel1 sel2 sel3 sel4 sel5 range tap {nodes} tap_mux",
+             f"Xmux vdd vss rail0 well0 rail1 well1 sel0 sel1 sel2 sel3 sel4 sel5 range tap {nodes} tap_mux",
              "",
              "* START-UP",
              "Xassist tap vref vdd vss startup_assist",
@@ -49,12 +52,15 @@ def netlist():
         lines.append(f"Dwell{k} vss n{k} sky130_fd_pr__model__parasitic__diode_ps2nw area={WELL_AREA} pj={WELL_PERIMETER}")
     lines += ["",
               "* MUX N-WELLS",
-              "* Every pass device's well is tied to n0, so their junction to the substrate and its",
-              "* capacitance load the core node. The wells reach n0 through their own resistance. With",
-              "* them joined to n0 directly, every transient of the macro took steps of microseconds",
-              "* and a start-up run did not finish in 30 minutes (doc/notes/mux-well-resistance.md).",
-              f"Rmuxwell muxwell n0 {MUX_WELL_RESISTANCE}   $ n-well from the pass devices to its n0 taps",
-              f"Dmuxwell vss muxwell sky130_fd_pr__model__parasitic__diode_ps2nw area={MUX_WELL_AREA} pj={MUX_WELL_PERIMETER}",
+              "* Each rail reaches its wells through their own resistance. With the wells joined to",
+              "* their node directly, every transient of the macro took steps of microseconds",
+              "* (doc/notes/mux-well-resistance.md). The wells' junctions to the substrate are drawn",
+              "* from the rails, so from vdd, and only the lower RANGE device's well sits on the output.",
+              f"Rwell0 rail0 well0 {WELL_RESISTANCE}   $ n-well of the upper half from its rail0 taps",
+              f"Dwell_rail0 vss well0 sky130_fd_pr__model__parasitic__diode_ps2nw area={RAIL0_WELL_AREA} pj={RAIL0_WELL_PERIMETER}",
+              f"Rwell1 rail1 well1 {WELL_RESISTANCE}   $ n-well of the lower half from its rail1 taps",
+              f"Dwell_rail1 vss well1 sky130_fd_pr__model__parasitic__diode_ps2nw area={RAIL1_WELL_AREA} pj={RAIL1_WELL_PERIMETER}",
+              f"Dwell_range1 vss tap sky130_fd_pr__model__parasitic__diode_ps2nw area={WELL_AREA} pj={WELL_PERIMETER}",
               "",
               "* ASSIST N-WELL JUNCTION",
               "* Smain's minimum n-well sits on vref.",
