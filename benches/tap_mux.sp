@@ -63,6 +63,12 @@ ren den trim_en 10k
 rbias ibias 0 1G
 cbuf vbuf 0 20p
 
+* OPTIONS
+* Straight to gmin stepping. After a code sweep, plain Newton from the last point towards a new
+* CTRL code lands where neither gmin nor source stepping recovers at ss, 0 C, 1.8 V, and the
+* transient fallback leaves the core node unsettled (doc/notes/operating-point.md).
+.option noopiter gminfactor=30
+
 * PROBE
 * Test current into vref for the path resistance, 0 except in that check.
 iprobe 0 vref dc 0

@@ -18,6 +18,7 @@ W_PASS = 1                # conduction at a 125 mV node at 0.6 V, ss, 0 C
 L_PASS_TOP = 1.5          # nodes of n0..n31 sit near n0, where an off gate sees only rail0 - n0
 L_PASS = 0.5
 L_DUMMY = 2
+L_RANGE_LOWER = 1.5       # off in range 0 with no body bias: 11 pA at L 0.5, 0.65 pA at L 1.5, ff, 70 C
 
 PASS_NOTE = "lvt, the only pMOS flavour here without GIDL at 1.8 V"
 TOP_NOTE = "long L: an off gate near the core sees only D0 at 0.6 V, 70 C"
@@ -120,9 +121,10 @@ def strip(level):
             elif (level, child) == (1, 32):
                 note = PASS_NOTE
             elif (level, child) == (LEVELS, 1):
-                note = "own minimum well on the output, no body effect in range 1"
+                note = "own minimum well on the output, no body bias in range 1"
+            size = L_RANGE_LOWER if (level, child) == (LEVELS, 1) else length(level, child)
             lines.append(device(f"p{level}_{child}", parent, gate, node(level - 1, child),
-                                well, PMOS, W_PASS, length(level, child),
+                                well, PMOS, W_PASS, size,
                                 drain_end=level == LEVELS, source_end=child in row_ends,
                                 note=note))
         if second not in row_ends:

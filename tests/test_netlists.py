@@ -59,3 +59,60 @@ def supply_positions(path):
 def test_supply_leads_long_port_lists(path):
     for head, positions in supply_positions(path):
         assert all(position < LONG for position in positions), head
+
+
+# MUX RAILS
+MUX = ROOT / "circuits" / "tap_mux.spice"
+PASS_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+TREE_GATE_NODES = re.compile(r"^(selb|selt)[0-5]$|^range[bt]$|^rail[01]$")
+
+
+def tree_devices():
+    """(name, drain, gate, source, bulk) of every pMOS pass and dummy device of the tree."""
+    devices = []
+    for line in MUX.read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == PASS_MODEL:
+            devices.append(tuple(words[:5]))
+    return devices
+
+
+def tap_index(node):
+    match = re.fullmatch(r"n(\d+)", node)
+    return int(match.group(1)) if match else None
+
+
+def test_tree_gates_sit_on_the_rails_or_their_inverters():
+    devices = tree_devices()
+    assert len(devices) > 200
+    for name, drain, gate, source, bulk in devices:
+        assert TREE_GATE_NODES.match(gate), f"{name} gate on {gate}"
+
+
+def test_tree_wells_follow_their_half():
+    for name, drain, gate, source, bulk in tree_devices():
+        assert bulk in ("well0", "well1", "tap"), f"{name} well on {bulk}"
+        tap = tap_index(source)
+        if tap is not None:
+            assert bulk == ("well0" if tap < 64 else "well1"), f"{name} on n{tap} in {bulk}"
+        if name.startswith("Xd"):
+            assert gate == ("rail0" if bulk == "well0" else "rail1"), f"dummy {name} gate on {gate}"
+    wells = {name: bulk for name, _, _, _, bulk in tree_devices()}
+    assert wells["Xp7_0"] == "well0" and wells["Xp7_1"] == "tap"
+
+
+def test_select_inverters_run_on_rail0():
+    inverters = [line.split() for line in MUX.read_text().splitlines() if line.startswith("Xinv")]
+    assert len(inverters) == 28
+    for words in inverters:
+        if "pfet" in words[5]:
+            assert words[3] == words[4] == "rail0", words[0]
+        else:
+            assert words[3] == words[4] == "vss", words[0]
+
+
+def test_rail_followers_take_their_gates_from_the_string():
+    followers = {words[0]: words for words in (line.split() for line in MUX.read_text().splitlines())
+                 if re.fullmatch(r"Xfollow[01]", words[0] if words else "")}
+    assert followers["Xfollow0"][1:5] == ["vdd", "n0", "rail0", "vss"]
+    assert followers["Xfollow1"][1:5] == ["vdd", "n64", "rail1", "vss"]

@@ -108,3 +108,21 @@ is the solver noise of that figure at reltol 1e-4.
 terpico/spice.py holds the three lines (`noopiter`, `gminfactor=30` and the pull-up), and every
 command-bench deck with the tree includes them: the macro in terpico/bench.py and the model's
 divider block. The deck benches are unchanged.
+
+## The tap_mux deck on the rails
+
+With the tree on rail0 and rail1, the tap_mux deck met the transient fallback at ss, 0 C, both at
+0.6 and at 1.8 V (build/r1_mux_ss_cold). The failing point is the operating point at CTRL 31 that
+follows the code sweep at CTRL 0. Plain Newton from the sweep's last state fails, then dynamic and
+true gmin stepping and source stepping fail from where it stopped, and the transient fallback
+leaves the core node at 198 mV against 472 mV. Every figure of that run after the point is wrong
+(rail margins of -117 to -227 mV, selection errors of 0.1 to 0.2 V). A fresh deck with the same
+operating point alone converges by dynamic gmin stepping.
+
+On a copy of that deck (/tmp, not kept), the order of the code sweep (0 to 63 or 63 to 0) and a
+single sink device in place of the stack of four both still fell back. `.option noopiter
+gminfactor=30`, the setting the command benches already use, converged to 471.7 mV at the
+first try. The tree's select inverters now run on rail0, a node held by a follower at picoamps,
+so every gate of the tree moves with it during a Newton step, where before it sat on vdd.
+
+Fix: the tap_mux deck carries `.option noopiter gminfactor=30`.
