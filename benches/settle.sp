@@ -17,17 +17,20 @@ Rctrl2 ctrl2_drive ctrl2 10k
 Rctrl3 ctrl3_drive ctrl3 10k
 Rctrl4 ctrl4_drive ctrl4 10k
 
-* SEL 32 TO 16 AT 20 S, RANGE 1 AT SEL 39 FROM 40 S, BACK AT 60 S
-* Bit 5 falls and bit 4 rises with 1 us edges, so the tree passes through no other code. At the
-* range change the tester moves SEL to range 1's start code, (63 + 16)/2 = 39, at once.
-Bsel0 sel0_drive 0 v = v(vdd) * v(range_step)
-Bsel1 sel1_drive 0 v = v(vdd) * v(range_step)
-Bsel2 sel2_drive 0 v = v(vdd) * v(range_step)
-Esel3 sel3_drive 0 vdd 0 0
-Bsel4 sel4_drive 0 v = v(vdd) * v(sel_step) * (1 - v(range_step))
-Bsel5 sel5_drive 0 v = v(vdd) * (1 - v(sel_step) + v(range_step))
+* SEL 32 TO 16 AT 20 S, RANGE 1 AT range1_sel FROM 40 S, BACK AT 60 S
+* One source carries the SEL code and the bits are decoded from it. At the range change the
+* tester moves SEL to range 1's code at once; range 1 runs inside its trim window, SEL 24 to 63.
+* The 1 us edges pass the tree through other codes for under a microsecond, which moves no node
+* of the tree.
+.param range1_sel=40
+Vsel_code sel_code 0 pwl(0 32 20 32 20.000001 16 40 16 40.000001 {range1_sel} 60 {range1_sel} 60.000001 16)
+Bsel0 sel0_drive 0 v = v(vdd) * (floor((v(sel_code) + 0.5) / 1) - 2 * floor((v(sel_code) + 0.5) / 2))
+Bsel1 sel1_drive 0 v = v(vdd) * (floor((v(sel_code) + 0.5) / 2) - 2 * floor((v(sel_code) + 0.5) / 4))
+Bsel2 sel2_drive 0 v = v(vdd) * (floor((v(sel_code) + 0.5) / 4) - 2 * floor((v(sel_code) + 0.5) / 8))
+Bsel3 sel3_drive 0 v = v(vdd) * (floor((v(sel_code) + 0.5) / 8) - 2 * floor((v(sel_code) + 0.5) / 16))
+Bsel4 sel4_drive 0 v = v(vdd) * (floor((v(sel_code) + 0.5) / 16) - 2 * floor((v(sel_code) + 0.5) / 32))
+Bsel5 sel5_drive 0 v = v(vdd) * (floor((v(sel_code) + 0.5) / 32) - 2 * floor((v(sel_code) + 0.5) / 64))
 Brange range_drive 0 v = v(vdd) * v(range_step)
-Vsel_step sel_step 0 pwl(0 0 20 0 20.000001 1)
 Vrange_step range_step 0 pwl(0 0 40 0 40.000001 1 60 1 60.000001 0)
 Rsel0 sel0_drive sel0 10k
 Rsel1 sel1_drive sel1 10k

@@ -110,7 +110,7 @@ def level_step(macro, range_code, start=None):
         macro.set_code("sel", sel)
         return buffer_mv(macro, trim.TEMP_LOW_C)
 
-    return trim.choose_sel(read, trim.RANGE_TARGETS_MV[range_code], start)
+    return trim.choose_sel(read, trim.RANGE_TARGETS_MV[range_code], start, trim.RANGE_SEL_CODES[range_code])
 
 
 def application_mv(macro, range_code, sel):

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 RANGES = range(2)
 CTRL_CODES = range(32)
 SEL_CODES = range(64)
+RANGE_SEL_CODES = {0: SEL_CODES, 1: range(24, 64)}     # range 1 is specified only from SEL 24
 CTRL_CENTRE = 16
 TC_RANGE = 0
 TC_SEL = 32
@@ -157,11 +158,13 @@ def range1_start(sel0):
     return (SEL_CODES.stop - 1 + sel0) // 2
 
 
-def choose_sel(read, target_mv=TARGET_MV, start=None):
-    """Return (sel, mV) nearest target_mv, ties to the lower code. read(sel) must rise with sel.
+def choose_sel(read, target_mv=TARGET_MV, start=None, codes=SEL_CODES):
+    """Return (sel, mV) nearest target_mv among codes, ties to the lower code. read(sel) must
+    rise with sel.
 
     Without a start the first code at or above the target is found by bisection. With one, the
     search walks from it one code at a time, which reads fewer codes when the start is close.
+    No code outside codes is read.
     """
     target = _finite(target_mv, "target")
     readings = {}
@@ -177,7 +180,9 @@ def choose_sel(read, target_mv=TARGET_MV, start=None):
             readings[sel] = _finite(value, f"reading for sel {sel}")
         return readings[sel]
 
-    first, stop = SEL_CODES.start, SEL_CODES.stop
+    if codes.step != 1 or codes.start < SEL_CODES.start or codes.stop > SEL_CODES.stop or not codes:
+        raise TrimError(f"sel codes {codes} are not a run of codes inside {SEL_CODES}")
+    first, stop = codes.start, codes.stop
     if start is None:
         # Bisection to the first code at or above target
         low, high = first, stop
@@ -189,7 +194,7 @@ def choose_sel(read, target_mv=TARGET_MV, start=None):
                 low = middle + 1
     else:
         # Walk to the first code at or above target
-        low = _code(start, SEL_CODES, "start sel")
+        low = _code(start, codes, "start sel")
         if reading(low) >= target:
             while low > first and reading(low - 1) >= target:
                 low -= 1
@@ -198,7 +203,7 @@ def choose_sel(read, target_mv=TARGET_MV, start=None):
                 low += 1
 
     # Codes on both sides
-    candidates = [sel for sel in (low - 1, low) if sel in SEL_CODES]
+    candidates = [sel for sel in (low - 1, low) if sel in codes]
     for sel in candidates:
         reading(sel)
 
@@ -285,5 +290,5 @@ def trim_from_table(rows, target_mv=TARGET_MV, range_code=None):
             )
         return table[key]
 
-    sel, reading_mv = choose_sel(read, target)
+    sel, reading_mv = choose_sel(read, target, codes=RANGE_SEL_CODES[level_range])
     return TrimResult(level_range, ctrl, sel, reading_mv, reading_mv - target, search.differences[ctrl])

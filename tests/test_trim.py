@@ -4,6 +4,7 @@ import pytest
 
 from terpico.trim import (
     CTRL_CODES,
+    RANGE_SEL_CODES,
     RANGES,
     SEL_CODES,
     TC_SEL,
@@ -681,7 +682,7 @@ def test_sel_bad_target():
 # TABLE
 def needed_sels(ctrl=13, target=250.0, range_code=0):
     read = Recorder({sel: vbuf(25.0, ctrl, sel, range_code) for sel in SEL_CODES})
-    choose_sel(read, target)
+    choose_sel(read, target, codes=RANGE_SEL_CODES[range_code])
     return set(read.calls)
 
 
@@ -823,3 +824,54 @@ def test_whole_number_floats_are_codes():
     rows = [(row[0], float(row[1]), float(row[2]), float(row[3]), row[4]) for row in model_rows()]
     assert trim_from_table(rows) == trim_from_table(model_rows())
     assert trim_from_table(rows, 125.0) == trim_from_table(model_rows(), 125.0)
+
+
+# RANGE 1 TRIM WINDOW
+RANGE1_WINDOW = range(24, 64)
+
+
+def range1_readings(vcore_mv):
+    return {sel: vcore_mv * (1 + sel) / 128 for sel in SEL_CODES}
+
+
+@pytest.mark.parametrize("vcore_mv", [250.0, 330.0, 458.0, 640.0])
+def test_range1_window_reaches_125_mv(vcore_mv):
+    readings = range1_readings(vcore_mv)
+    recorder = Recorder(readings)
+    sel, reading = choose_sel(recorder, 125.0, codes=RANGE1_WINDOW)
+    assert sel in RANGE1_WINDOW
+    assert abs(reading - 125.0) <= vcore_mv / 128 / 2 + 1e-9
+    assert min(recorder.calls) >= 24
+
+
+def test_range1_walk_stops_at_the_window():
+    # 125 mV lies below SEL 24's tap: the walk from s1 ends at the window's lowest code.
+    readings = range1_readings(700.0)
+    recorder = Recorder(readings)
+    sel, _ = choose_sel(recorder, 125.0, start=31, codes=RANGE1_WINDOW)
+    assert sel == 24
+    assert min(recorder.calls) == 24
+
+
+def test_range1_bisection_stays_in_the_window():
+    recorder = Recorder(range1_readings(700.0))
+    assert choose_sel(recorder, 125.0, codes=RANGE1_WINDOW)[0] == 24
+    assert min(recorder.calls) >= 24
+
+
+@pytest.mark.parametrize("codes", [range(24, 65), range(-1, 64), range(24, 64, 2), range(30, 30)])
+def test_choose_sel_refuses_codes_outside_sel(codes):
+    with pytest.raises(TrimError):
+        choose_sel(Recorder(range1_readings(400.0)), 125.0, codes=codes)
+
+
+def test_start_outside_the_window_is_refused():
+    with pytest.raises(TrimError):
+        choose_sel(Recorder(range1_readings(400.0)), 125.0, start=10, codes=RANGE1_WINDOW)
+
+
+def test_table_needs_no_range1_reading_below_the_window():
+    rows = [row for row in model_rows() if not (row[1] == 1 and row[3] < 24)]
+    result = trim_from_table(rows, 125.0)
+    assert result.range_code == 1
+    assert result.sel == 41
