@@ -20,6 +20,7 @@ netlists:
 	$(PYTHON) circuits/terpico.py
 	$(PYTHON) benches/replica_units.py
 	$(PYTHON) benches/tap_mux_taps.py
+	$(PYTHON) benches/psrr_paths.py
 
 # SIMULATION
 typical: netlists layout
