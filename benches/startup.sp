@@ -23,7 +23,7 @@ Vdip_setting dip_setting 0 {dip_at}
 * Gear integration, because the trapezoidal rule rings on the string's nodes (fF behind
 * hundreds of GOhm at ss, 0 C) once steps reach 0.5 s. The follower copied the ringing tap, and
 * vref fell from 221 to 179 mV during the pulse at SEL 0, which neither Gear nor steps of 10 ms
-* show (doc/notes/startup-excursion.md).
+* show (note "Start-up excursions at ss, 0 C", section on the fall).
 .option reltol=1e-3 method=gear
 
 .control
