@@ -117,3 +117,19 @@ overshoot and a 7.45 mV sag at range 0 SEL 0 (build/su_gear_r0s0), and 4.60 s, 1
 13.8 mV at SEL 32 (build/su_gear_r0s32). SEL 63 of range 0 is the core node itself, which the
 stack holds with nS, so vref reaches it within 0.03 s of release and the buffer's tail cannot
 move it. Every 5 % figure meets the 10 s budget. The 1 mV figure is met only at range 0 SEL 63.
+
+## Other start-up rows on the Gear bench
+
+The rows at other settings, after the rails (runs build/rows_su_NAME). Two of them were also run
+as plain ngspice copies of the same decks with the trapezoidal rule (build/trapcheck_NAME).
+
+| row | setting | settle_s, Gear | trapezoidal | run name |
+|---|---|---|---|---|
+| startup_high_supply | 1.8 V, range 0, SEL 32 | 6.72 s | | hs18 |
+| startup_range1 | 0.6 V, range 1, SEL 0 | 34.2 s | 29.3 s | r1s0 |
+| startup_high_supply_range1 | 1.8 V, range 1, SEL 0 | 38.9 s | | r1s0_18 |
+| startup_dip_high_supply | dip from 1.8 V at 30 s, range 1, SEL 63 | 0 s | 0 s | dip18 |
+
+After the dip from 1.8 V vref now stays within 5 % (7.2 mV under its final value at the end of
+the ramp back) with either integration, so the rails, not Gear, removed that miss. Range 1 SEL 0
+lies below the trim window and still misses 15 s.
