@@ -51,7 +51,7 @@ rwell0 rail0 well0 1k
 dwell_rail0 0 well0 sky130_fd_pr__model__parasitic__diode_ps2nw area=300 pj=420
 rwell1 rail1 well1 1k
 dwell_rail1 0 well1 sky130_fd_pr__model__parasitic__diode_ps2nw area=270 pj=390
-dwell_range1 0 vref sky130_fd_pr__model__parasitic__diode_ps2nw area=2.3324 pj=6.15
+dwell_range1 0 vref sky130_fd_pr__model__parasitic__diode_ps2nw area=4.3 pj=9
 
 * LOAD
 * Readout buffer in application mode: vdd_trim and trim_en at 0 V, ibias to vss.

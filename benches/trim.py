@@ -211,8 +211,9 @@ def main():
     mark("tc_step")
 
     # LEVEL STEPS
-    # Range 1's search starts where the string ratio puts half of range 0's tap.
-    sel0, reading0 = level_step(macro, 0)
+    # Range 0's search starts where the TC step's reading at SEL 32 puts 250 mV, and range 1's
+    # where the string ratio puts half of range 0's tap. Each walks to the nearest code.
+    sel0, reading0 = level_step(macro, 0, trim.range0_start(read.readings[ctrl][trim.TEMP_LOW_C]))
     mark("level0")
     sel1, reading1 = level_step(macro, 1, trim.range1_start(sel0))
     mark("level1")

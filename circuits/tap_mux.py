@@ -94,8 +94,12 @@ def gates(level):
 
 
 def length(level, child):
-    """Long L where every tap below the node lies in n0..n31."""
-    return L_PASS_TOP if (child + 1) << (level - 1) <= 32 else L_PASS
+    """Long L where every tap below the child lies in n0..n31, and where the device joins the
+    upper half's root, which sits on n0 at SEL 63 and stays there in range 1."""
+    root = node(LEVELS - 1, 0)
+    if (child + 1) << (level - 1) <= 32 or root in (node(level, child // 2), node(level - 1, child)):
+        return L_PASS_TOP
+    return L_PASS
 
 
 def strip(level):

@@ -19,6 +19,10 @@ RAIL0_WELL_PERIMETER = 420
 RAIL1_WELL_AREA = 270
 RAIL1_WELL_PERIMETER = 390
 WELL_RESISTANCE = "1k"
+# The lower RANGE device's own well: W 1, L 1.5, its diffusions and an n-tap inside the well's
+# enclosure.
+RANGE1_WELL_AREA = 4.3
+RANGE1_WELL_PERIMETER = 9
 
 
 def netlist():
@@ -60,7 +64,7 @@ def netlist():
               f"Dwell_rail0 vss well0 sky130_fd_pr__model__parasitic__diode_ps2nw area={RAIL0_WELL_AREA} pj={RAIL0_WELL_PERIMETER}",
               f"Rwell1 rail1 well1 {WELL_RESISTANCE}   $ n-well of the lower half from its rail1 taps",
               f"Dwell_rail1 vss well1 sky130_fd_pr__model__parasitic__diode_ps2nw area={RAIL1_WELL_AREA} pj={RAIL1_WELL_PERIMETER}",
-              f"Dwell_range1 vss tap sky130_fd_pr__model__parasitic__diode_ps2nw area={WELL_AREA} pj={WELL_PERIMETER}",
+              f"Dwell_range1 vss tap sky130_fd_pr__model__parasitic__diode_ps2nw area={RANGE1_WELL_AREA} pj={RANGE1_WELL_PERIMETER}",
               "",
               "* ASSIST N-WELL JUNCTION",
               "* Smain's minimum n-well sits on vref.",

@@ -8,6 +8,12 @@ ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
 BITS = {"ctrl": 5, "sel": 6, "range": 1}
 HOLD = "v(xdut.xassist.hold)"
+# A starting guess for the mux rails. Without it every cold operating point's gmin stepping
+# pulls n0 and with it rail0 towards 0 V, every gate of the tree turns on, and a read took four
+# times the iterations (doc/notes/operating-point.md). The guess is released after the first
+# iterations, so it moves no answer.
+RAIL_NODESET = [".nodeset v(xdut.rail0)={min(vdd, 0.6)} v(xdut.well0)={min(vdd, 0.6)} "
+                "v(xdut.rail1)=0.3 v(xdut.well1)=0.3"]
 
 
 def deck(ctrl_code, sel_code, trim, range_code=0):
@@ -19,6 +25,7 @@ def deck(ctrl_code, sel_code, trim, range_code=0):
         f".include {header}",
         f".include {netlist}",
         *TREE_OPTIONS,
+        *RAIL_NODESET,
         f".param ctrl_code={ctrl_code} sel_code={sel_code} range_code={range_code} trim={trim}",
         "Vsupply vdd 0 {vdd}",
         fixture,

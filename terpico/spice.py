@@ -26,7 +26,7 @@ FAILURE_PATTERNS = (
 # the last one's solution and only falls back to a cold start when that fails. The pull-up touches
 # no analog node. A cold start goes straight to gmin stepping, because the end state of the failed
 # plain Newton biased the stepped answer by up to 0.15 mV at ss.
-TREE_OPTIONS = [".option noopiter gminfactor=30", "asolver solver_node solver_pull", ".model solver_pull d_pullup"]
+TREE_OPTIONS = [".option noopiter gminfactor=3", "asolver solver_node solver_pull", ".model solver_pull d_pullup"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n"
 READ = re.compile(r"^(\w+) = (\S+)$")
 

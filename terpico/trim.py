@@ -152,6 +152,16 @@ def search_ctrl(read):
 
 
 # LEVEL STEP
+def range0_start(sel32_mv, target_mv=TARGET_MV):
+    """Range 0's first code from the TC step's reading at sel 32: sel s reads (65 + s)/128 of
+    the core, so the code nearest the target lies near target (65 + 32)/reading - 65."""
+    reading = _finite(sel32_mv, "reading at sel 32")
+    if reading <= 0:
+        raise TrimError(f"reading at sel 32 is {reading:g} mV, not above zero")
+    code = round(_finite(target_mv, "target") * (65 + TC_SEL) / reading - 65)
+    return min(max(code, SEL_CODES.start), SEL_CODES.stop - 1)
+
+
 def range1_start(sel0):
     """Range 1's first code: the string ratio puts half of range 0's tap at (63 + s0)/2."""
     sel0 = _code(sel0, SEL_CODES, "sel")

@@ -13,6 +13,7 @@ from terpico.trim import (
     TrimError,
     choose_ctrl,
     choose_sel,
+    range0_start,
     range1_start,
     range_for_target,
     search_ctrl,
@@ -875,3 +876,30 @@ def test_table_needs_no_range1_reading_below_the_window():
     result = trim_from_table(rows, 125.0)
     assert result.range_code == 1
     assert result.sel == 41
+
+
+# RANGE 0 START CODE
+@pytest.mark.parametrize("vcore_mv", [310.0, 379.5, 458.0, 480.0])
+def test_range0_start_lies_next_to_the_nearest_code(vcore_mv):
+    readings = {sel: vcore_mv * (65 + sel) / 128 for sel in SEL_CODES}
+    start = range0_start(readings[TC_SEL])
+    assert abs(start - min(SEL_CODES, key=lambda sel: abs(readings[sel] - 250.0))) <= 1
+
+
+def test_range0_start_stays_inside_sel():
+    assert range0_start(100.0) == 63
+    assert range0_start(400.0) == 0
+
+
+@pytest.mark.parametrize("reading", [0.0, -3.0, float("nan")])
+def test_range0_start_refuses_a_bad_reading(reading):
+    with pytest.raises(TrimError):
+        range0_start(reading)
+
+
+def test_walk_from_range0_start_matches_bisection():
+    for vcore_mv in (300.0, 350.0, 379.5, 420.0, 470.0):
+        readings = {sel: vcore_mv * (65 + sel) / 128 + 0.4 for sel in SEL_CODES}
+        walked = Recorder(readings)
+        assert choose_sel(walked, 250.0, start=range0_start(readings[TC_SEL])) == choose_sel(Recorder(readings), 250.0)
+        assert len(walked.calls) <= 4
