@@ -11,8 +11,8 @@ LEVELS = 7                # six SEL levels in each half, then RANGE
 # PASS DEVICES
 # Every device is pMOS. The upper half (n0..n63) and its RANGE device sit in well0 on rail0, the
 # lower half in well1 on rail1, and the lower half's RANGE device in a minimum well on the
-# output. Off gates sit at rail0 and dummy gates on their own well's rail, so no gate or well of
-# the tree is on vdd, on a pin or on n0.
+# output. Off gates and dummy gates sit at rail0, so no gate or well of the tree is on vdd, on a
+# pin or on n0.
 PMOS = "sky130_fd_pr__pfet_01v8_lvt"
 W_PASS = 1                # conduction at a 125 mV node at 0.6 V, ss, 0 C
 L_PASS_TOP = 1.5          # nodes of n0..n31 sit near n0, where an off gate sees only rail0 - n0
@@ -132,10 +132,14 @@ def strip(level):
                                 drain_end=level == LEVELS, source_end=child in row_ends,
                                 note=note))
         if second not in row_ends:
-            rail, well = ("rail0", "well0") if upper(level, second) else ("rail1", "well1")
-            lines.append(device(f"d{level}_{index}", node(level - 1, second + 1), rail,
-                                node(level - 1, second), well, PMOS, W_PASS, L_DUMMY,
-                                note=DUMMY_NOTE if (level, index) == (1, 0) else ""))
+            well = "well0" if upper(level, second) else "well1"
+            note = ""
+            if (level, index) == (1, 0):
+                note = DUMMY_NOTE
+            elif (level, index) == (1, HALF // 2):
+                note = "gate on rail0: on rail1 the off margin is D1 and leaks pA at ff, 70 C"
+            lines.append(device(f"d{level}_{index}", node(level - 1, second + 1), "rail0",
+                                node(level - 1, second), well, PMOS, W_PASS, L_DUMMY, note=note))
     return lines
 
 

@@ -96,7 +96,7 @@ def test_tree_wells_follow_their_half():
         if tap is not None:
             assert bulk == ("well0" if tap < 64 else "well1"), f"{name} on n{tap} in {bulk}"
         if name.startswith("Xd"):
-            assert gate == ("rail0" if bulk == "well0" else "rail1"), f"dummy {name} gate on {gate}"
+            assert gate == "rail0", f"dummy {name} gate on {gate}"
     wells = {name: bulk for name, _, _, _, bulk in tree_devices()}
     assert wells["Xp7_0"] == "well0" and wells["Xp7_1"] == "tap"
 

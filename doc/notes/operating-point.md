@@ -126,3 +126,44 @@ first try. The tree's select inverters now run on rail0, a node held by a follow
 so every gate of the tree moves with it during a Newton step, where before it sat on vdd.
 
 Fix: the tap_mux deck carries `.option noopiter gminfactor=30`.
+
+## Trim CPU on the rails
+
+The first trims on the rails cost 105.4 s at tt, 136.9 s at ss_cold and 98.4 s at ff_hot for the
+nominal part (build/r2_trim_CORNER), against 16.6 to 27.6 s before, and the 40-part draw at
+ss_cold averaged 69 s (slowest 173 s, build/r2_yield_ss). Every read of the trim bench starts a new
+analysis, and the first point of an analysis is a cold operating point.
+
+`rusage totiter` on copies of the trim deck (/tmp, not kept), tt, a read at SEL 20, 21 and 22 and
+one CTRL read:
+
+| deck | iterations per SEL read |
+|---|---|
+| tree before the rails (wells on n0, inverters on vdd) | 410 to 650 |
+| rails as built | 1950 to 2210 |
+| rail0 and rail1 on ideal fixed sources | 520 to 2020 |
+| rail0 alone on an ideal fixed source | 520 to 590 |
+| rail1 alone on an ideal fixed source | 1300 to 2150 |
+| sinks of 233 pA or 36 pA in place of 9 pA | 880 to 2800 |
+| rails on ideal sources that follow n0 | transient fallback |
+| a guess (`.nodeset`) of rail0, well0, rail1 and well1 | 690 to 860 |
+
+Cause: dynamic gmin stepping starts with a large conductance on every node. The core node n0
+falls to near 0 V under it, rail0 follows n0, the select inverters on rail0 lose their supply, and
+every gate of the tree turns on, so the stepping has to undo a tree that joins all the taps. The
+rail's stiffness does not matter (the larger sinks did not help); its dependence on n0 does.
+
+Other attempts on the same decks: a sweep of the SEL code in one analysis (each point fell back
+to gmin stepping, 2000 iterations a code), the same with the bits ramped between codes (3260 a
+code), `itl2=1000` (no change), `gminsteps=0` and KLU (transient fallback). The gmin factor
+gave, on the trim bench with the guess (single runs, 2026-12-25, shared machine):
+
+| gmin factor | tt cpu_s | ss_cold cpu_s | codes and figures |
+|---|---|---|---|
+| 30 | 66.6 | 80.7 | CTRL 12, SEL 20 and 41 at tt; CTRL 13, SEL 8 and 35 at ss_cold |
+| 10 | 60.3 | 73.3 | the same |
+| 3 | 52.9 | 72.1 | the same, tc_mv and error_mv within 4.3 uV |
+
+Fixes: the macro deck carries the rail guess (terpico/bench.py), the command benches step gmin by
+3, and the range 0 level step walks from the code that the TC step's reading at SEL 32 predicts,
+as range 1 already does (level step at tt from 23.6 to 7.4 s).
