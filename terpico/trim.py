@@ -7,6 +7,7 @@ from dataclasses import dataclass
 RANGES = range(2)
 CTRL_CODES = range(32)
 SEL_CODES = range(64)
+RANGE_SEL_CODES = {0: SEL_CODES, 1: range(24, 64)}     # range 1 is specified only from SEL 24
 CTRL_CENTRE = 16
 TC_RANGE = 0
 TC_SEL = 32
@@ -151,17 +152,29 @@ def search_ctrl(read):
 
 
 # LEVEL STEP
+def range0_start(sel32_mv, target_mv=TARGET_MV):
+    """Range 0's first code from the TC step's reading at sel 32: sel s reads (65 + s)/128 of
+    the core, so the code nearest the target lies near target (65 + 32)/reading - 65."""
+    reading = _finite(sel32_mv, "reading at sel 32")
+    if reading <= 0:
+        raise TrimError(f"reading at sel 32 is {reading:g} mV, not above zero")
+    code = round(_finite(target_mv, "target") * (65 + TC_SEL) / reading - 65)
+    return min(max(code, SEL_CODES.start), SEL_CODES.stop - 1)
+
+
 def range1_start(sel0):
     """Range 1's first code: the string ratio puts half of range 0's tap at (63 + s0)/2."""
     sel0 = _code(sel0, SEL_CODES, "sel")
     return (SEL_CODES.stop - 1 + sel0) // 2
 
 
-def choose_sel(read, target_mv=TARGET_MV, start=None):
-    """Return (sel, mV) nearest target_mv, ties to the lower code. read(sel) must rise with sel.
+def choose_sel(read, target_mv=TARGET_MV, start=None, codes=SEL_CODES):
+    """Return (sel, mV) nearest target_mv among codes, ties to the lower code. read(sel) must
+    rise with sel.
 
     Without a start the first code at or above the target is found by bisection. With one, the
     search walks from it one code at a time, which reads fewer codes when the start is close.
+    No code outside codes is read.
     """
     target = _finite(target_mv, "target")
     readings = {}
@@ -177,7 +190,9 @@ def choose_sel(read, target_mv=TARGET_MV, start=None):
             readings[sel] = _finite(value, f"reading for sel {sel}")
         return readings[sel]
 
-    first, stop = SEL_CODES.start, SEL_CODES.stop
+    if codes.step != 1 or codes.start < SEL_CODES.start or codes.stop > SEL_CODES.stop or not codes:
+        raise TrimError(f"sel codes {codes} are not a run of codes inside {SEL_CODES}")
+    first, stop = codes.start, codes.stop
     if start is None:
         # Bisection to the first code at or above target
         low, high = first, stop
@@ -189,7 +204,7 @@ def choose_sel(read, target_mv=TARGET_MV, start=None):
                 low = middle + 1
     else:
         # Walk to the first code at or above target
-        low = _code(start, SEL_CODES, "start sel")
+        low = _code(start, codes, "start sel")
         if reading(low) >= target:
             while low > first and reading(low - 1) >= target:
                 low -= 1
@@ -198,7 +213,7 @@ def choose_sel(read, target_mv=TARGET_MV, start=None):
                 low += 1
 
     # Codes on both sides
-    candidates = [sel for sel in (low - 1, low) if sel in SEL_CODES]
+    candidates = [sel for sel in (low - 1, low) if sel in codes]
     for sel in candidates:
         reading(sel)
 
@@ -285,5 +300,5 @@ def trim_from_table(rows, target_mv=TARGET_MV, range_code=None):
             )
         return table[key]
 
-    sel, reading_mv = choose_sel(read, target)
+    sel, reading_mv = choose_sel(read, target, codes=RANGE_SEL_CODES[level_range])
     return TrimResult(level_range, ctrl, sel, reading_mv, reading_mv - target, search.differences[ctrl])
