@@ -16,7 +16,7 @@ from terpico.spice import Session, SimulationError, child_cpu_seconds, corner_va
 SETS = [(0, 0, 63), (0, 1, 24), (0, 1, 63), (16, 0, 0), (16, 0, 32), (16, 1, 40), (31, 0, 0), (31, 0, 63), (31, 1, 24)]
 CHECK_START, CHECK_STOP, CHECK_STEP = 0.0, 70.0, 10.0
 VREF = {"vref": "v(vref)"}
-CORE_MARGIN = 0.015                     # V, beyond the cores that the sets reach without leakage
+CORE_MARGIN = 0.005                     # V, beyond the cores that the sets reach without leakage
 AGREEMENT = 2e-5                        # V, compiled model against its own equations
 CHECK_SET, CHECK_TEMPERATURE = (0, 1, 24), 70.0
 
@@ -49,24 +49,25 @@ def fit(folder, vdd, cpu):
     """Runs the block benches and fits every part of the model; returns the parameters and the
     worst residual of each fit."""
     start = cpu_seconds()
-    reach, sizes = blocks.mux_structure()
-    if sizes["range"] != sizes["short"]:
-        raise SimulationError(f"the RANGE devices {sizes['range']} differ from the short pass devices {sizes['short']}, "
-                              f"whose law the model gives them")
+    structure, sizes = blocks.mux_structure()
     form = blocks.mux_form()
     readings = {"source": blocks.source(), "stack": blocks.stack(), "string": blocks.string(),
-                "well": blocks.nwell(), "pass": blocks.pass_devices(sizes), "junction": blocks.junction(sizes),
+                "well": blocks.nwell(), "pass": blocks.pass_devices(sizes), "on": blocks.on_devices(sizes),
+                "junction": blocks.junction(sizes),
                 "output": blocks.output(form, vdd)}
-    parameters, residuals = {"mux_long_taps": reach}, {}
+    parameters, residuals = dict(structure), {}
     for name, fitter in [("source", equations.fit_source), ("stack", equations.fit_stack),
                          ("string", equations.fit_string), ("well", equations.fit_well),
-                         ("pass", equations.fit_pass), ("junction", equations.fit_junction)]:
+                         ("pass", equations.fit_pass), ("on", equations.fit_on), ("junction", equations.fit_junction)]:
         fitted, residuals[name] = fitter(readings[name])
         parameters.update(fitted)
     fitted, residuals["output"] = equations.fit_output(readings["output"], vdd)
     parameters.update(fitted)
     cores = set_cores(parameters, vdd)
-    form, records = blocks.divider(vdd, cores)
+    form, records, latched = blocks.divider(vdd, cores)
+    residuals["divider_left_out"] = len(latched)
+    for point in latched:
+        print(f"divider point left out, tree off its logic state: {point}")
     cpu["blocks"] = cpu_seconds() - start
     (folder / "readings.json").write_text(json.dumps(
         {"form": form, "cores": cores, "divider": records,
@@ -94,15 +95,25 @@ def compile_model(folder):
     return library
 
 
-def sweep_sets(session, set_code):
-    """vref from 0 to 70 C at each set, in mV."""
+def sweep_sets(session, set_code, lines=None):
+    """vref from 0 to 70 C at each set, in mV. Each sweep starts at 70 C and continues down, so
+    that no point starts cold at 0 C; on the transistors every select line must sit near one of
+    its logic levels throughout (see blocks.wrong_lines)."""
+    probes = dict(VREF)
+    if lines:
+        probes.update({f"line_{net}": f"v(xdut.xmux.{net})" for net, _ in lines})
+        probes.update({f"supply_{net}": "v(vdd)" if supply == "vdd" else f"v(xdut.{supply})" for net, supply in lines})
     readings = {}
     for ctrl, range_code, sel in SETS:
         set_code("ctrl", ctrl)
         set_code("range", range_code)
         set_code("sel", sel)
-        sweep = session.sweep_temperature(CHECK_START, CHECK_STOP, CHECK_STEP, VREF)
-        readings[ctrl, range_code, sel] = [value * 1e3 for value in sweep["vref"]]
+        sweep = session.sweep_temperature(CHECK_STOP, CHECK_START, -CHECK_STEP, probes)
+        for index, wrong in enumerate(blocks.wrong_lines(sweep, lines, range_code, sel) if lines else []):
+            if wrong:
+                raise SimulationError(f"tap_mux {wrong[0]} at CTRL {ctrl}, range {range_code}, SEL {sel}, "
+                                      f"{CHECK_STOP - index * CHECK_STEP:g} C: the macro left its logic state")
+        readings[ctrl, range_code, sel] = [value * 1e3 for value in reversed(sweep["vref"])]
     return readings
 
 
@@ -132,7 +143,7 @@ def main():
     # TRANSISTORS
     start = cpu_seconds()
     macro = Macro("transistors", ctrl_code=0, sel_code=0, trim=0)
-    transistors = sweep_sets(macro.session, macro.set_code)
+    transistors = sweep_sets(macro, macro.set_code, blocks.select_lines())
     macro.close()
     cpu["transistors"] = cpu_seconds() - start
 

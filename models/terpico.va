@@ -22,7 +22,112 @@
 `define D_HIGH 0.3
 `define W_LOW 0.0
 `define W_HIGH 0.45
-`define RAIL_KNEE 0.01
+`define ON_LOW 0.02
+`define ON_HIGH 0.5
+`define OUTPUT_STEPS 10
+`define OUTPUT_DELTA 1e-5
+`define OUTPUT_STEP 0.05
+
+// ln of an off device's channel current over its drain saturation, by its class's law at the
+// clamped drive and then at one step above the lower edge for its slope; out gets the current
+`define PASS_CURRENT(out, law, drive, drain, well) \
+    d_in = min(max(drain, `D_LOW), `D_HIGH); \
+    w_in = min(max(well, `W_LOW), `W_HIGH); \
+    d_ln = ln(d_in); \
+    d_sqrt = sqrt(d_in); \
+    for (point = 0; point < 2; point = point + 1) begin \
+        u_in = (point == 0) ? min(max(drive, `U_LOW), `U_HIGH) : `U_LOW + `U_STEP; \
+        if (law == 0) \
+            lower = pass_short_0 + pass_short_1 * u_in + pass_short_2 * u_in * u_in \
+                + pass_short_3 * u_in * u_in * u_in + pass_short_4 * 1.0 * tc + pass_short_5 * u_in * tc \
+                + pass_short_6 * u_in * u_in * tc + pass_short_7 * u_in * u_in * u_in * tc \
+                + pass_short_8 * 1.0 * tc * tc + pass_short_9 * u_in * tc * tc \
+                + pass_short_10 * u_in * u_in * tc * tc + pass_short_11 * u_in * u_in * u_in * tc * tc \
+                + pass_short_12 * d_in + pass_short_13 * d_in * u_in + pass_short_14 * d_in * tc \
+                + pass_short_15 * d_in * u_in * u_in + pass_short_16 * d_ln + pass_short_17 * d_ln * u_in \
+                + pass_short_18 * d_ln * tc + pass_short_19 * d_ln * u_in * u_in + pass_short_20 * d_sqrt \
+                + pass_short_21 * d_sqrt * u_in + pass_short_22 * d_sqrt * tc \
+                + pass_short_23 * d_sqrt * u_in * u_in + pass_short_24 * d_in * d_in \
+                + pass_short_25 * d_in * d_in * u_in + pass_short_26 * d_in * d_in * tc \
+                + pass_short_27 * d_in * d_in * u_in * u_in + pass_short_28 * w_in + pass_short_29 * w_in * u_in \
+                + pass_short_30 * w_in * tc + pass_short_31 * w_in * w_in + pass_short_32 * w_in * d_in \
+                + pass_short_33 * w_in * u_in * u_in + pass_short_34 * w_in * w_in * u_in; \
+        else if (law == 1) \
+            lower = pass_long_0 + pass_long_1 * u_in + pass_long_2 * u_in * u_in + pass_long_3 * u_in * u_in * u_in \
+                + pass_long_4 * 1.0 * tc + pass_long_5 * u_in * tc + pass_long_6 * u_in * u_in * tc \
+                + pass_long_7 * u_in * u_in * u_in * tc + pass_long_8 * 1.0 * tc * tc \
+                + pass_long_9 * u_in * tc * tc + pass_long_10 * u_in * u_in * tc * tc \
+                + pass_long_11 * u_in * u_in * u_in * tc * tc + pass_long_12 * d_in + pass_long_13 * d_in * u_in \
+                + pass_long_14 * d_in * tc + pass_long_15 * d_in * u_in * u_in + pass_long_16 * d_ln \
+                + pass_long_17 * d_ln * u_in + pass_long_18 * d_ln * tc + pass_long_19 * d_ln * u_in * u_in \
+                + pass_long_20 * d_sqrt + pass_long_21 * d_sqrt * u_in + pass_long_22 * d_sqrt * tc \
+                + pass_long_23 * d_sqrt * u_in * u_in + pass_long_24 * d_in * d_in \
+                + pass_long_25 * d_in * d_in * u_in + pass_long_26 * d_in * d_in * tc \
+                + pass_long_27 * d_in * d_in * u_in * u_in + pass_long_28 * w_in + pass_long_29 * w_in * u_in \
+                + pass_long_30 * w_in * tc + pass_long_31 * w_in * w_in + pass_long_32 * w_in * d_in \
+                + pass_long_33 * w_in * u_in * u_in + pass_long_34 * w_in * w_in * u_in; \
+        else \
+            lower = pass_dummy_0 + pass_dummy_1 * u_in + pass_dummy_2 * u_in * u_in \
+                + pass_dummy_3 * u_in * u_in * u_in + pass_dummy_4 * 1.0 * tc + pass_dummy_5 * u_in * tc \
+                + pass_dummy_6 * u_in * u_in * tc + pass_dummy_7 * u_in * u_in * u_in * tc \
+                + pass_dummy_8 * 1.0 * tc * tc + pass_dummy_9 * u_in * tc * tc \
+                + pass_dummy_10 * u_in * u_in * tc * tc + pass_dummy_11 * u_in * u_in * u_in * tc * tc \
+                + pass_dummy_12 * d_in + pass_dummy_13 * d_in * u_in + pass_dummy_14 * d_in * tc \
+                + pass_dummy_15 * d_in * u_in * u_in + pass_dummy_16 * d_ln + pass_dummy_17 * d_ln * u_in \
+                + pass_dummy_18 * d_ln * tc + pass_dummy_19 * d_ln * u_in * u_in + pass_dummy_20 * d_sqrt \
+                + pass_dummy_21 * d_sqrt * u_in + pass_dummy_22 * d_sqrt * tc \
+                + pass_dummy_23 * d_sqrt * u_in * u_in + pass_dummy_24 * d_in * d_in \
+                + pass_dummy_25 * d_in * d_in * u_in + pass_dummy_26 * d_in * d_in * tc \
+                + pass_dummy_27 * d_in * d_in * u_in * u_in + pass_dummy_28 * w_in + pass_dummy_29 * w_in * u_in \
+                + pass_dummy_30 * w_in * tc + pass_dummy_31 * w_in * w_in + pass_dummy_32 * w_in * d_in \
+                + pass_dummy_33 * w_in * u_in * u_in + pass_dummy_34 * w_in * w_in * u_in; \
+        if (point == 0) \
+            lnpass = lower; \
+    end \
+    if (drive < `U_LOW) \
+        lnpass = lnpass + (drive - `U_LOW) * (lower - lnpass) / `U_STEP; \
+    out = exp(lnpass) * (1.0 - exp(-(drain) / vt));
+
+// Forward current of one on pass device of class law with its gate at vss
+`define ON_CURRENT(out, law, source, well) \
+    on_u = min(max(source, `ON_LOW), `ON_HIGH); \
+    on_w = min(max(well, `W_LOW), `W_HIGH); \
+    if ((law) == 0) \
+        out = exp(on_short_0 + on_short_1 * on_u + on_short_2 * on_u * on_u + on_short_3 * on_u * on_u * on_u \
+            + on_short_4 * on_u * on_u * on_u * on_u + on_short_5 * tc + on_short_6 * on_u * tc \
+            + on_short_7 * on_u * on_u * tc + on_short_8 * on_u * on_u * on_u * tc \
+            + on_short_9 * on_u * on_u * on_u * on_u * tc + on_short_10 * tc * tc \
+            + on_short_11 * on_u * tc * tc + on_short_12 * on_u * on_u * tc * tc \
+            + on_short_13 * on_u * on_u * on_u * tc * tc \
+            + on_short_14 * on_u * on_u * on_u * on_u * tc * tc + on_short_15 * on_w \
+            + on_short_16 * on_w * on_u + on_short_17 * on_w * tc + on_short_18 * on_w * on_w \
+            + on_short_19 * on_w * on_u * on_u + on_short_20 * on_w * on_w * on_u); \
+    else \
+        out = exp(on_long_0 + on_long_1 * on_u + on_long_2 * on_u * on_u + on_long_3 * on_u * on_u * on_u \
+            + on_long_4 * on_u * on_u * on_u * on_u + on_long_5 * tc + on_long_6 * on_u * tc \
+            + on_long_7 * on_u * on_u * tc + on_long_8 * on_u * on_u * on_u * tc \
+            + on_long_9 * on_u * on_u * on_u * on_u * tc + on_long_10 * tc * tc \
+            + on_long_11 * on_u * tc * tc + on_long_12 * on_u * on_u * tc * tc \
+            + on_long_13 * on_u * on_u * on_u * tc * tc + on_long_14 * on_u * on_u * on_u * on_u * tc * tc \
+            + on_long_15 * on_w + on_long_16 * on_w * on_u + on_long_17 * on_w * tc \
+            + on_long_18 * on_w * on_w + on_long_19 * on_w * on_u * on_u + on_long_20 * on_w * on_w * on_u);
+
+// What the mux output needs from the selected tap with the output at vout: its own network's
+// draw, less what the off RANGE device brings in from the other half's routed tap (cross_out)
+`define OUTPUT_NEED(need_out, cross_out, vout) \
+    other_v = volts[other]; \
+    body_v = (mux_rails && range_code == 0) ? (vout) : ((range_code == 1) ? rail0 : rail1); \
+    high_v = max(vout, other_v); \
+    low_v = min(vout, other_v); \
+    law = (range_code == 0) ? mux_range_lower : mux_range_upper; \
+    `PASS_CURRENT(current, law, high_v - gate_select, high_v - low_v, body_v - high_v) \
+    current = off_range * current; \
+    cross_out = (other_v > (vout)) ? current : -current; \
+    inward = exp(out_k0 + tc * (out_k1 + tc * out_k2) - (vout) / vt * (out_k3 + out_k4 * tc)); \
+    own = out_scale * (exp(out_j0 + tc * (out_j1 + tc * out_j2)) * (1.0 - exp(-(vout) / vt)) + out_g * (vout) \
+                       - inward * (1.0 - exp(-(vsupply - (vout)) / vt))) \
+        - out_push * (junction_is * (1.0 - exp(-(rail0 - (vout)) / vt)) + jn_g * (rail0 - (vout))); \
+    need_out = own - cross_out;
 
 module terpico(vdd, vss, vref, vbuf, ctrl0, ctrl1, ctrl2, ctrl3, ctrl4,
                sel0, sel1, sel2, sel3, sel4, sel5, range, trim_en, ibias, vdd_trim);
@@ -59,8 +164,13 @@ parameter real jn_ln_is25 = -40.0, jn_t1 = 0.15, jn_t2 = 0.0, jn_g = 0.0;
 // TREE: its form, its rails and each tap's and each routed level's share of pass devices
 parameter integer mux_rails = 0 from [0:1];          // 1: wells on rail0 and rail1, 0: on n0
 parameter integer mux_long_taps = 32 from [0:128];   // long pass devices reach down to this tap
-parameter real rail0_a = 0.0, rail0_b = 0.0, rail0_c = 0.0;
-parameter real rail1_a = 0.0, rail1_b = 0.0, rail1_c = 0.0;
+parameter integer mux_long_root = 0 from [0:1];      // 1: the pass devices at the upper half's root are long
+parameter integer mux_range_upper = 0 from [0:1];    // pass law of each RANGE device: 0 short, 1 long
+parameter integer mux_range_lower = 0 from [0:1];
+parameter real rail0_c00 = 0.0, rail0_c01 = 0.0, rail0_c02 = 0.0, rail0_c10 = 0.0, rail0_c11 = 0.0;
+parameter real rail0_c12 = 0.0, rail0_c20 = 0.0, rail0_c21 = 0.0, rail0_c22 = 0.0;
+parameter real rail1_c00 = 0.0, rail1_c01 = 0.0, rail1_c02 = 0.0, rail1_c10 = 0.0, rail1_c11 = 0.0;
+parameter real rail1_c12 = 0.0, rail1_c20 = 0.0, rail1_c21 = 0.0, rail1_c22 = 0.0;
 parameter real jn_tap = 0.0, jn_level = 0.0;
 
 // OFF DEVICES: ln of a class's channel current over its drain saturation, and each class's scale
@@ -87,12 +197,23 @@ parameter real pass_dummy_25 = 0.0, pass_dummy_26 = 0.0, pass_dummy_27 = 0.0, pa
 parameter real pass_dummy_30 = 0.0, pass_dummy_31 = 0.0, pass_dummy_32 = 0.0, pass_dummy_33 = 0.0, pass_dummy_34 = 0.0;
 parameter real off_short = 1.0, off_long = 1.0, off_dummy = 1.0, off_range = 1.0;
 
-// OUTPUT: what hangs on the mux output, the RANGE drains under their well, and the path down
+// ON DEVICES: ln of the forward current of a short and a long pass device with the gate at vss
+parameter real on_short_0 = 0.0, on_short_1 = 0.0, on_short_2 = 0.0, on_short_3 = 0.0, on_short_4 = 0.0;
+parameter real on_short_5 = 0.0, on_short_6 = 0.0, on_short_7 = 0.0, on_short_8 = 0.0, on_short_9 = 0.0;
+parameter real on_short_10 = 0.0, on_short_11 = 0.0, on_short_12 = 0.0, on_short_13 = 0.0, on_short_14 = 0.0;
+parameter real on_short_15 = 0.0, on_short_16 = 0.0, on_short_17 = 0.0, on_short_18 = 0.0, on_short_19 = 0.0;
+parameter real on_short_20 = 0.0;
+parameter real on_long_0 = 0.0, on_long_1 = 0.0, on_long_2 = 0.0, on_long_3 = 0.0, on_long_4 = 0.0;
+parameter real on_long_5 = 0.0, on_long_6 = 0.0, on_long_7 = 0.0, on_long_8 = 0.0, on_long_9 = 0.0;
+parameter real on_long_10 = 0.0, on_long_11 = 0.0, on_long_12 = 0.0, on_long_13 = 0.0, on_long_14 = 0.0;
+parameter real on_long_15 = 0.0, on_long_16 = 0.0, on_long_17 = 0.0, on_long_18 = 0.0, on_long_19 = 0.0;
+parameter real on_long_20 = 0.0;
+
+// OUTPUT: what hangs on the mux output, the RANGE drains under their well, and the path's strength
 parameter real out_j0 = -60.0, out_j1 = 0.0, out_j2 = 0.0, out_g = 0.0;
 parameter real out_k0 = -60.0, out_k1 = 0.0, out_k2 = 0.0, out_k3 = 1.0, out_k4 = 0.0;
 parameter real out_scale = 1.0, out_push = 0.0;
-parameter real path0_c0 = 0.0, path0_c1 = 0.0, path0_c2 = 0.0, path0_c3 = 0.0;
-parameter real path1_c0 = 0.0, path1_c1 = 0.0, path1_c2 = 0.0, path1_c3 = 0.0;
+parameter real path0_scale = 1.0, path1_scale = 1.0;
 
 // WELL FEED: current the mux wells draw from n0 when they sit on it
 parameter real feed_a = 0.0, feed_t1 = 0.0, feed_t2 = 0.0, feed_g = 0.0;
@@ -140,16 +261,17 @@ real v_in, lnstack, istack, enable, rth, offset, stack_offset;
 real lcg, u1, u2, gauss, factor, weight;
 real c0, c1, c2, c3, c4;
 real bits0, bits1, bits2, bits3, bits4, range_bit;
-real rail0, rail1, gate_select, gate_upper, gate_lower, follower, well_bias, bias, junction_is;
-real high_v, low_v, drive, drain, well, u_in, d_in, w_in, lnpass, lower, scale, current, path;
+real rail0, rail1, gate_select, well_bias, bias, junction_is;
+real high_v, low_v, drive, drain, well, u_in, d_in, w_in, lnpass, lower, scale, current;
 real total, cumulative, top, span, resistance, current_in, unit_v, unit_x, unit_log, unit_i, unit_g, level_v;
 real output_v, own, inward, tap_v, vref_target, well_is, feed, core_drawn, x_path;
+real other_v, body_v, need, cross_in, strength, probe_v, excess0, excess1, slope_o, step_v, on_u, on_w;
 real volts[0:127];
 real drops[0:127];
 real leak[0:127];
 integer code_sel, local, selected, other, node, levels, span_taps, unit, devices, half, base, level, parent;
 integer child, whole, pair, index, ends0, ends1, round, step, inner, point, kind, range_code, k, high_node, low_node;
-integer law, count_level;
+integer law, count_level, probe;
 real d_ln, d_sqrt;
 real lcg_string, gate_v, well_v, sign_i, target, next_x, factor0, vchain;
 
@@ -260,18 +382,15 @@ analog begin
 
     // RAILS AND GATES
     if (mux_rails) begin
-        follower = rail0_a + rail0_b * vcore + rail0_c * tc;
-        rail0 = 0.5 * (vsupply + follower - sqrt((vsupply - follower) * (vsupply - follower) + `RAIL_KNEE * `RAIL_KNEE));
-        rail1 = rail1_a + rail1_b * vcore + rail1_c * tc;
+        rail0 = rail0_c00 + tc * (rail0_c01 + tc * rail0_c02) + vcore * (rail0_c10 + tc * (rail0_c11 + tc * rail0_c12))
+              + vcore * vcore * (rail0_c20 + tc * (rail0_c21 + tc * rail0_c22));
+        rail0 = min(rail0, vsupply);
+        rail1 = 0.0;
         gate_select = rail0;
-        gate_upper = rail0;
-        gate_lower = rail1;
     end else begin
         rail0 = vcore;
         rail1 = vcore;
         gate_select = vsupply;
-        gate_upper = vsupply;
-        gate_lower = vsupply;
     end
 
     // DIVISION
@@ -292,12 +411,18 @@ analog begin
         cumulative = cumulative + 1.0 / factor;
         drops[unit] = vchain / total / factor;
     end
-    devices = 2 * (`MUX_TAPS - 1) + (mux_rails ? 2 * 57 : 120) + 1;
+    devices = 2 * (`MUX_TAPS - 1) + (mux_rails ? 2 * 57 : 120);
     top = 0.0;
+    output_v = volts[selected];
     for (round = 0; round <= `SOLVE_ROUNDS; round = round + 1) begin
         if (!mux_rails) begin
             rail0 = volts[0];
             rail1 = volts[0];
+        end else begin
+            // rail1 follows n64 where the chain has put it
+            level_v = volts[`MUX_TAPS];
+            rail1 = rail1_c00 + tc * (rail1_c01 + tc * rail1_c02) + level_v * (rail1_c10 + tc * (rail1_c11 + tc * rail1_c12))
+                  + level_v * level_v * (rail1_c20 + tc * (rail1_c21 + tc * rail1_c22));
         end
         well_is = exp(well_ln_is25 + well_t1 * tc + well_t2 * tc * tc);
         junction_is = exp(jn_ln_is25 + jn_t1 * tc + jn_t2 * tc * tc);
@@ -316,13 +441,10 @@ analog begin
                        - (jn_tap + levels * jn_level) * (junction_is * (1.0 - exp(-well_bias / vt)) + jn_g * well_bias);
         end
 
-        output_v = volts[selected];
-
         // OFF DEVICES
         // Device k is decoded from its index: the pass devices of each half level by level, the
         // dummies, then the off RANGE device. Each inner node is stood for by the tap the code
         // routes onto it. Kinds: 0 short, 1 long, 2 dummy, 3 RANGE.
-        path = 0.0;
         for (k = 0; k < devices; k = k + 1) begin
             if (k < 2 * (`MUX_TAPS - 1)) begin
                 half = k / (`MUX_TAPS - 1);
@@ -339,10 +461,11 @@ analog begin
                 whole = (base >> (level - 1)) + child;
                 ends0 = base + parent * (1 << level) + local % (1 << level);
                 ends1 = base + child * (1 << (level - 1)) + local % (1 << (level - 1));
-                kind = (((whole + 1) << (level - 1)) <= mux_long_taps) ? 1 : 0;
+                kind = ((((whole + 1) << (level - 1)) <= mux_long_taps) || (mux_long_root && level == `LEVELS && half == 0))
+                     ? 1 : 0;
                 gate_v = gate_select;
                 well_v = (half == 0) ? rail0 : rail1;
-            end else if (k < devices - 1) begin
+            end else begin
                 index = k - 2 * (`MUX_TAPS - 1);
                 if (mux_rails) begin
                     half = index / 57;
@@ -369,14 +492,8 @@ analog begin
                 whole = mux_rails ? index : index - (base >> (level - 1));
                 ends1 = base + whole * (1 << (level - 1)) + local % (1 << (level - 1));
                 kind = 2;
-                gate_v = (half == 0) ? gate_upper : gate_lower;
-                well_v = (half == 0) ? rail0 : rail1;
-            end else begin
-                ends0 = selected;
-                ends1 = other;
-                kind = 3;
                 gate_v = gate_select;
-                well_v = (range_code == 1) ? rail0 : (mux_rails ? output_v : rail1);
+                well_v = (half == 0) ? rail0 : rail1;
             end
             high_v = volts[ends0];
             low_v = volts[ends1];
@@ -388,87 +505,25 @@ analog begin
                 high_v = low_v;
                 low_v = volts[ends0];
             end
-            drive = high_v - gate_v;
-            drain = high_v - low_v;
-            law = (kind == 3) ? 0 : kind;
             if (kind == 0)
                 scale = off_short;
             else if (kind == 1)
                 scale = off_long;
-            else if (kind == 2)
-                scale = off_dummy;
             else
-                scale = off_range;
-            d_in = min(max(drain, `D_LOW), `D_HIGH);
-            w_in = min(max(well_v - high_v, `W_LOW), `W_HIGH);
-            // the law at the clamped drive, then at one step above the lower edge for its slope
-            for (point = 0; point < 2; point = point + 1) begin
-                u_in = (point == 0) ? min(max(drive, `U_LOW), `U_HIGH) : `U_LOW + `U_STEP;
-                d_ln = ln(d_in);
-                d_sqrt = sqrt(d_in);
-                if (law == 0)
-                    lower = pass_short_0 + pass_short_1 * u_in + pass_short_2 * u_in * u_in
-                        + pass_short_3 * u_in * u_in * u_in + pass_short_4 * 1.0 * tc + pass_short_5 * u_in * tc
-                        + pass_short_6 * u_in * u_in * tc + pass_short_7 * u_in * u_in * u_in * tc
-                        + pass_short_8 * 1.0 * tc * tc + pass_short_9 * u_in * tc * tc
-                        + pass_short_10 * u_in * u_in * tc * tc + pass_short_11 * u_in * u_in * u_in * tc * tc
-                        + pass_short_12 * d_in + pass_short_13 * d_in * u_in + pass_short_14 * d_in * tc
-                        + pass_short_15 * d_in * u_in * u_in + pass_short_16 * d_ln + pass_short_17 * d_ln * u_in
-                        + pass_short_18 * d_ln * tc + pass_short_19 * d_ln * u_in * u_in + pass_short_20 * d_sqrt
-                        + pass_short_21 * d_sqrt * u_in + pass_short_22 * d_sqrt * tc
-                        + pass_short_23 * d_sqrt * u_in * u_in + pass_short_24 * d_in * d_in
-                        + pass_short_25 * d_in * d_in * u_in + pass_short_26 * d_in * d_in * tc
-                        + pass_short_27 * d_in * d_in * u_in * u_in + pass_short_28 * w_in + pass_short_29 * w_in * u_in
-                        + pass_short_30 * w_in * tc + pass_short_31 * w_in * w_in + pass_short_32 * w_in * d_in
-                        + pass_short_33 * w_in * u_in * u_in + pass_short_34 * w_in * w_in * u_in;
-                else if (law == 1)
-                    lower = pass_long_0 + pass_long_1 * u_in + pass_long_2 * u_in * u_in + pass_long_3 * u_in * u_in * u_in
-                        + pass_long_4 * 1.0 * tc + pass_long_5 * u_in * tc + pass_long_6 * u_in * u_in * tc
-                        + pass_long_7 * u_in * u_in * u_in * tc + pass_long_8 * 1.0 * tc * tc
-                        + pass_long_9 * u_in * tc * tc + pass_long_10 * u_in * u_in * tc * tc
-                        + pass_long_11 * u_in * u_in * u_in * tc * tc + pass_long_12 * d_in + pass_long_13 * d_in * u_in
-                        + pass_long_14 * d_in * tc + pass_long_15 * d_in * u_in * u_in + pass_long_16 * d_ln
-                        + pass_long_17 * d_ln * u_in + pass_long_18 * d_ln * tc + pass_long_19 * d_ln * u_in * u_in
-                        + pass_long_20 * d_sqrt + pass_long_21 * d_sqrt * u_in + pass_long_22 * d_sqrt * tc
-                        + pass_long_23 * d_sqrt * u_in * u_in + pass_long_24 * d_in * d_in
-                        + pass_long_25 * d_in * d_in * u_in + pass_long_26 * d_in * d_in * tc
-                        + pass_long_27 * d_in * d_in * u_in * u_in + pass_long_28 * w_in + pass_long_29 * w_in * u_in
-                        + pass_long_30 * w_in * tc + pass_long_31 * w_in * w_in + pass_long_32 * w_in * d_in
-                        + pass_long_33 * w_in * u_in * u_in + pass_long_34 * w_in * w_in * u_in;
-                else
-                    lower = pass_dummy_0 + pass_dummy_1 * u_in + pass_dummy_2 * u_in * u_in
-                        + pass_dummy_3 * u_in * u_in * u_in + pass_dummy_4 * 1.0 * tc + pass_dummy_5 * u_in * tc
-                        + pass_dummy_6 * u_in * u_in * tc + pass_dummy_7 * u_in * u_in * u_in * tc
-                        + pass_dummy_8 * 1.0 * tc * tc + pass_dummy_9 * u_in * tc * tc
-                        + pass_dummy_10 * u_in * u_in * tc * tc + pass_dummy_11 * u_in * u_in * u_in * tc * tc
-                        + pass_dummy_12 * d_in + pass_dummy_13 * d_in * u_in + pass_dummy_14 * d_in * tc
-                        + pass_dummy_15 * d_in * u_in * u_in + pass_dummy_16 * d_ln + pass_dummy_17 * d_ln * u_in
-                        + pass_dummy_18 * d_ln * tc + pass_dummy_19 * d_ln * u_in * u_in + pass_dummy_20 * d_sqrt
-                        + pass_dummy_21 * d_sqrt * u_in + pass_dummy_22 * d_sqrt * tc
-                        + pass_dummy_23 * d_sqrt * u_in * u_in + pass_dummy_24 * d_in * d_in
-                        + pass_dummy_25 * d_in * d_in * u_in + pass_dummy_26 * d_in * d_in * tc
-                        + pass_dummy_27 * d_in * d_in * u_in * u_in + pass_dummy_28 * w_in + pass_dummy_29 * w_in * u_in
-                        + pass_dummy_30 * w_in * tc + pass_dummy_31 * w_in * w_in + pass_dummy_32 * w_in * d_in
-                        + pass_dummy_33 * w_in * u_in * u_in + pass_dummy_34 * w_in * w_in * u_in;
-                if (point == 0)
-                    lnpass = lower;
-            end
-            if (drive < `U_LOW)
-                lnpass = lnpass + (drive - `U_LOW) * (lower - lnpass) / `U_STEP;
-            current = scale * exp(lnpass) * (1.0 - exp(-drain / vt));
+                scale = off_dummy;
+            law = kind;
+            `PASS_CURRENT(current, law, high_v - gate_v, high_v - low_v, well_v - high_v)
+            current = scale * current;
             leak[high_node] = leak[high_node] + current;
             leak[low_node] = leak[low_node] - current;
-            if (kind == 3)
-                path = path + ((high_node != selected) ? current : -current);
         end
 
         // OUTPUT
-        inward = exp(out_k0 + tc * (out_k1 + tc * out_k2) - output_v / vt * (out_k3 + out_k4 * tc));
-        own = out_scale * (exp(out_j0 + tc * (out_j1 + tc * out_j2)) * (1.0 - exp(-output_v / vt)) + out_g * output_v
-                           - inward * (1.0 - exp(-(vsupply - output_v) / vt)))
-            - out_push * (junction_is * (1.0 - exp(-(rail0 - output_v) / vt)) + jn_g * (rail0 - output_v));
-        leak[selected] = leak[selected] + own;
-        path = path - own;
+        // What the output needs from the selected tap: its own network's draw, less what the
+        // off RANGE device brings in from the other half's routed tap at the present output.
+        `OUTPUT_NEED(need, cross_in, output_v)
+        leak[selected] = leak[selected] + need;
+        leak[other] = leak[other] + cross_in;
 
         // CHAIN
         if (round < `SOLVE_ROUNDS) begin
@@ -519,6 +574,50 @@ analog begin
                 volts[unit] = min(max(level_v, 0.0), vsupply);
                 level_v = level_v - drops[unit];
             end
+
+            if (mux_rails) begin
+                level_v = volts[`MUX_TAPS];
+                rail1 = rail1_c00 + tc * (rail1_c01 + tc * rail1_c02)
+                      + level_v * (rail1_c10 + tc * (rail1_c11 + tc * rail1_c12))
+                      + level_v * level_v * (rail1_c20 + tc * (rail1_c21 + tc * rail1_c22));
+            end
+
+            // OUTPUT VOLTAGE
+            // where the path passes what the output needs, by Newton's method from the selected
+            // tap with a numerical slope and steps held under OUTPUT_STEP
+            // the chain of on devices up to the output carries the reciprocal of the sum of their
+            // own forward currents' reciprocals, each at the tap's voltage
+            tap_v = volts[selected];
+            well_v = (range_code == 0) ? rail0 : rail1;
+            resistance = 0.0;
+            for (level = 1; level <= `LEVELS + 1; level = level + 1) begin
+                if (level <= `LEVELS) begin
+                    whole = ((`MUX_TAPS * range_code) >> (level - 1)) + (local >> (level - 1));
+                    law = ((((whole + 1) << (level - 1)) <= mux_long_taps)
+                           || (mux_long_root && level == `LEVELS && range_code == 0)) ? 1 : 0;
+                    body_v = well_v - tap_v;
+                end else begin
+                    law = (range_code == 0) ? mux_range_upper : mux_range_lower;
+                    body_v = (mux_rails && range_code == 1) ? 0.0 : well_v - tap_v;
+                end
+                `ON_CURRENT(current, law, tap_v, body_v)
+                resistance = resistance + 1.0 / current;
+            end
+            strength = ((range_code == 0) ? path0_scale : path1_scale) / resistance;
+            output_v = tap_v;
+            for (step = 0; step < `OUTPUT_STEPS; step = step + 1) begin
+                for (probe = 0; probe < 2; probe = probe + 1) begin
+                    probe_v = output_v + probe * `OUTPUT_DELTA;
+                    `OUTPUT_NEED(need, cross_in, probe_v)
+                    if (probe == 0)
+                        excess0 = strength * (1.0 - exp((probe_v - tap_v) / vt)) - need;
+                    else
+                        excess1 = strength * (1.0 - exp((probe_v - tap_v) / vt)) - need;
+                end
+                slope_o = (excess1 - excess0) / `OUTPUT_DELTA;
+                step_v = (slope_o < 0) ? -excess0 / slope_o : -`OUTPUT_STEP;
+                output_v = output_v + min(max(step_v, -`OUTPUT_STEP), `OUTPUT_STEP);
+            end
         end
     end
     if (mux_rails)
@@ -532,15 +631,9 @@ analog begin
     I(core, vss) <+ istack + core_drawn;
 
     // OUTPUT
-    tap_v = volts[selected];
-    x_path = tap_v / vt;
-    if (range_code == 0)
-        rth = exp(path0_c0 + path0_c1 * tc + path0_c2 * x_path + path0_c3 * x_path * x_path);
-    else
-        rth = exp(path1_c0 + path1_c1 * tc + path1_c2 * x_path + path1_c3 * x_path * x_path);
-    vref_target = tap_v + path * rth;
-    // vref follows its target through the path and the tap's own resistance in the string
-    rth = rth + 1.0 * selected * (`TAPS - selected) / (`TAPS * `TAPS) * vchain / max(top, 1e-20);
+    // vref follows the output through the path's and the tap's own resistance in the string
+    vref_target = output_v;
+    rth = vt / strength + 1.0 * selected * (`TAPS - selected) / (`TAPS * `TAPS) * vchain / max(top, 1e-20);
     I(vref, vss) <+ (V(vref, vss) - vref_target) / rth;
     I(vref, vss) <+ ddt(cout * V(vref, vss));
 

@@ -85,43 +85,100 @@ def _subcircuit(name):
     raise SimulationError(f"{netlist.name} holds no complete {name}")
 
 
-MUX_CLASSES = ("short", "long", "dummy", "range")
+PASS_CLASSES = ("short", "long", "dummy")
 
 
 def mux_structure():
-    """The tree's device sizes by class and how far down the string its long pass devices reach.
-    The model takes the pass device of SEL level l and child c as long when all its taps, c 2^(l-1)
-    to (c + 1) 2^(l-1) - 1 of the whole tree, lie above that reach, and short otherwise; a tree
-    drawn otherwise fails, as does a class of mixed sizes."""
-    passes, sizes = {}, {name: set() for name in MUX_CLASSES}
+    """The tree as the model describes it, read from tap_mux: the parameters mux_long_taps,
+    mux_long_root, mux_range_upper and mux_range_lower, and the size of each pass class. The model
+    takes the pass device of SEL level l and child c as long when all its taps, c 2^(l-1) to
+    (c + 1) 2^(l-1) - 1 of the whole tree, lie above mux_long_taps, or when it joins the upper
+    half's root and mux_long_root is set; each RANGE device follows the law of the pass class of its
+    size, and every dummy's gate sits where the select lines' high level does. A tree drawn
+    otherwise fails, as does a class of mixed sizes."""
+    passes, ranges, dummy_sizes, dummy_gates = {}, {}, set(), set()
     for words in _subcircuit("tap_mux"):
         match = re.fullmatch(r"X([pd])(\d+)_(\d+)", words[0], re.IGNORECASE)
         if not match:
             continue
         size = dict(word.split("=", 1) for word in words if "=" in word)
         device = (words[5], float(size["w"]), float(size["l"]))
-        kind, level = match.group(1).lower(), int(match.group(2))
+        kind, level, child = match.group(1).lower(), int(match.group(2)), int(match.group(3))
         if kind == "d":
-            sizes["dummy"].add(device)
+            dummy_sizes.add(device)
+            dummy_gates.add(words[2])
         elif level > LEVELS:
-            sizes["range"].add(device)
+            ranges[child] = device
         else:
-            passes[level, int(match.group(3))] = device
-    if len(passes) != 2 * (TAPS - 2):
-        raise SimulationError(f"tap_mux holds {len(passes)} pass devices on its SEL levels, not {2 * (TAPS - 2)}")
-    longest = max(length for _, _, length in passes.values())
-    reach = max((child + 1) << (level - 1) for (level, child), (_, _, length) in passes.items() if length == longest)
-    if all(length == longest for _, _, length in passes.values()):
-        reach = TAPS
+            passes[level, child] = device
+    if len(passes) != 2 * (TAPS - 2) or sorted(ranges) != [0, 1] or not dummy_sizes:
+        raise SimulationError(f"tap_mux holds {len(passes)} pass devices, RANGE devices {sorted(ranges)} and "
+                              f"{len(dummy_sizes)} dummy sizes, not the tree the model knows")
+    lengths = sorted({length for _, _, length in passes.values()})
+    if len(lengths) > 2:
+        raise SimulationError(f"tap_mux pass devices come in lengths {lengths}, more than a short and a long one")
+    longest = lengths[-1]
+    root = [(LEVELS, 0), (LEVELS, 1)]
+    reach = max([(child + 1) << (level - 1) for (level, child), device in passes.items()
+                 if device[2] == longest and (level, child) not in root] + [0]) if len(lengths) == 2 else 0
+    long_root = int(len(lengths) == 2 and all(passes[key][2] == longest for key in root))
+    sizes = {"short": set(), "long": set(), "dummy": dummy_sizes}
     for (level, child), device in passes.items():
-        long = (child + 1) << (level - 1) <= reach
+        long = (child + 1) << (level - 1) <= reach or (long_root and (level, child) in root)
         if long != (device[2] == longest):
             raise SimulationError(f"tap_mux pass device p{level}_{child} breaks the long-device rule of the model")
         sizes["long" if long else "short"].add(device)
     for name, found in sizes.items():
         if len(found) > 1:
             raise SimulationError(f"tap_mux {name} devices come in {len(found)} sizes")
-    return reach, {name: next(iter(found)) if found else None for name, found in sizes.items()}
+    sizes = {name: next(iter(found)) if found else None for name, found in sizes.items()}
+    laws = {}
+    for child, name in ((0, "mux_range_upper"), (1, "mux_range_lower")):
+        matches = [index for index, kind in enumerate(PASS_CLASSES[:2]) if sizes[kind] == ranges[child]]
+        if not matches:
+            raise SimulationError(f"tap_mux RANGE device p7_{child} {ranges[child]} matches no pass device's size")
+        laws[name] = matches[0]
+    if len(dummy_gates) != 1 or not dummy_gates <= {"vdd", "rail0"}:
+        raise SimulationError(f"tap_mux dummies sit on gates {sorted(dummy_gates)}, not the select lines' high level")
+    return {"mux_long_taps": reach, "mux_long_root": long_root, **laws}, sizes
+
+
+def select_lines():
+    """The select and RANGE lines that tap_mux's inverters drive, each with its inverter's supply
+    net (a port of tap_mux)."""
+    lines = []
+    for words in _subcircuit("tap_mux"):
+        if re.fullmatch(r"Xinv\w+p", words[0], re.IGNORECASE):
+            lines.append((words[1], words[3]))
+    if not lines:
+        raise SimulationError("tap_mux holds no select inverters")
+    return lines
+
+
+def expected_level(net, range_code, sel_code):
+    """The logic level, 0 or 1, that a select or RANGE line should hold at the codes."""
+    match = re.fullmatch(r"sel([bt])(\d)", net)
+    if match:
+        bit = (sel_code >> int(match.group(2))) & 1
+        return bit if match.group(1) == "t" else 1 - bit
+    if net in ("rangeb", "ranget"):
+        return range_code if net == "ranget" else 1 - range_code
+    raise SimulationError(f"tap_mux line {net} is none the model knows")
+
+
+def wrong_lines(values, lines, range_code, sel_code):
+    """For each point of a sweep, the select and RANGE lines that stand on the wrong side of half
+    their supply. At ff, 0 to 10 C and a low core the tree's DC equations also hold in a state
+    whose rail0 is too low for the inverters' high level; both RANGE devices then conduct and the
+    output falls far below its tap."""
+    points = len(values["vref"])
+    wrong = [[] for _ in range(points)]
+    for net, _ in lines:
+        high = expected_level(net, range_code, sel_code)
+        for index, (level, supply) in enumerate(zip(values[f"line_{net}"], values[f"supply_{net}"])):
+            if (level > supply / 2) != bool(high):
+                wrong[index].append(f"{net} at {level:.3f} V against {supply:.3f} V")
+    return wrong
 
 
 # PASS DEVICES
@@ -136,7 +193,7 @@ def pass_devices(sizes):
     to nothing: {(class, vsource, vdrain, vwell, celsius): amps} with vdrain and vwell taken from
     the source. Junction areas of exactly zero are avoided, since the kit's model then passes a
     constant 10 fA from the well into the drain."""
-    classes = [name for name in MUX_CLASSES if sizes.get(name)]
+    classes = [name for name in PASS_CLASSES if sizes.get(name)]
     body = [f"Vgate gate 0 {DEVICE_GATE}", "Vsource source 0 0.3", "Vwell well source 0"]
     for name in classes:
         model, width, length = sizes[name]
@@ -255,6 +312,37 @@ def nwell():
     return readings
 
 
+# ON PATH
+ON_SOURCES = [0.02 + 0.02 * step for step in range(25)]          # V, source with the gate at vss
+ON_DRAIN = 0.15                                                   # V, source minus drain, clear of 3 VT
+ON_WELLS = [0.0, 0.1, 0.2, 0.3, 0.45]                             # V, well minus source
+
+
+def on_devices(sizes):
+    """Forward current of one on pass device of the short and the long class, gate at vss and
+    drain well below the source, its junctions shrunk to nothing: {(class, vsource, vwell,
+    celsius): amps}. A chain of such devices carries the selected tap to the mux output."""
+    classes = [name for name in PASS_CLASSES[:2] if sizes.get(name)]
+    body = ["Vsource source 0 0.3", "Vwell well source 0"]
+    for name in classes:
+        model, width, length = sizes[name]
+        body += [f"Vdrain_{name} source drain_{name} {ON_DRAIN}",
+                 f"X{name} drain_{name} 0 source well {model} w={width:g} l={length:g} ad=1e-6 as=1e-6 pd=1e-6 ps=1e-6"]
+    session = Session(_deck("model: on pass devices", body), signoff_inputs()[2], "block_on")
+    readings = {}
+    for celsius in TEMPERATURES:
+        session.temperature(celsius)
+        for well in ON_WELLS:
+            session.alter("vwell", well)
+            sweep = session.sweep("vsource", ON_SOURCES[0], ON_SOURCES[-1], ON_SOURCES[1] - ON_SOURCES[0],
+                                  {name: f"-i(vdrain_{name})" for name in classes})
+            for name in classes:
+                for source, current in zip(ON_SOURCES, sweep[name]):
+                    readings[name, round(source, 4), well, celsius] = current
+    session.close()
+    return readings
+
+
 # PASS JUNCTIONS
 JUNCTION_BIASES = (0.0, 0.6, 0.02)                # V, well above the diffusions
 
@@ -344,9 +432,9 @@ def _sweep_columns(session, variable, start, stop, step, probes):
 
 def divider(vdd=0.6, cores=DIVIDER_CORES, codes=DIVIDER_CODES):
     """The string with its n-well junctions, the mux with its wells and what hangs on its output,
-    hung from a forced core node. Returns the mux form and one record a point: range, code, vcore,
+    hung from a forced core node. Returns the mux form, one record a point (range, code, vcore,
     celsius, vref, the core source's current (core), the wells' feed from n0 (feed) or the two
-    rails, and node, the 128 string node voltages."""
+    rails, and node, the 128 string node voltages) and the points left out."""
     model, area, perimeter = well_junction()
     form = mux_form()
     nodes, nodeset = _string_nodes()
@@ -356,22 +444,34 @@ def divider(vdd=0.6, cores=DIVIDER_CORES, codes=DIVIDER_CODES):
     body += [*_code_drivers("sel", 6, "vdd"), "Vrange range 0 0", *mux_wells(form), *output_lines(form)]
     wells = {"feed": "i(vwell_feed)"} if form == "core" else {"rail0": "v(rail0)", "rail1": "v(rail1)"}
     # wrdata reads a leading minus as a subtraction from the column before it
-    probes = {"vref": "v(vref)", "source": "i(vcore)", **wells, **{f"node{k}": f"v(n{k})" for k in range(TAPS)}}
+    lines = select_lines()
+    probes = {"vref": "v(vref)", "source": "i(vcore)", **wells, **{f"node{k}": f"v(n{k})" for k in range(TAPS)},
+              **{f"line_{net}": f"v(xmux.{net})" for net, _ in lines},
+              **{f"supply_{net}": f"v({supply})" for net, supply in lines}}
     session = Session(_deck("model: divider", body, TREE_OPTIONS), signoff_inputs()[2], "block_divider")
-    # Each code is swept over temperature, so every point starts from its neighbour's solution.
-    records = []
+    # Each code is swept down from the warmest point, so every point starts from its neighbour's
+    # solution and none from a cold start at 0 C. A point whose tree has fallen into the second
+    # state (see wrong_lines) is left out and listed; it lies below the cores that the macro
+    # reaches at that temperature.
+    records, latched = [], []
     for range_code, range_codes in codes.items():
         session.alter("vrange", vdd * range_code)
         for code in range_codes:
             session.alter("vsel_code", code)
             for vcore in cores:
                 session.alter("vcore", vcore)
-                sweep = _sweep_columns(session, "temp", TEMPERATURES[0], TEMPERATURES[-1],
-                                       TEMPERATURES[1] - TEMPERATURES[0], probes)
-                for index, celsius in enumerate(TEMPERATURES):
+                sweep = _sweep_columns(session, "temp", TEMPERATURES[-1], TEMPERATURES[0],
+                                       TEMPERATURES[0] - TEMPERATURES[1], probes)
+                wrong = wrong_lines(sweep, lines, range_code, code)
+                for index, celsius in enumerate(reversed(TEMPERATURES)):
+                    if wrong[index]:
+                        latched.append(f"range {range_code}, SEL {code}, {vcore:g} V, {celsius:g} C: {wrong[index][0]}")
+                        continue
                     records.append({"range": range_code, "code": code, "vcore": vcore, "celsius": celsius,
                                     **{name: sweep[name][index] for name in ("vref", *wells)},
                                     "core": -sweep["source"][index],
                                     "node": [sweep[f"node{k}"][index] for k in range(TAPS)]})
     session.close()
-    return form, records
+    if len(latched) > len(records) / 4:
+        raise SimulationError(f"the divider's tree left its logic state at {len(latched)} points, first {latched[0]}")
+    return form, records, latched

@@ -30,13 +30,17 @@ D_RANGE = (0.005, 0.3)
 W_RANGE = (0.0, 0.45)
 U_STEP = 0.01                           # V, for the slope at the lower edge of u
 PASS_TERMS = 35
+# The on devices of the selected path follow a law of the same kind in the source's voltage
+# above the gate at vss and the well bias, held inside ON_RANGE and W_RANGE.
+ON_RANGE = (0.02, 0.5)
+ON_TERMS = 21
+ON_DRAIN = 0.15                         # V, drain below source in the on-device bench
 
-# Classes of the off devices, the gates they sit on and the wells below them
+# Classes of the off devices and the wells below them. Every off gate of the tree sits at one
+# high level, vdd with the wells on n0 and rail0 on the rails.
 SHORT, LONG, DUMMY, RANGE = range(4)
-SELECT_GATE, UPPER_GATE, LOWER_GATE = range(3)
 UPPER_WELL, LOWER_WELL, OUTPUT_WELL = range(3)
 OFF_SCALES = ("off_short", "off_long", "off_dummy", "off_range")
-RAIL_KNEE = 0.01                        # V, rounding of rail0's clamp at vdd
 SOLVE_ROUNDS = 5                        # passes of leakage against node voltages
 TOP_STEPS = 4                           # Newton steps on the top unit's current in each pass
 UNIT_STEPS = 4                          # Newton steps on each unit's voltage in each of those
@@ -202,18 +206,19 @@ def matched_levels(tap, local):
     return levels
 
 
-def tree(rails_on, range_code, local, long_taps):
-    """The off devices of the tree: arrays of the taps on their two sides, class, gate and well.
-    Each inner node is stood for by the tap the code routes onto it. A pass device is long where
-    every tap below it lies above n(long_taps). With the wells on n0 the dummies run along the
-    whole tree; on the rails each half has its own."""
-    first, second, kind, gate, well = [], [], [], [], []
+def tree(p, range_code, local):
+    """The off devices of the tree: arrays of the taps on their two sides, class and well. Each
+    inner node is stood for by the tap the code routes onto it. A pass device is long where every
+    tap below it lies above n(mux_long_taps), or where it joins the upper half's root and
+    mux_long_root is set. With the wells on n0 the dummies run along the whole tree; on the rails
+    each half has its own."""
+    rails_on, long_taps = p["mux_rails"], p["mux_long_taps"]
+    first, second, kind, well = [], [], [], []
 
-    def add(a, b, device, gate_kind, well_kind):
+    def add(a, b, device, well_kind):
         first.append(a)
         second.append(b)
         kind.append(device)
-        gate.append(gate_kind)
         well.append(well_kind)
 
     for half in (0, 1):
@@ -223,13 +228,13 @@ def tree(rails_on, range_code, local, long_taps):
             for parent in range(MUX_TAPS >> level):
                 child = 2 * parent + 1 - bit
                 whole = (base >> (level - 1)) + child
-                device = LONG if (whole + 1) << (level - 1) <= long_taps else SHORT
-                add(base + routed(level, parent, local), base + routed(level - 1, child, local), device,
-                    SELECT_GATE, half)
+                long = (whole + 1) << (level - 1) <= long_taps or (p["mux_long_root"] and level == LEVELS and half == 0)
+                add(base + routed(level, parent, local), base + routed(level - 1, child, local), LONG if long else SHORT,
+                    half)
             if rails_on:
                 for pair in range((MUX_TAPS >> (level - 1)) // 2 - 1):
                     add(base + routed(level - 1, 2 * pair + 1, local), base + routed(level - 1, 2 * pair + 2, local),
-                        DUMMY, UPPER_GATE + half, half)
+                        DUMMY, half)
     if not rails_on:
         for level in range(1, LEVELS + 1):
             for pair in range((TAPS >> (level - 1)) // 2 - 1):
@@ -237,40 +242,44 @@ def tree(rails_on, range_code, local, long_taps):
                 for index in (2 * pair + 1, 2 * pair + 2):
                     half = (index << (level - 1)) // MUX_TAPS
                     ends.append(MUX_TAPS * half + routed(level - 1, index - ((MUX_TAPS * half) >> (level - 1)), local))
-                add(*ends, DUMMY, UPPER_GATE, UPPER_WELL)
+                add(*ends, DUMMY, UPPER_WELL)
     off_half = 1 - range_code
-    add(MUX_TAPS * range_code + local, MUX_TAPS * off_half + local, RANGE, SELECT_GATE,
+    add(MUX_TAPS * range_code + local, MUX_TAPS * off_half + local, RANGE,
         OUTPUT_WELL if rails_on and off_half == 1 else off_half)
-    return {name: np.array(values) for name, values in
-            zip(("first", "second", "kind", "gate", "well"), (first, second, kind, gate, well))}
+    return {name: np.array(values) for name, values in zip(("first", "second", "kind", "well"), (first, second, kind, well))}
 
 
-def rails(p, vcore, vdd, celsius):
-    """The two well potentials. With the wells on n0 both are the core; the rails follow n0 and
-    n64, and rail0 is held under vdd."""
+def range_law(p, range_code):
+    """The pass class whose law the off RANGE device follows: the lower one in range 0."""
+    return PASS_CLASSES[p["mux_range_lower"] if range_code == 0 else p["mux_range_upper"]]
+
+
+def rails(p, volts, vdd, celsius):
+    """The two well potentials at the string's node voltages. With the wells on n0 both are the
+    core; rail0 follows n0 and rail1 follows n64, each as a quadratic in its node and t, and rail0
+    stays under vdd."""
     if not p["mux_rails"]:
-        return vcore, vcore
+        return volts[0], volts[0]
     t = float(celsius) - 25.0
-    follower = p["rail0_a"] + p["rail0_b"] * vcore + p["rail0_c"] * t
-    rail0 = 0.5 * (vdd + follower - math.sqrt((vdd - follower) ** 2 + RAIL_KNEE ** 2))
-    return rail0, p["rail1_a"] + p["rail1_b"] * vcore + p["rail1_c"] * t
+    values = [sum(p[f"rail{index}_c{i}{j}"] * node ** i * t ** j for i in range(3) for j in range(3))
+              for index, node in ((0, volts[0]), (1, volts[MUX_TAPS]))]
+    return min(values[0], vdd), values[1]
 
 
-def gate_levels(p, vcore, vdd, celsius):
-    """High level of the select lines and of each half's dummies."""
-    if not p["mux_rails"]:
-        return vdd, vdd, vdd
-    rail0, rail1 = rails(p, vcore, vdd, celsius)
-    return rail0, rail0, rail1
+def gate_level(p, vcore, vdd, celsius):
+    """High level of every gate in the tree."""
+    return rails(p, [vcore] * TAPS, vdd, celsius)[0] if p["mux_rails"] else vdd
 
 
-def mux_currents(p, volts, range_code, sel_code, vdd, celsius):
-    """Current out of each string node into the mux at the node voltages volts (128 values), and
-    the current that the path brings down from the output onto the selected tap."""
+def mux_currents(p, volts, range_code, sel_code, vdd, celsius, output=None):
+    """Current out of each string node into the mux at the node voltages volts (128 values), with
+    the mux output at output (by default on the selected tap), and the current that the output
+    needs from the selected tap through the path."""
     local = MUX_TAPS - 1 - sel_code
     selected = MUX_TAPS * range_code + local
-    wells = rails(p, volts[0], vdd, celsius)
-    gates = gate_levels(p, volts[0], vdd, celsius)
+    output = volts[selected] if output is None else output
+    wells = rails(p, volts, vdd, celsius)
+    gate = gate_level(p, volts[0], vdd, celsius)
     currents = [0.0] * TAPS
 
     # JUNCTIONS
@@ -280,35 +289,110 @@ def mux_currents(p, volts, range_code, sel_code, vdd, celsius):
         currents[node] -= (p["jn_tap"] + levels * p["jn_level"]) * junction_leakage(p, bias, celsius)
 
     # OFF DEVICES
-    devices = tree(p["mux_rails"], range_code, local, p["mux_long_taps"])
-    path = 0.0
-    for a, b, kind, gate, well in zip(*(devices[name] for name in ("first", "second", "kind", "gate", "well"))):
-        if p[OFF_SCALES[kind]] == 0:
+    devices = tree(p, range_code, local)
+    for a, b, kind, well in zip(*(devices[name] for name in ("first", "second", "kind", "well"))):
+        if kind == RANGE or p[OFF_SCALES[kind]] == 0:
             continue
         high, low = (a, b) if volts[a] >= volts[b] else (b, a)
-        body = volts[selected] if well == OUTPUT_WELL else wells[well]
-        law = PASS_CLASSES[SHORT if kind == RANGE else kind]          # the RANGE devices are short pass devices
-        flow = p[OFF_SCALES[kind]] * pass_current(p, law, volts[high] - gates[gate], volts[high] - volts[low],
-                                                   body - volts[high], celsius)
+        flow = p[OFF_SCALES[kind]] * pass_current(p, PASS_CLASSES[kind], volts[high] - gate, volts[high] - volts[low],
+                                                   wells[well] - volts[high], celsius)
         currents[high] += flow
         currents[low] -= flow
-        if kind == RANGE:
-            path += flow if high != selected else -flow
 
     # OUTPUT
-    output = volts[selected]
+    need, cross = output_need(p, volts, range_code, sel_code, vdd, celsius, output)
+    currents[selected] += need
+    currents[MUX_TAPS * (1 - range_code) + local] += cross
+    return currents, need
+
+
+def output_need(p, volts, range_code, sel_code, vdd, celsius, output):
+    """What the mux output needs from the selected tap through the path, with the output at
+    output: what its own network draws, less what the off RANGE device brings in from the other
+    half's routed tap; and that device's current out of the other tap."""
+    local = MUX_TAPS - 1 - sel_code
+    other = volts[MUX_TAPS * (1 - range_code) + local]
+    wells = rails(p, volts, vdd, celsius)
+    body = output if p["mux_rails"] and range_code == 0 else wells[1 - range_code]
+    high, low = max(output, other), min(output, other)
+    flow = p["off_range"] * pass_current(p, range_law(p, range_code), high - gate_level(p, volts[0], vdd, celsius),
+                                         high - low, body - high, celsius)
+    cross = flow if other > output else -flow
     own = (p["out_scale"] * output_current(p, output, vdd, celsius)
            - p["out_push"] * junction_leakage(p, wells[0] - output, celsius))
-    currents[selected] += own
-    return currents, path - own
+    return own - cross, cross
 
 
-def path_resistance(p, range_code, volts, celsius):
-    """Resistance of the on path from the output down to the selected tap at volts."""
-    x = volts / float(thermal_voltage(celsius))
-    t = float(celsius) - 25.0
-    c = [p[f"path{range_code}_c{index}"] for index in range(4)]
-    return math.exp(c[0] + c[1] * t + c[2] * x + c[3] * x * x)
+def on_basis(u, t, w):
+    """The terms of an on device's law, in the order of its parameters on_<class>_<k>."""
+    return [t ** i * u ** j for i in range(3) for j in range(5)] + [w, w * u, w * t, w * w, w * u * u, w * w * u]
+
+
+def on_current(p, name, source, well, celsius):
+    """Forward current of one on pass device of a class with its gate at vss."""
+    u = min(max(source, ON_RANGE[0]), ON_RANGE[1])
+    w = min(max(well, W_RANGE[0]), W_RANGE[1])
+    terms = on_basis(u, float(celsius) - 25.0, w)
+    return math.exp(sum(p[f"on_{name}_{k}"] * term for k, term in enumerate(terms)))
+
+
+def path_devices(p, range_code, local):
+    """The on devices from the selected tap to the output: (class, well) of the six SEL levels of
+    the selected half, then the RANGE device."""
+    devices = []
+    base = MUX_TAPS * range_code
+    for level in range(1, LEVELS + 1):
+        whole = (base >> (level - 1)) + (local >> (level - 1))
+        long = (whole + 1) << (level - 1) <= p["mux_long_taps"] or (p["mux_long_root"] and level == LEVELS
+                                                                      and range_code == 0)
+        devices.append((LONG if long else SHORT, range_code))
+    law = p["mux_range_lower"] if range_code else p["mux_range_upper"]
+    devices.append((law, OUTPUT_WELL if p["mux_rails"] and range_code == 1 else range_code))
+    return devices
+
+
+def path_strength(p, volts, range_code, sel_code, vdd, celsius):
+    """Forward current that the selected path passes once the output stands a few VT below its
+    tap. In weak inversion a chain of devices on one gate carries the reciprocal of the sum of
+    their own forward currents' reciprocals, each taken at the tap's voltage."""
+    local = MUX_TAPS - 1 - sel_code
+    tap = volts[MUX_TAPS * range_code + local]
+    wells = rails(p, volts, vdd, celsius)
+    resistance = 0.0
+    for kind, well in path_devices(p, range_code, local):
+        bias = 0.0 if well == OUTPUT_WELL else wells[well] - tap
+        resistance += 1.0 / on_current(p, PASS_CLASSES[kind], tap, bias, celsius)
+    return p[f"path{range_code}_scale"] / resistance
+
+
+def path_current(strength, tap, output, celsius):
+    """Current of the on path from the selected tap up to the output."""
+    return strength * -math.expm1((output - tap) / float(thermal_voltage(celsius)))
+
+
+def output_voltage(p, volts, range_code, sel_code, vdd, celsius):
+    """The mux output where the path passes what the output needs, by Newton's method from the
+    selected tap with a numerical slope and steps held under OUTPUT_STEP."""
+    selected = MUX_TAPS * range_code + MUX_TAPS - 1 - sel_code
+    tap = volts[selected]
+    strength = path_strength(p, volts, range_code, sel_code, vdd, celsius)
+
+    def excess(output):
+        return (path_current(strength, tap, output, celsius)
+                - output_need(p, volts, range_code, sel_code, vdd, celsius, output)[0])
+
+    output = tap
+    for _ in range(OUTPUT_STEPS):
+        value = excess(output)
+        slope = (excess(output + OUTPUT_DELTA) - value) / OUTPUT_DELTA
+        step = -value / slope if slope < 0 else -OUTPUT_STEP
+        output += max(-OUTPUT_STEP, min(OUTPUT_STEP, step))
+    return output
+
+
+OUTPUT_STEPS = 10
+OUTPUT_DELTA = 1e-5                     # V
+OUTPUT_STEP = 0.05                      # V
 
 
 def feed_current(p, vcore, celsius):
@@ -323,8 +407,9 @@ def feed_current(p, vcore, celsius):
 def taps(p, vcore, range_code, sel_code, vdd, celsius, factors=None):
     """The string hung from the core with every node's leakage: node voltages, the current into
     n0 from the core (string, n0's own leakage and the wells' feed) and the output voltage. The
-    leakage is taken at the last pass's node voltages, and each pass finds the top unit's current
-    that brings the chain down to vss. factors scale each unit's current (mismatch)."""
+    leakage is taken at the last pass's node and output voltages, and each pass finds the top
+    unit's current that brings the chain down to vss. factors scale each unit's current
+    (mismatch)."""
     factors = [1.0] * TAPS if factors is None else factors
     total = sum(1.0 / factor for factor in factors)
     volts, cumulative = [], 0.0
@@ -332,8 +417,10 @@ def taps(p, vcore, range_code, sel_code, vdd, celsius, factors=None):
         volts.append(vcore * (1.0 - cumulative / total))
         cumulative += 1.0 / factor
     drops = [vcore / total / factor for factor in factors]
+    selected = MUX_TAPS * range_code + MUX_TAPS - 1 - sel_code
+    output = volts[selected]
     for _ in range(SOLVE_ROUNDS):
-        mux, path = mux_currents(p, volts, range_code, sel_code, vdd, celsius)
+        mux, _ = mux_currents(p, volts, range_code, sel_code, vdd, celsius, output)
         leak = [well_leakage(p, v, celsius) + m for v, m in zip(volts, mux)]
         top = factors[0] * unit_current(p, drops[0], celsius)
         for _ in range(TOP_STEPS):
@@ -349,10 +436,10 @@ def taps(p, vcore, range_code, sel_code, vdd, celsius, factors=None):
         for unit in range(TAPS):
             volts[unit] = min(max(level, 0.0), vdd)       # held inside the rails while far from the solution
             level -= drops[unit]
-    mux, path = mux_currents(p, volts, range_code, sel_code, vdd, celsius)
-    selected = MUX_TAPS * range_code + MUX_TAPS - 1 - sel_code
+        output = output_voltage(p, volts, range_code, sel_code, vdd, celsius)
+    mux, _ = mux_currents(p, volts, range_code, sel_code, vdd, celsius, output)
     core = top + well_leakage(p, vcore, celsius) + mux[0] + feed_current(p, vcore, celsius)
-    return volts, core, volts[selected] + path * path_resistance(p, range_code, volts[selected], celsius)
+    return volts, core, output
 
 
 def macro(p, ctrl_code, range_code, sel_code, vdd, celsius):
@@ -585,30 +672,22 @@ def fit_output(readings, vdd):
 OUTPUT_KNEE = 0.2                       # V, above which the assist's inward leak is left to the fit's second pass
 
 
+RAIL_TERMS = [f"c{i}{j}" for i in range(3) for j in range(3)]
+
+
 def fit_rails(form, records, vdd):
-    """The mux's form and its rails' laws from the divider readings. rail0's follower line is
-    read through the inverse of its rounded clamp; a rail0 that sits on the clamp at every
-    reading keeps a follower line a tenth of a volt above it."""
+    """The mux's form and its rails' laws from the divider readings: rail0 a quadratic in n0 and
+    in t, rail1 in n64 and t."""
     if form == "core":
-        return {"mux_rails": 0, **{f"rail{index}_{name}": 0.0 for index in (0, 1) for name in "abc"}}, 0.0
+        return {"mux_rails": 0, **{f"rail{index}_{name}": 0.0 for index in (0, 1) for name in RAIL_TERMS}}, 0.0
     fitted = {"mux_rails": 1}
-    for index in (0, 1):
-        rows = []
-        for record in records:
-            rail = record[f"rail{index}"]
-            if index == 0:
-                if rail > vdd - RAIL_KNEE:
-                    continue
-                rail = (vdd ** 2 + RAIL_KNEE ** 2 - (vdd - 2 * rail) ** 2) / (4 * (vdd - rail))
-            rows.append((record["vcore"], record["celsius"] - 25.0, rail))
-        if index == 0 and len(rows) < 3:
-            fitted.update(rail0_a=vdd + 0.1, rail0_b=0.0, rail0_c=0.0)
-            continue
-        solution, _ = _least_squares([np.ones(len(rows)), np.array([row[0] for row in rows]),
-                                      np.array([row[1] for row in rows])], [row[2] for row in rows], f"rail{index}")
-        fitted.update({f"rail{index}_{name}": float(value) for name, value in zip("abc", solution)})
+    for index, node in ((0, 0), (1, MUX_TAPS)):
+        columns = [np.array([record["node"][node] ** i * (record["celsius"] - 25.0) ** j for record in records])
+                   for i in range(3) for j in range(3)]
+        solution, _ = _least_squares(columns, [record[f"rail{index}"] for record in records], f"rail{index}")
+        fitted.update({f"rail{index}_{name}": float(value) for name, value in zip(RAIL_TERMS, solution)})
     worst = max(max(abs(value - record[f"rail{index}"])
-                    for index, value in enumerate(rails(fitted, record["vcore"], vdd, record["celsius"])))
+                    for index, value in enumerate(rails(fitted, record["node"], vdd, record["celsius"])))
                 for record in records)
     return fitted, worst
 
@@ -618,12 +697,13 @@ MUX_NAMES = ("jn_tap", "jn_level", "out_scale", "out_push") + OFF_SCALES
 
 def mux_columns(parameters, record, vdd):
     """Each mux amplitude's share of the current out of every string node at one divider reading,
-    at its measured node voltages: a (amplitudes, taps) array, linear in the amplitudes."""
+    at its measured node and output voltages: a (amplitudes, taps) array, linear in the amplitudes."""
     unit = {name: 0.0 for name in MUX_NAMES}
     columns = []
     for name in MUX_NAMES:
         trial = {**parameters, **unit, name: 1.0}
-        currents, _ = mux_currents(trial, record["node"], record["range"], record["code"], vdd, record["celsius"])
+        currents, _ = mux_currents(trial, record["node"], record["range"], record["code"], vdd, record["celsius"],
+                                   record["vref"])
         columns.append(currents)
     return np.array(columns)
 
@@ -674,28 +754,54 @@ def fit_mux(records, parameters, vdd):
 
 
 def fit_path(records, parameters, vdd):
-    """ln of each range's path resistance as a quadratic in the selected tap over VT and linear
-    in t, from the readings whose output stands clear of its tap in the direction of the path's
-    current. Returns the parameters and the worst error of the output's offset, in V."""
-    fitted, worst = {}, 0.0
+    """Each range's path strength as the on-device chain's own, times a scale taken as the
+    geometric mean over the readings whose output stands clear of its tap in the direction of the
+    current that it needs there. Returns the parameters and the worst error of the output, in V,
+    each reading's output found again from its own node voltages."""
+    fitted = {}
     for range_code in (0, 1):
-        points = []
+        ratios = []
+        unit = {**parameters, f"path{range_code}_scale": 1.0}
         for record in records:
             if record["range"] != range_code:
                 continue
             selected = MUX_TAPS * range_code + MUX_TAPS - 1 - record["code"]
-            _, path = mux_currents(parameters, record["node"], range_code, record["code"], vdd, record["celsius"])
-            points.append((record, record["node"][selected], path, record["vref"] - record["node"][selected]))
-        usable = [point for point in points if abs(point[3]) > PATH_RESOLUTION and point[3] * point[2] > 0]
-        if len(usable) < 8:
-            raise FitError(f"path: {len(usable)} readings of range {range_code} show the path's drop, fewer than 8")
-        x = np.array([tap / float(thermal_voltage(record["celsius"])) for record, tap, _, _ in usable])
-        t = np.array([record["celsius"] - 25.0 for record, _, _, _ in usable])
-        solution, _ = _least_squares([np.ones(len(usable)), t, x, x * x],
-                                     [math.log(drop / path) for _, _, path, drop in usable], f"path {range_code}")
-        fitted.update({f"path{range_code}_c{index}": float(value) for index, value in enumerate(solution)})
-        for record, tap, path, drop in points:
-            worst = max(worst, abs(path * path_resistance(fitted, range_code, tap, record["celsius"]) - drop))
+            tap, output = record["node"][selected], record["vref"]
+            need, _ = output_need(parameters, record["node"], range_code, record["code"], vdd, record["celsius"],
+                                  output)
+            strength = path_strength(unit, record["node"], range_code, record["code"], vdd, record["celsius"])
+            current = path_current(strength, tap, output, record["celsius"])
+            if abs(output - tap) > PATH_RESOLUTION and need * current > 0:
+                ratios.append(math.log(need / current))
+        if len(ratios) < 8:
+            raise FitError(f"path: {len(ratios)} readings of range {range_code} show the path's drop, fewer than 8")
+        fitted[f"path{range_code}_scale"] = math.exp(sum(ratios) / len(ratios))
+    trial = {**parameters, **fitted}
+    worst = 0.0
+    for record in records:
+        output = output_voltage(trial, record["node"], record["range"], record["code"], vdd, record["celsius"])
+        worst = max(worst, abs(output - record["vref"]))
+    return fitted, worst
+
+
+def fit_on(readings):
+    """readings {(class, vsource, vwell, celsius): amps} of on devices with the gate at vss,
+    fitted where the source lies inside ON_RANGE. Returns the parameters and the worst residual
+    in ln I."""
+    fitted, worst = {}, 0.0
+    for name in PASS_CLASSES[:2]:
+        rows, target = [], []
+        for (kind, source, well, celsius), current in readings.items():
+            if kind != name or not ON_RANGE[0] - 1e-9 <= source <= ON_RANGE[1] + 1e-9:
+                continue
+            _positive([current], f"on devices {name}")
+            rows.append(on_basis(source, celsius - 25.0, well))
+            target.append(math.log(current / float(saturation(ON_DRAIN, celsius))))
+        if len(rows) < 2 * ON_TERMS:
+            raise FitError(f"on devices: {len(rows)} readings of the {name} class")
+        solution, residual = _least_squares(np.array(rows).T, target, f"on devices {name}")
+        fitted.update({f"on_{name}_{k}": float(value) for k, value in enumerate(solution)})
+        worst = max(worst, float(np.max(np.abs(residual))))
     return fitted, worst
 
 

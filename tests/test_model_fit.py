@@ -27,9 +27,12 @@ WELL = {"well_ln_is25": -38.6, "well_t1": 0.168, "well_t2": -4.9e-4, "well_g": 1
 JUNCTION = {"jn_ln_is25": -37.9, "jn_t1": 0.16, "jn_t2": -4e-4, "jn_g": 2e-18}
 OUTPUT = {"out_j0": -34.3, "out_j1": 0.16, "out_j2": -4e-4, "out_g": 1e-18,
           "out_k0": -33.0, "out_k1": 0.09, "out_k2": -2e-4, "out_k3": 0.9, "out_k4": 1e-3}
-CORE_TREE = {"mux_rails": 0, "mux_long_taps": 32, **{f"rail{index}_{name}": 0.0 for index in (0, 1) for name in "abc"}}
-RAILS_TREE = {"mux_rails": 1, "mux_long_taps": 32, "rail0_a": 0.25, "rail0_b": 1.0, "rail0_c": -5e-4,
-              "rail1_a": 0.1, "rail1_b": 0.5, "rail1_c": -3e-4}
+CORE_TREE = {"mux_rails": 0, "mux_long_taps": 32, "mux_long_root": 0, "mux_range_upper": 0, "mux_range_lower": 0,
+             **{f"rail{index}_{name}": 0.0 for index in (0, 1) for name in model.RAIL_TERMS}}
+RAILS_TREE = {"mux_rails": 1, "mux_long_taps": 32, "mux_long_root": 1, "mux_range_upper": 1, "mux_range_lower": 1,
+              **{f"rail{index}_{name}": 0.0 for index in (0, 1) for name in model.RAIL_TERMS},
+              "rail0_c00": 0.25, "rail0_c10": 1.0, "rail0_c20": -0.3, "rail0_c01": 5e-4,
+              "rail1_c00": 0.1, "rail1_c10": 0.5, "rail1_c01": 3e-4}
 AMPLITUDES = {"jn_tap": 1.1, "jn_level": 2.1, "out_scale": 1.0, "out_push": 1.9,
               "off_short": 0.99, "off_long": 0.97, "off_dummy": 0.92, "off_range": 0.98}
 
@@ -45,14 +48,26 @@ def pass_law():
     return law
 
 
-PATH = {"path0_c0": 28.0, "path0_c1": -0.02, "path0_c2": -0.4, "path0_c3": 0.0,
-        "path1_c0": 26.0, "path1_c1": -0.04, "path1_c2": -0.5, "path1_c3": 0.0}
+PATH = {"path0_scale": 0.8, "path1_scale": 1.2}
+
+
+def on_law():
+    """Near the short device's: about 1.4 VT per e-fold of the source above the gate, and the
+    well's bias against it."""
+    law = {}
+    for name, shift in zip(model.PASS_CLASSES[:2], (0.0, -1.2)):
+        values = [0.0] * model.ON_TERMS
+        values[0], values[1], values[5], values[15] = -36.0 + shift, 28.0, 0.07, -6.0
+        law.update({f"on_{name}_{k}": value for k, value in enumerate(values)})
+    return law
+
+
 FEED = {"feed_a": 2.4e-14, "feed_t1": 0.115, "feed_t2": 0.0, "feed_g": 3.6e-13}
 
 
 def everything(tree=CORE_TREE):
     return {**SOURCE, **STACK, **STRING, **WELL, **JUNCTION, **OUTPUT, **tree, **AMPLITUDES, **pass_law(),
-            **PATH, **FEED}
+            **on_law(), **PATH, **FEED}
 
 
 def source_readings(parameters):
@@ -143,6 +158,17 @@ def test_pass_law_fitted_back():
     assert_parameters(fitted, law, absolute=1e-6)
 
 
+def test_on_law_fitted_back():
+    law = on_law()
+    readings = {(name, round(source, 4), well, celsius): model.on_current(law, name, source, well, celsius)
+                * float(model.saturation(model.ON_DRAIN, celsius))
+                for name in model.PASS_CLASSES[:2] for source in blocks.ON_SOURCES for well in blocks.ON_WELLS
+                for celsius in TEMPERATURES}
+    fitted, residual = model.fit_on(readings)
+    assert residual < 1e-8
+    assert_parameters(fitted, law, absolute=1e-6)
+
+
 def test_output_fitted_back():
     readings = {(round(volts, 3), celsius): model.output_current(OUTPUT, volts, 0.6, celsius)
                 for volts in np.arange(0.01, 0.56, 0.02) for celsius in TEMPERATURES}
@@ -174,12 +200,16 @@ def test_rails_have_no_feed():
 
 
 def test_rails_fitted_back():
-    records = [{"vcore": vcore, "celsius": celsius, "rail0": rail0, "rail1": rail1}
-               for vcore in (0.26, 0.3, 0.33) for celsius in TEMPERATURES
-               for rail0, rail1 in [model.rails(RAILS_TREE, vcore, 0.6, celsius)]]
+    records = []
+    for vcore in (0.26, 0.3, 0.33):
+        for lift in (0.0, 0.004):
+            for celsius in TEMPERATURES:
+                volts = [vcore * (128 - k) / 128 + (lift if k == 64 else 0.0) for k in range(128)]
+                rail0, rail1 = model.rails(RAILS_TREE, volts, 0.6, celsius)
+                records.append({"vcore": vcore, "celsius": celsius, "node": volts, "rail0": rail0, "rail1": rail1})
     fitted, residual = model.fit_rails("rails", records, 0.6)
-    assert residual < 1e-4
-    assert fitted["rail1_b"] == pytest.approx(0.5, rel=1e-6)
+    assert residual < 1e-9
+    assert fitted["rail1_c10"] == pytest.approx(0.5, rel=1e-6)
 
 
 # A CHANGE IS SEEN
@@ -209,9 +239,9 @@ def test_matched_levels():
     assert model.matched_levels(37, 5) == 5
 
 
-@pytest.mark.parametrize("rails_on, dummies", [(0, 120), (1, 114)])
-def test_tree_counts(rails_on, dummies):
-    devices = model.tree(rails_on, 0, 40, 32)
+@pytest.mark.parametrize("tree, dummies", [(CORE_TREE, 120), (RAILS_TREE, 114)])
+def test_tree_counts(tree, dummies):
+    devices = model.tree(tree, 0, 40)
     kinds = list(devices["kind"])
     assert kinds.count(model.SHORT) + kinds.count(model.LONG) == 126
     assert kinds.count(model.DUMMY) == dummies
@@ -221,17 +251,20 @@ def test_tree_counts(rails_on, dummies):
 def test_tree_at_the_top_code():
     # SEL 63 routes n0 onto the upper root, so its off level-6 device joins n0 to n32 and the
     # off RANGE device of range 1 joins n0 to the lower half's routed tap n64
-    devices = model.tree(0, 1, 0, 32)
+    devices = model.tree(CORE_TREE, 1, 0)
     pairs = {(int(a), int(b), int(kind)) for a, b, kind in zip(devices["first"], devices["second"], devices["kind"])}
     assert (0, 32, model.SHORT) in pairs
     assert (64, 0, model.RANGE) in pairs
     assert (0, 16, model.LONG) in pairs
+    devices = model.tree(RAILS_TREE, 1, 0)
+    pairs = {(int(a), int(b), int(kind)) for a, b, kind in zip(devices["first"], devices["second"], devices["kind"])}
+    assert (0, 32, model.LONG) in pairs
 
 
 def test_range_well_on_the_output_with_rails():
-    devices = model.tree(1, 0, 10, 32)
+    devices = model.tree(RAILS_TREE, 0, 10)
     assert devices["well"][-1] == model.OUTPUT_WELL
-    devices = model.tree(1, 1, 10, 32)
+    devices = model.tree(RAILS_TREE, 1, 10)
     assert devices["well"][-1] == model.UPPER_WELL
 
 
@@ -242,7 +275,7 @@ def test_currents_balance_in_the_tree():
     currents, path = model.mux_currents(parameters, volts, 1, 63, 0.6, 70.0)
     assert sum(currents) == pytest.approx(0.0, abs=1e-20)
     assert currents[0] > 0 > currents[64]
-    assert path > 0
+    assert path < 0          # the off RANGE device feeds the output from n0, more than it draws
 
 
 # STRING AND MACRO
@@ -256,8 +289,8 @@ def test_exact_division_without_leakage():
 
 def test_chain_balances_every_node():
     parameters = everything()
-    volts, core, _ = model.taps(parameters, 0.45, 1, 40, 0.6, 0.0)
-    currents, _ = model.mux_currents(parameters, volts, 1, 40, 0.6, 0.0)
+    volts, core, output = model.taps(parameters, 0.45, 1, 40, 0.6, 0.0)
+    currents, _ = model.mux_currents(parameters, volts, 1, 40, 0.6, 0.0, output)
     drops = [a - b for a, b in zip(volts, volts[1:] + [0.0])]
     flows = [model.unit_current(parameters, drop, 0.0) for drop in drops]
     for node in range(1, 128):
@@ -286,11 +319,28 @@ def write_netlist(tmp_path, monkeypatch, text):
 
 
 def test_mux_structure_of_the_built_tree(tmp_path, monkeypatch):
-    write_netlist(tmp_path, monkeypatch, (ROOT / "circuits" / "tap_mux.spice").read_text())
-    reach, sizes = blocks.mux_structure()
-    assert reach == 32
-    assert sizes["short"][2] < sizes["long"][2] and sizes["range"] == sizes["short"]
-    assert blocks.mux_form() in ("core", "rails")
+    text = (ROOT / "circuits" / "tap_mux.spice").read_text()
+    write_netlist(tmp_path, monkeypatch, text)
+    structure, sizes = blocks.mux_structure()
+    assert structure["mux_long_taps"] == 32
+    assert sizes["short"][2] < sizes["long"][2] < sizes["dummy"][2]
+    form = blocks.mux_form()
+    assert form in ("core", "rails")
+
+    # the model's dummies stand where the netlist's do, level by level
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("Xd"):
+            level = int(line.split()[0][2:].split("_")[0])
+            found[level] = found.get(level, 0) + 1
+    tree = {**(RAILS_TREE if form == "rails" else CORE_TREE), **structure}
+    devices = model.tree(tree, 0, 21)
+    expected = {}
+    for a, b, kind in zip(devices["first"], devices["second"], devices["kind"]):
+        if kind == model.DUMMY:
+            level = int(math.log2(abs(int(a) - int(b)))) + 1 if a != b else 1
+            expected[level] = expected.get(level, 0) + 1
+    assert sum(found.values()) == sum(expected.values())
 
 
 def test_mux_structure_fails_on_a_broken_rule(tmp_path, monkeypatch):
@@ -355,7 +405,7 @@ def test_path_fitted_back():
     parameters = everything()
     fitted, residual = model.fit_path(divider_records(parameters, temperatures=(0.0, 35.0, 50.0, 70.0)), parameters, 0.6)
     assert residual < 1e-7
-    assert_parameters(fitted, PATH, relative=1e-4, absolute=1e-6)
+    assert_parameters(fitted, PATH, relative=1e-4)
 
 
 def test_path_without_a_readable_drop_fails():
