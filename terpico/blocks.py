@@ -51,6 +51,7 @@ def well_junction():
     return match.group(1), float(match.group(2)), float(match.group(3))
 
 
+# MUX STRUCTURE
 MUX_CODES = "sel0 sel1 sel2 sel3 sel4 sel5 range tap"
 
 
@@ -184,7 +185,7 @@ def wrong_lines(values, lines, range_code, sel_code):
 # PASS DEVICES
 DEVICE_SOURCES = [0.05 + 0.05 * step for step in range(11)]       # V, source with the gate at 0.6 V
 DEVICE_DRAINS = [0.005, 0.02, 0.06, 0.15, 0.3]                      # V, source minus drain
-DEVICE_WELLS = [0.0, 0.12, 0.25]                                    # V, well minus source
+DEVICE_WELLS = [0.0, 0.15, 0.3, 0.45]                               # V, well minus source, as far as the model's W_RANGE
 DEVICE_GATE = 0.6
 
 
@@ -409,10 +410,6 @@ def output(form, vdd=0.6):
 # Range 1 is read inside its trim window only, since the output below SEL 24 is not specified.
 DIVIDER_CODES = {0: [0, 32, 63], 1: [24, 40, 63]}
 DIVIDER_CORES = [0.26, 0.33, 0.40, 0.47]
-
-
-def selected_tap(range_code, sel_code):
-    return 64 * range_code + 63 - sel_code
 
 
 def _sweep_columns(session, variable, start, stop, step, probes):

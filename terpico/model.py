@@ -621,7 +621,7 @@ def fit_pass(readings):
 
 
 PASS_GATE = 0.6                         # V, gate of the pass device bench
-PASS_FLOOR = 1e-18                      # A, the simulator's gmin at a volt
+PASS_FLOOR = 1e-17                      # A, ten times the gmin at a volt that lies across every junction
 
 
 def fit_output(readings, vdd):
