@@ -264,7 +264,7 @@ real bits0, bits1, bits2, bits3, bits4, range_bit;
 real rail0, rail1, gate_select, well_bias, bias, junction_is;
 real high_v, low_v, drive, drain, well, u_in, d_in, w_in, lnpass, lower, scale, current;
 real total, cumulative, top, span, resistance, current_in, unit_v, unit_x, unit_log, unit_i, unit_g, level_v;
-real output_v, own, inward, tap_v, vref_target, well_is, feed, core_drawn, x_path;
+real output_v, own, inward, tap_v, vref_target, well_is, feed, core_drawn;
 real other_v, body_v, need, cross_in, strength, probe_v, excess0, excess1, slope_o, step_v, on_u, on_w;
 real volts[0:127];
 real drops[0:127];
