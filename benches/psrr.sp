@@ -16,6 +16,12 @@ Vpath_assist vdd_assist vdd DC 0 AC 0
 * DUT
 .include benches/psrr_paths.spice
 
+* OPTIONS
+* Straight to gmin stepping from a guess of the mux rails, as in the command benches. Without
+* them four operating points at ss_cold met the transient fallback (doc/notes/operating-point.md).
+.option noopiter gminfactor=3
+.nodeset v(xdut.rail0)={min(vdd, 0.6)} v(xdut.well0)={min(vdd, 0.6)} v(xdut.rail1)=0.3 v(xdut.well1)=0.3
+
 .control
 set num_threads=1
 save all

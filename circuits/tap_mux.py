@@ -94,10 +94,9 @@ def gates(level):
 
 
 def length(level, child):
-    """Long L where every tap below the child lies in n0..n31, and where the device joins the
-    upper half's root, which sits on n0 at SEL 63 and stays there in range 1."""
-    root = node(LEVELS - 1, 0)
-    if (child + 1) << (level - 1) <= 32 or root in (node(level, child // 2), node(level - 1, child)):
+    """Long L where every tap below the child lies in n0..n31, and on the upper RANGE device,
+    which is off in range 1 while its source sits on n0 at SEL 63."""
+    if (child + 1) << (level - 1) <= 32 or (level, child) == (LEVELS, 0):
         return L_PASS_TOP
     return L_PASS
 

@@ -400,8 +400,8 @@ Review of the mux rails
 The clean-clone CI run of the second range showed a fault of the plan itself, and the plan's
 change (the tree's wells and gate high level on two rails that follow the string, range 1's
 trim window, a bisected TC step) was given to one reviewer with the specification, the plan and
-the built netlists and notes. Its cases M3 and M4, on the trim's CPU and range 1's start code,
-are below. M0 to M2 belong to the rails and stay with that work.
+the built netlists and notes. Its cases M0 to M4 are below, M0 to M2 with the rails as built
+(note mux-rails).
 
 .. list-table::
    :header-rows: 1
@@ -412,6 +412,42 @@ are below. M0 to M2 belong to the rails and stay with that work.
      - severity
      - fix
      - covered by
+   * - M0
+     - ss_cold, 0.6 V, CTRL 0, SEL 63 (vref on n0), 10 Hz. About 120 dummies and the off pass
+       devices hold some 3 pF of gate at vdd over n-wells on n0, which the stack holds with a few
+       nS. PSRR fell from 42.0 dB (first mux) to 17.6 dB against 30 dB, the wells' junction drew
+       its 70 C leakage from the core, and the model row reached 2.02 mV at ss_cold.
+     - serious
+     - The tree's wells and every gate high level moved onto rail0 (native follower from n0,
+       clamped by vdd) and rail1 (its own follower from n64), each with a sink of four long native
+       units and reaching its wells through 1 kOhm. Fourteen select inverters on rail0 drive every
+       gate, dummies included. Rmuxwell and Dmuxwell left n0; the wells' diodes sit on the rails
+       in the top level.
+     - locked psrr row over both ranges with each path's share (psrr bench, run psrr of the CI
+       run; 40.8 dB at ss_cold on range 0 before range 1 was added, build/r1_psrr_ss_cold); locked
+       model row over both ranges; the rail margin rows of the tap_mux bench; leakage rows
+   * - M1
+     - ss, 25 C, 0.6 V, range 0 SEL 16 to range 1 SEL 39: the lower RANGE device in rail0's well
+       would see 0.42 to 0.46 V of body bias, and an unbounded D1 on rail1 would weaken the six
+       lower devices, so settling after RANGE rises would take 10 to 32 s against 10 s.
+     - serious
+     - The lower RANGE device sits in a minimum well of its own on the output (diode
+       Dwell_range1, sized from the device as it would be drawn, 4.3 um2 and 9 um). rail1's
+       follower (W 1, L 4) holds D1 at 84 to 121 mV at every corner, under half the ff core.
+     - rail1_margin and rail1_margin_ceiling rows at 0.6 and 1.8 V; settle_range_up at SEL 24, 40
+       and 63 (6.95, 8.54 and 8.98 s at ss, 25 C on the first rails, build/r2_settle*, against
+       14.6 s on n0); range 1 selection rows at ss_cold, 0.6 and 1.8 V
+   * - M2
+     - ff, 70 C, 1.8 V, range 1 SEL 63, CTRL 0 core: the off RANGE device of the upper half sees
+       VSG = -D0 beside on devices of VSG = 0.13 V, and with D0 = 0.1 V the output sits 0.8 to
+       1.4 mV above n64.
+     - moderate
+     - D0 is 0.24 to 0.28 V at ff, 70 C (follower W 40, L 1, sink 9 pA at tt); at 0.6 V rail0
+       sits on its clamp, so its margin there is vdd minus n0. The upper RANGE device and the
+       level 6 device beside the upper half's root now have L 1.5 (case R1).
+     - rail0_margin_fast rows at 0.6 and 1.8 V (203.8 and 254.1 mV at ff_hot, build/r6_mux_ff06
+       and build/r6_mux_ff_hot); mux_select_range1_top (3.4 uV at 0.6 V, 2.5 uV at 1.8 V, same
+       runs)
    * - M3
      - The nominal part at tt cost 123 s (TC step 85.7 s, level steps 7.7 s, check 26.8 s,
        reread 2.0 s). Bisection alone leaves about 14 of the 64 TC readings, so about 55 s at
@@ -437,3 +473,81 @@ are below. M0 to M2 belong to the rails and stay with that work.
        and every point it reads counts in cpu_s.
      - tests of terpico/trim.py with the nearest code three codes above and three below s1;
        range 1 rows of the trim bench (function_range1, yield_range1)
+
+Review of the built rails
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rails as first built were given to one reviewer with the specification, the plan and the
+change only, who worked cases by hand and with probe decks of the tree on ideal taps and on a
+resistor string with an estimated string current (which sets every error figure as its inverse;
+the real string carries 2 to 5 times the estimate at ff). Each case was then run on the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Range 1: the upper tree still follows SEL, so its root sits on n(63 - s), n0 at SEL 63.
+       The off upper RANGE device and the level 6 device beside the root (both L 0.5) leak from
+       it into the output with only D0 of off margin, and at 0.6 V rail0 sits on its clamp and
+       moves with vdd, so the leak is modulated by the supply. The reviewer's string model gave
+       22.6 to 28.9 dB at ff, 70 C, SEL 63 and up to 5 mV of DC shift at 70 C; on the macro the
+       worst pair at tt moved to range 1, CTRL 31, SEL 63 at 32.2 dB, about half of it through the
+       upper RANGE device.
+     - serious
+     - Both devices at L 1.5. The reviewer's full fix, parking the upper tree on n63 in range 1
+       with six gates on rail0, is a change of the plan and is not built (pending list).
+     - psrr row over both ranges (run psrr of the CI run); function_range1 and yield_range1 rows
+   * - R2
+     - The lower dummies had their gates on rail1, so their off margin was D1 and a few steps.
+       At ff, 70 C the worst leaked 0.7 to 2.8 pA each between neighbouring taps, and the mux
+       pushed 5.2 % of the string current into the taps (0.92 % on n0).
+     - moderate
+     - Every dummy gate on rail0. Mux in at ff_hot fell to 1.50 % and mux out to 0.26 %
+       (build/r6_leak).
+     - leakage rows at ff_hot, 70 C
+   * - R3
+     - The lower RANGE device's well on the output was modelled with a string unit's well
+       (2.33 um2), against about 4.3 um2 and 9 um for the device as drawn, an unbalanced sink on
+       the output of 13 to 23 fA at 70 C.
+     - moderate
+     - Dwell_range1 sized at 4.3 um2 and 9 um until the mux is drawn.
+     - leakage and function rows at ss_cold; drawn diode with the mux layout
+   * - R4
+     - With the wells D0 over n0, the taps near n0 get the full p+ push-in (n1 to n30: 0.45 to
+       0.69 pA at ss, 70 C), so the plan's statement that the push-in is unchanged by the rails
+       does not hold.
+     - moderate
+     - Open: the tap-by-tap junction balance (pending list, mux_junction_balance).
+     - leakage_mux_in row (69.7 % at ss_cold, build/r6_leak)
+   * - R5
+     - D0 of at least 0.2 V at ff, 70 C is set by the vdd clamp at 0.6 V, not by the follower, and
+       the bench's figures are taken at the corner's CTRL 31 core.
+     - minor
+     - The rail margin rows state the cores; the margin at 0.6 V is vdd minus n0 wherever the
+       follower clamps.
+     - rail margin rows
+   * - R6
+     - Every operating point of the tree on the rails needed gmin stepping, and the trim's CPU rose
+       four to five times.
+     - minor
+     - A starting guess of the rails in the macro deck, gmin steps of 3 and a range 0 level step
+       that walks from a predicted code (note operating-point).
+     - trim bench cpu_s at each corner
+   * - R7
+     - The rail sinks draw 215 to 227 pA at ff, 70 C. No row binds there.
+     - minor
+     - The datasheet gives the supply current over temperature at each corner.
+     - supply bench figures
+
+Cases that held: selection errors on ideal taps under 180 uV, D1 85 to 116 mV at every corner,
+18.2 pA for both sinks at tt, 25 C, inverter high levels within 2.5 mV of rail0, follower
+mismatch sigma 1.3 mV (D0) and 2.5 mV (D1), no forward bias in steady state, rail0 trailing n0
+by at most 82 mV for about 20 us on a fast ramp, and 11 fF from vdd onto n0 through the follower
+(about -53 dB at 10 Hz). The reviewer did not run the real string, source and assist, start-up,
+noise, Monte Carlo of the tree or the trim's CPU.
