@@ -141,18 +141,18 @@ and both supplies (doc/notes/startup-assist.md), the settling after a RANGE chan
 | circuits/current_source.spice | 4 base and 31 switched nfet_05v0_nvt units (W 0.42 um, L 3.5 um), gate on source, each under its own pfet_01v8_hvt drain switch, and five switch drivers. Written by circuits/current_source.py |
 | circuits/diode_stack.spice | two diode-connected pfet_01v8_lvt, W 2 um, L 4 um, bodies on their sources |
 | circuits/tap_string.spice | 128 diode-connected pfet_01v8_lvt, W 1 um, L 0.5 um, each body on its own source. Written by circuits/tap_string.py. Drawn by layout/tap_string.tcl (128 units and two end dummies, each unit in its own 2.33 um2 n-well, 388 um by 2.2 um) and simulated from its extraction, capacitance only |
-| circuits/tap_mux.spice | 7-level tree of pfet_01v8_lvt pass gates over all 128 taps (254 pass gates, dummies between the pairs, W 1 um, L 1.5 um where every tap below lies in n0 to n31, else 0.5 um), wells on the port well, six SEL inverters and one RANGE inverter. Written by circuits/tap_mux.py |
+| circuits/tap_mux.spice | 7-level tree of pfet_01v8_lvt pass gates over all 128 taps (254 pass gates and dummies between the pairs, W 1 um, L 1.5 um where every tap below lies in n0 to n31 and on both RANGE devices, else 0.5 um). The upper half's wells sit on rail0, a native follower from n0 clamped by vdd; the lower half's on rail1, a follower of its own from n64; the lower RANGE device in a minimum well on the output. Each rail has a sink of four long native units in series. Fourteen select inverters on rail0 drive every gate of the tree, dummies included. Written by circuits/tap_mux.py |
 | circuits/startup_assist.spice | timer (MIM charged by two lvt devices at VSG = 0), detector and latch, a pMOS follower pair at VSG = 0 (W 80 um, L 2 um) with a cascode on its source device and the cascode's bias replica, the follower's gate parked inside its own well after release, and the switches between tap, copy and vref (Smain with its well on vref) |
 | circuits/readout_buffer.spice | PMOS-input two-stage Miller amplifier as a follower, biased from ibias, gated by trim_en |
 | models/terpico.va | Verilog-A model of the whole macro for OpenVAF, continuous in time: the native source against temperature, body bias and CTRL, the two-diode stack, the string's division with each node's leakage, the mux selection, the output capacitance and the buffer's offset. Its parameters are fitted at each corner by the model bench, and the instance parameter `seed` draws a mismatch part |
-| circuits/terpico.spice | top level: the leaves, the 2 pF output MIM, the 128 string n-well junctions (the kit's ps2nw model, sized from the drawn wells) and the wire loads of the core node and vref. Written by circuits/terpico.py |
+| circuits/terpico.spice | top level: the leaves, the 2 pF output MIM, the 128 string n-well junctions (the kit's ps2nw model, sized from the drawn wells), the mux wells' 1 kOhm and junctions on rail0 and rail1, the lower RANGE device's well junction on the mux output, and the wire loads of the core node and vref. Written by circuits/terpico.py |
 
 The drawn string (doc/tap_string_layout.png, made by layout/plot.py):
 
 ![tap string layout](doc/tap_string_layout.png)
 
-The macro has no clocked or synthesised logic. CTRL, SEL and trim_en are static pins decoded by
-the mux tree and eleven transistor-level inverters inside the analog blocks, so the logic
+The macro has no clocked or synthesised logic. CTRL, SEL, RANGE and trim_en are static pins
+decoded by the mux tree and nineteen transistor-level inverters inside the analog blocks, so the logic
 checks (a self-checking bench, a reset test in Icarus, the OpenROAD flow and a logic fault) have
 nothing to judge.
 
@@ -162,11 +162,16 @@ nothing to judge.
   only about 20 mV at 200 pA, so the core would sit near 40 mV. The three attempts at 0.35 um
   are in doc/notes/core-diode-length.md. The native keeps its gate on its source, so the
   fallback of the plan (native gates on the stack's middle node) was not needed.
-- The mux is built from pMOS pass gates only, with their wells tied to the core node n0 through
-  the wells' own resistance (1 kOhm in the top level). The first cut, with transmission gates,
-  let 10.8 pA of n+ junction leakage out of the taps at 70 C (doc/notes/tap_mux-first-cut.md),
-  and wells on vdd put junctions on the supply (design review S1). Joined to n0 directly, the
-  wells made every transient of the macro crawl (doc/notes/mux-well-resistance.md).
+- The mux is built from pMOS pass gates only, with their wells and the high level of every gate
+  on two rails that follow the string (rail0 from n0, rail1 from n64), each reaching its wells
+  through the wells' own resistance (1 kOhm in the top level). The first cut, with transmission
+  gates, let 10.8 pA of n+ junction leakage out of the taps at 70 C
+  (doc/notes/tap_mux-first-cut.md), wells on vdd put junctions on the supply (design review S1),
+  and wells on n0 under gates at vdd coupled the supply onto the core node (design review M0,
+  doc/notes/mux-rails.md).
+- Range 1 is specified from SEL 24 to 63 only. Below SEL 24 its taps (2 to 90 mV) sit behind
+  tens of TOhm of pMOS path, and the output there is not specified; the trim rule never leaves
+  the window. Any core from 0.25 to 0.64 V reaches 125 mV inside it.
 - The string unit stays at W 1 um, L 0.5 um, short of the tap-step bound of the plan. A unit
   large enough for it either leaves the string share's window or makes its n-well leak more than
   the string carries at ss, 70 C (doc/notes/string-unit.md).
@@ -211,11 +216,14 @@ out of ibias.
   difference is not negative is found by bisection, and the two codes on each side of that
   crossing are read as well. Where the differences read do not rise by more than 1e-9 mV from
   one code to the next, every code is read and the rule is applied to all 32.
-- Level step of range 0 at 25 C with that CTRL: take the SEL whose reading is nearest 250 mV,
-  found by bisection and its neighbours. A tie goes to the lower code.
-- Level step of range 1 at 25 C: start at SEL (63 + s0)/2, where s0 is range 0's code, and walk
-  one code at a time until two neighbouring codes bracket 125 mV. The nearer one is kept, and a
-  tie goes to the lower code.
+- Level step of range 0 at 25 C with that CTRL: take the SEL whose reading is nearest 250 mV.
+  A tie goes to the lower code. The tester may bisect; the trim bench starts at the code that the
+  TC step's reading at SEL 32 predicts, 250 (65 + 32)/reading - 65, and walks one code at a time
+  until two neighbouring codes bracket 250 mV, which reads two to four codes.
+- Level step of range 1 at 25 C, inside its window SEL 24 to 63: start at SEL (63 + s0)/2, where
+  s0 is range 0's code, and walk one code at a time until two neighbouring codes bracket 125 mV.
+  The nearer one is kept, and a tie goes to the lower code. The walk never reads below SEL 24,
+  and `make codes` applies the same window.
 - After every change of CTRL, SEL, RANGE, temperature or trim_en the tester must wait 10 s
   before reading. vref settles through the selected tap. A slow part at 25 C needs 7.1 to 8.9 s
   after trim_en rises, after SEL steps from 32 to 16 and after RANGE falls, but 16.8 s after

@@ -47,7 +47,7 @@ isolates itself. The 2 pF MIM capacitor on vref is inside the macro.
 | vref | output | vdd | reference, 2 pF on chip, at most 1 pF outside, no DC load |
 | ctrl[4:0] | input | vdd | TC trim code, static, a 1 adds current |
 | sel[5:0] | input | vdd | level trim code, static, 63 selects the core node |
-| range | input | vdd | output range, static: 0 for 250 mV (SEL s selects tap n(63 - s)), 1 for 125 mV (n(127 - s)) |
+| range | input | vdd | output range, static: 0 for 250 mV (SEL s selects tap n(63 - s)), 1 for 125 mV (n(127 - s), specified for SEL 24 to 63 only) |
 | trim_en | input | vdd_trim | readout buffer enable, active high |
 | vdd_trim | supply | | 1.8 V ±10 % on the tester, 0 V in the application |
 | ibias | input | vdd_trim | 1 uA drawn out of the pin by the tester |
@@ -136,7 +136,9 @@ at 1.8 V, trim_en high and 1 uA drawn out of ibias.
    nearest 250 mV. A tie goes to the lower code.
 3. Second range. At 25 C, with the same CTRL and RANGE at 1, start at SEL (63 + s0)/2, where s0
    is the code of step 2, and walk one code at a time until two neighbouring codes bracket
-   125 mV. Keep the nearer one; a tie goes to the lower code.
+   125 mV, never below SEL 24. Keep the nearer one; a tie goes to the lower code. Range 1's trim
+   window is SEL 24 to 63: below SEL 24 its taps sit behind tens of TOhm of pMOS path, and the
+   output there is not specified. Any core from 0.25 to 0.64 V reaches 125 mV inside the window.
 4. Program CTRL and, for each range the product uses, its SEL code, bring trim_en low and remove
    vdd_trim and ibias.
 

@@ -8,8 +8,8 @@ rails that follow the string, as the plan's "Mux rails" section has them.
 
 | node | made by | carries |
 |---|---|---|
-| rail0 | native follower nfet_05v0_nvt W 40 L 1, gate n0, drain vdd; sink of four native units W 0.42 L 20 in series, gates on vss | well0 (upper half and its RANGE device) through Rwell0 1 kOhm; supply of the 14 select inverters; gates of the upper dummies |
-| rail1 | native follower W 1 L 4, gate n64, drain vdd; the same sink | well1 (lower half) through Rwell1 1 kOhm; gates of the lower dummies |
+| rail0 | native follower nfet_05v0_nvt W 40 L 1, gate n0, drain vdd; sink of four native units W 0.42 L 20 in series, gates on vss | well0 (upper half and its RANGE device) through Rwell0 1 kOhm; supply of the 14 select inverters; gates of every dummy |
+| rail1 | native follower W 1 L 4, gate n64, drain vdd; the same sink | well1 (lower half) through Rwell1 1 kOhm |
 | tap | the mux output | the minimum well of the lower RANGE device (Xp7_1, L 1.5) |
 
 Every SEL and RANGE bit goes through two inverters on rail0, so every gate of the tree swings
@@ -82,3 +82,27 @@ off gates sat at 1.8 V, 1.4 V over the taps. On rail0 an off gate of the upper h
 hundred femtoamps each between the taps through the tree's inner nodes. The net leakage of a
 tap stays at 1.6 % and the trimmed errors at ff_hot are 0.62 mV (range 0) and 1.04 mV (range 1)
 (build/r2_trim_ff_hot). Both rows were already missed at ss_cold and stay listed.
+
+## Changes after the review of the built rails
+
+The reviewer's cases are in the design review under "Review of the built rails". What was built
+from them, with the runs on the macro (schematic, `signoff sim signoff/terpico.toml BENCH`):
+
+1. R2: every dummy gate on rail0. On rail1 the lower dummies had only D1 of off margin, and at
+   ff_hot, 70 C the mux pushed 5.2 % of the string current into the taps (build/r2_leak). With
+   the gates on rail0 and R1's long devices, 1.50 % (build/r6_leak).
+2. R3: Dwell_range1 at 4.3 um2 and 9 um, the lower RANGE device's well as it would be drawn.
+3. R1: the upper RANGE device at L 1.5. The level 6 device beside the upper half's root (Xp6_1)
+   was also built at L 1.5 first. That lowered the leakage further (ss_cold, 70 C: mux out 1.4 %,
+   mux in 70 %, build/r6_leak) but left a slow tail on vbuf after trim_en rises at ss, 25 C: vbuf
+   undershoots by 0.33 mV at 8 s and creeps back at 0.02 mV/s, so settle_enable read 16.0 s
+   against 10 s (build/r6_settle40). Each of R1, R2 and R3 was taken back alone on a copy; only
+   Xp6_1 at L 0.5 brought settle_enable back (7.92 s with both R1 devices short, 7.90 s with the
+   RANGE device long, build/s in the copies). Xp6_1 therefore stays at L 0.5, and the leakage
+   at ss_cold, 70 C is mux out 3.3 %, mux in 110 % (build/r8_leak).
+
+| figure, schematic | rails as first built | after R1 to R3 |
+|---|---|---|
+| PSRR worst pair, tt / ss_cold / ff_hot | 32.2 / 40.9 / 52.2 dB (range 1, CTRL 31, SEL 63 at tt) | 37.4 / 40.9 / 52.2 dB (build/r8_psrr_CORNER) |
+| mux selection, ff_hot 0.6 V, range 0 / range 1 | 109 / 187 uV | 112 / 14.7 uV (build/r8_mux_ff06) |
+| settling after RANGE rises to SEL 24 / 40 / 63, ss, 25 C | 6.95 / 8.54 / 8.98 s | 6.97 / 8.67 / 9.56 s (copy with the final form, build/s) |
