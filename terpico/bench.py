@@ -34,27 +34,12 @@ def deck(ctrl_code, sel_code, trim, range_code=0):
 
 
 PINS = "vdd 0 vref vbuf ctrl0 ctrl1 ctrl2 ctrl3 ctrl4 sel0 sel1 sel2 sel3 sel4 sel5 range trim_en ibias vdd_trim"
-# The Verilog-A model has no range pin yet, so it stands in range 0 alone.
-MODEL_PINS = PINS.replace(" range ", " ")
 
 
 def model_card(parameters, name):
     """An ngspice .model line for the compiled Verilog-A module."""
     values = " ".join(f"{key}={value:.12g}" for key, value in sorted(parameters.items()))
     return f".model {name} terpico {values}"
-
-
-def model_deck(card, name, ctrl_code, sel_code, trim, vdd, vtrim, instance=""):
-    """The Verilog-A model in place of the macro, on the fixture's pins and sources; ngspice must
-    have loaded the compiled module."""
-    fixture = FIXTURE.read_text().replace(".include circuits/terpico.spice\n", "")
-    line = f"Xdut {PINS} terpico"
-    if line not in fixture:
-        raise SimulationError(f"{FIXTURE.name} has no line '{line}' to put the model in")
-    fixture = fixture.replace(line, f"Ndut {MODEL_PINS} {name} {instance}".rstrip())
-    return "\n".join(["* Terpico model", card,
-                      f".param ctrl_code={ctrl_code} sel_code={sel_code} range_code=0 trim={trim} vdd={vdd} vtrim={vtrim}",
-                      "Vsupply vdd 0 {vdd}", fixture, ".end", ""])
 
 
 class Macro:

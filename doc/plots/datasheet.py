@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from terpico.bench import model_deck  # noqa: E402
+from terpico.model import model_deck  # noqa: E402
 from terpico.spice import Session  # noqa: E402
 
 RUNS = Path("build/plots")
@@ -84,7 +84,7 @@ def core_against_temperature():
 def vref_against_sel():
     folder = run_folder("model", "tt")
     card = (folder / "terpico_fit.model").read_text()
-    deck = model_deck(card, "terpico_fit", 12, 0, 0, 0.6, 1.8)
+    deck = model_deck(card, "terpico_fit", 12, 0, 0, 0, 0.6, 1.8)
     session = Session(deck, RUNS / "model_sel", "sel", init=[f"osdi {(folder / 'terpico.osdi').resolve()}"])
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for celsius in (0.0, 25.0, 70.0):

@@ -280,18 +280,18 @@ copy) and names the benches.
 | tc_compare | command (benches/trim.py --compare-tc), no row reads it | the bisected TC search and the full 32-code sweep on one part: both codes, tc_agree, the largest gap between their differences, the CPU of each |
 | core | command (benches/core.py) | slope at CTRL 0, 16 and 31, 0 to 70 C spread, TC-zero code, Vcore there |
 | supply | deck: trims the nominal part inside the deck by the tester's rule (read at vref), then sweeps vdd from 0.6 to 1.8 V, then temperature from 0 to 70 C at 0.6 and 1.8 V | line_pct_per_v, the codes used, supply current at each temperature |
-| psrr | deck, AC at 10 Hz, worst of CTRL 0, 16, 31 against SEL 0, 32, 63 | psrr_db and its codes |
-| startup | deck, 1 ms ramp, 1 pF outside, CTRL 31, SEL 0 (32 and 63 in their rows); a slower or faster ramp and a dip to 0.3 V are parameters | settle_s |
+| psrr | deck, AC at 10 Hz, worst of CTRL 0, 16, 31 against SEL 0, 32, 63 of range 0 and SEL 24, 40, 63 of range 1, on a generated copy of the top level whose leaves take vdd from ports of their own (benches/psrr_paths.py) | psrr_db and its codes and range; at the worst pair the output through each supply path (source, mux, assist) in dB and as a share, and the buffer's path from vdd_trim and trim_en |
+| startup | deck, Gear integration, 1 ms ramp, 1 pF outside, CTRL 31, SEL 0 (other codes and range 1 in their rows); a slower or faster ramp and a dip to 0.3 V are parameters | settle_s, settle_1mv_s, the release instant and vref there, the excursions over and under the final value after release and during the pulse |
 | assist_idle | deck, the assist alone with a tap behind 1 GOhm and 3 pF, 30 s transient | supply current after release |
 | string | deck, the string alone from a 0.37 V core, mismatch parts | largest step over the mean step, worst tap against ideal division at 0 and 70 C |
 | buffer_loop | deck, loop gain into 20 pF | phase_margin_deg |
 | buffer_offset | deck, 250 mV input | offset_mv |
 | noise | deck, .noise from 0.1 Hz to 1 kHz, worst of the nine code pairs | noise_uv and its codes |
 | leakage | deck, 70 C, worst of the nine code pairs; unit currents from replicas (benches/replica_units.py), because the extracted string renumbers its devices | each leakage polarity over the string current |
-| tap_mux | deck, the mux alone, taps from the corner's own core at CTRL 0 and 31 | selection error, leakage of each polarity |
-| settle | deck, slow part at 25 C, buffer on: trim_en rises, then SEL steps from 32 to 16 | enable_s, step_s |
+| tap_mux | deck, the mux alone with its rails, wells and well junctions, taps from the corner's own core at CTRL 0 and 31 | selection error in range 0 and inside range 1's window, range 1 SEL 63 at the CTRL 0 core, rail0 over n0 and rail1 over n64 at every point, leakage of each polarity |
+| settle | deck, slow part at 25 C, buffer on: trim_en rises, SEL steps from 32 to 16, RANGE rises with SEL at range1_sel (24, 40 or 63) and falls back | enable_s, step_s, range_up_s, range_down_s |
 | trim_nwell2, trim_pplus2 | the trim bench with the string n-well or the mux p+ junctions doubled | as trim |
-| model | command (benches/model.py): block benches at the corner (terpico/blocks.py) give the model's parameters (terpico/model.py), OpenVAF compiles models/terpico.va, and model and transistors are swept from 0 to 70 C at CTRL 0, 16, 31 against SEL 0, 32, 63 | error_mv, each pair's error and each side's spread (model_ and transistor_ figures), fit residuals |
+| model | command (benches/model.py): block benches at the corner (terpico/blocks.py) give the model's parameters (terpico/model.py), OpenVAF compiles models/terpico.va, and model and transistors are swept from 0 to 70 C at nine CTRL, SEL and RANGE sets | error_mv, each set's error and each side's spread (model_ and transistor_ figures), fit residuals |
 | spread | deck, mismatch parts of the source, stack and string alone | ln-current sigma of a string unit and of a native unit, ln of the stack current at 0.4 V and its slope, for the population |
 
 signoff/tap_string.toml (kind analog) holds the drawn string to the kit's DRC, to LVS against
@@ -308,7 +308,9 @@ The trim bench holds one part in one ngspice session and sets the codes by alter
 sources, so a mismatch part keeps its draw. The command benches take ngspice's XSPICE path for
 DC sweeps (one digital pull-up on a node of its own), because in the kit's HSPICE mode every
 sweep point otherwise starts cold and ends in gmin stepping, and a cold start goes straight to
-gmin stepping with a factor of 30 (doc/notes/operating-point.md). Every read also checks that
+gmin stepping with a factor of 3 from a guess of the mux rails, since otherwise the stepping pulls
+rail0 down with n0 and turns on every gate of the tree (doc/notes/operating-point.md). The
+tap_mux and psrr decks also go straight to gmin stepping. Every read also checks that
 the start-up assist is released. It reads its first point again at the end and
 fails if it moved by more than 1 uV. Every read starts from a sentinel, and any error, abort or
 transient fallback of an operating point stops the bench with a non-zero exit.
