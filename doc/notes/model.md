@@ -66,26 +66,28 @@ the schematic with the extracted string):
 
 | corner | error_mv (row at most 1 mV) | worst set | CPU of one core | run |
 |---|---|---|---|---|
-| tt | 0.126 mV | CTRL 0, range 0, SEL 63, 40 C | 74.2 s | build/m_f_tt |
-| ss_cold | 0.804 mV | CTRL 31, range 0, SEL 0, 0 C | 112.8 s | build/m_f_ss_cold |
-| ff_hot | 0.134 mV | CTRL 0, range 0, SEL 63, 60 C | 67.3 s | build/m_f_ff_hot |
+| tt | 0.128 mV | CTRL 0, range 0, SEL 63, 40 C | 74.0 s | build/m_g_tt |
+| ss_cold | 0.802 mV | CTRL 31, range 0, SEL 0, 0 C | 98.9 s | build/m_g_ss_cold |
+| ff_hot | 0.278 mV | CTRL 0, range 1, SEL 63, 0 C | 68.2 s | build/m_g_ff_hot |
 
-These are on the rails (the merge of main at 5665981). On the tree with its wells on n0, before
-that merge, the model read 0.135, 0.799 and 0.144 mV (build/m_v6_tt, build/m_v6_ss_cold,
-build/m_v6_ff_hot). The first model read 0.49, 1.97 and 0.72 mV there (build/m_base_tt and
-build/m_base_ss give 0.4905 and 1.9671 mV).
+These are on the rails as merged at 3245454, with Xp6_1 back at L 0.5. With Xp6_1 at L 1.5 (the
+merge at 5665981) the model read 0.126, 0.804 and 0.134 mV (build/m_f_tt, build/m_f_ss_cold,
+build/m_f_ff_hot). On the tree with its wells on n0, before either, it read 0.135, 0.799 and
+0.144 mV (build/m_v6_tt, build/m_v6_ss_cold, build/m_v6_ff_hot). The first model read 0.49, 1.97
+and 0.72 mV there (build/m_base_tt and build/m_base_ss give 0.4905 and 1.9671 mV).
 
-The bench prints the CPU of each step. At ss_cold the block benches take 53.2 s, the fits 1.3 s,
-compiling and running the model 16.8 s (OpenVAF takes about 11 s) and the macro 41.2 s.
+The bench prints the CPU of each step. At ss_cold the block benches take 47.8 s, the fits 1.5 s,
+compiling and running the model 15.8 s (OpenVAF takes about 11 s) and the macro 33.6 s.
 
-The planted shifted-taps fault, applied to a copy of the worktree, fails the row at every set by
-about one tap step: 2.47 to 3.36 mV at tt, 2.91 to 4.48 mV at ss_cold and 1.98 to 2.99 mV at
-ff_hot, where the step is smallest (runs build/f2_tt, build/f2_ss and build/f2_ff of that copy).
+The planted shifted-taps fault, applied to a copy of the worktree at 3245454, fails the row at
+every set by about one tap step: 2.47 to 3.41 mV at tt and 1.85 to 3.01 mV at ff_hot, where the
+step is smallest (runs build/f3_tt and build/f3_ff of that copy). On the tree before (Xp6_1 at
+L 1.5) it read 2.47 to 3.36 mV at tt, 2.91 to 4.48 mV at ss_cold and 1.98 to 2.99 mV at ff_hot.
 
-At the three corners the fitted scales of the off classes lie between 0.75 and 1.05 and the
-output's scale between 0.94 and 1.02. The junction multiples come out at 0.86 to 0.91 a tap and
-2.54 to 2.59 a routed level, where one pass device's two half diffusions count 1. The path's scale
-lies between 0.41 and 0.62, since the chain's devices see far less drain voltage than the bench's
+At the three corners the fitted scales of the off classes lie between 0.88 and 1.07 and the
+output's scale between 0.94 and 1.06. The junction multiples come out at 0.85 to 0.89 a tap and
+2.55 to 2.63 a routed level, where one pass device's two half diffusions count 1. The path's scale
+lies between 0.21 and 0.53, since the chain's devices see far less drain voltage than the bench's
 0.15 V.
 
 ## Failures and fixes
