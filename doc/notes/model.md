@@ -80,8 +80,9 @@ The bench prints the CPU of each step. At ss_cold the block benches take 47.8 s,
 compiling and running the model 15.8 s (OpenVAF takes about 11 s) and the macro 33.6 s.
 
 The planted shifted-taps fault, applied to a copy of the worktree at 3245454, fails the row at
-every set by about one tap step: 2.47 to 3.41 mV at tt and 1.85 to 3.01 mV at ff_hot, where the
-step is smallest (runs build/f3_tt and build/f3_ff of that copy). On the tree before (Xp6_1 at
+every set by about one tap step: 2.47 to 3.41 mV at tt, 2.92 to 4.46 mV at ss_cold and 1.85 to
+3.01 mV at ff_hot, where the step is smallest (runs build/f3_tt, build/f3_ss and build/f3_ff of
+that copy). On the tree before (Xp6_1 at
 L 1.5) it read 2.47 to 3.36 mV at tt, 2.91 to 4.48 mV at ss_cold and 1.98 to 2.99 mV at ff_hot.
 
 At the three corners the fitted scales of the off classes lie between 0.88 and 1.07 and the
