@@ -10,6 +10,12 @@ Vsupply vdd 0 DC {vdd}
 * DUT
 .include benches/fixture.spice
 
+* OPTIONS
+* Straight to gmin stepping from a guess of the mux rails, as in the command benches; every
+* point of the deck's sweeps starts cold (doc/notes/operating-point.md).
+.option noopiter gminfactor=3
+.nodeset v(xdut.rail0)={min(vdd, 0.6)} v(xdut.well0)={min(vdd, 0.6)} v(xdut.rail1)=0.3 v(xdut.well1)=0.3
+
 .control
 set num_threads=1
 save all

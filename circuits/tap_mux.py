@@ -19,6 +19,11 @@ L_PASS_TOP = 1.5          # nodes of n0..n31 sit near n0, where an off gate sees
 L_PASS = 0.5
 L_DUMMY = 2
 L_RANGE_LOWER = 1.5       # off in range 0 with no body bias: 11 pA at L 0.5, 0.65 pA at L 1.5, ff, 70 C
+# The output's own leakage: the n-wells of the lower RANGE device (on tap) and of the assist's
+# Smain (on vref) take about 32 fA out at ss, 70 C. The upper RANGE device's drain on the output
+# sits in well0 and pushes in about 13 fA per um2 and 6 fA per um of edge, so a 0.92 um drain
+# balances them in both ranges.
+DRAIN_BALANCE = 0.92
 
 PASS_NOTE = "lvt, the only pMOS flavour here without GIDL at 1.8 V"
 TOP_NOTE = "long L: an off gate near the core sees only D0 at 0.6 V, 70 C"
@@ -59,8 +64,10 @@ def end(width):
 
 
 def device(name, drain, gate, source, bulk, model, width, length, drain_end=False,
-           source_end=False, note=""):
+           source_end=False, note="", drain_length=None):
     ad, pd = end(width) if drain_end else half(width)
+    if drain_length is not None:
+        ad, pd = fmt(width * drain_length), fmt(2 * (width + drain_length))
     as_, ps = end(width) if source_end else half(width)
     line = (f"X{name} {drain} {gate} {source} {bulk} {model} w={width} l={length} "
             f"ad={ad} as={as_} pd={pd} ps={ps}")
@@ -129,7 +136,8 @@ def strip(level):
             lines.append(device(f"p{level}_{child}", parent, gate, node(level - 1, child),
                                 well, PMOS, W_PASS, size,
                                 drain_end=level == LEVELS, source_end=child in row_ends,
-                                note=note))
+                                note=note,
+                                drain_length=DRAIN_BALANCE if (level, child) == (LEVELS, 0) else None))
         if second not in row_ends:
             well = "well0" if upper(level, second) else "well1"
             note = ""

@@ -233,21 +233,17 @@ The design misses these cases. Each stays listed in signoff/pending.
   opposite directions there, and a native source cannot follow the pMOS shift (trim bench, sf
   and fs added to a copy of the configuration, schematic, doc/notes/skew-corners.md). The macro
   is specified at tt, ss and ff only.
-- Doubled junction leakage. With the string n-well leakage doubled the trimmed nominal part's
-  worst error at ss_cold is 12.6 mV, and with the mux p+ junction leakage doubled it is 12.3 mV,
-  against 10 mV (0.53 mV at ff_hot in both cases, CI run, schematic). At ss, 70 C the n-wells
-  leak 30.1 % of the string current and the mux p+ junctions push 66.5 % into the taps, so the
-  part depends on the kit's junction model at the hot end.
-- Mux selection at 1.8 V. At SEL 0 with the ss core at CTRL 0, 1.8 V, the mux output differs
-  from its tap by 2315 uV against 1450 uV, because the pMOS wells on vdd back-bias the low taps.
+- Junction leakage at 70 C. At ss, 70 C the string n-wells take LEAK_NWELL of the string current out
+  of the taps, and the mux pushes LEAK_IN into them and takes LEAK_OUT out (leakage bench, CI run,
+  schematic). The trimmed part therefore depends on the kit's junction model at the hot end:
+  with the mux p+ leakage doubled its worst error at ss_cold is PPLUS0 in range 0 and PPLUS1 in
+  range 1, against 10 and 6 mV.
 - Tap steps. Over 20 mismatch parts at ss_cold the largest tap step is 1.93 to 3.49 times the
   mean step against 1.4. A larger unit would break the string share or the n-well leakage.
-- Start-up assist after release draws 1.67 pA at ff, 70 C, 1.8 V, against 1 pA (0.027 pA at tt).
-- Start-up at 1.8 V. A 1 ms ramp to 1.8 V at ss, 0 C takes 71.4 s to settle at SEL 0 and
-  25.5 s at SEL 32, and a dip from 1.8 V to 0.3 V leaves SEL 0 outside 5 % for 46.1 s (recorded
-  runs, schematic, doc/notes/corner-crossings.md and doc/notes/startup-assist.md). At 0.6 V the
-  start-up row is met.
-- SEL range. The nominal part trims to SEL 5 at ss_cold and SEL 38 at ff_hot, so the slow corner
-  has little SEL margin. One ss_cold part of a second mismatch draw ran out at SEL 0 (10.07 mV,
-  doc/notes/yield-draws.md).
-- The post-trim stretch row (3 mV) is missed at ss_cold with 3.16 mV.
+- Settling to 1 mV after power-up. At ss, 0 C vref is within 5 % in 2 to 8 s at every code, but
+  it is still 1.5 to 5.8 mV from its final value 100 s later at every code except range 0 SEL 63
+  (start-up bench, schematic, doc/notes/startup-excursion.md). The readout buffer's input-pair
+  tail floats in the application and pulls vref for minutes.
+- Range 1 below SEL 24 is not specified (see Pins and Trim).
+- Range 1's line sensitivity is not measured; the supply bench sweeps range 0 at the nominal
+  part's codes.
