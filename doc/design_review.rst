@@ -516,8 +516,12 @@ the real string carries 2 to 5 times the estimate at ff). Each case was then run
        (2.33 um2), against about 4.3 um2 and 9 um for the device as drawn, an unbalanced sink on
        the output of 13 to 23 fA at 70 C.
      - moderate
-     - Dwell_range1 sized at 4.3 um2 and 9 um until the mux is drawn.
-     - leakage and function rows at ss_cold; drawn diode with the mux layout
+     - Dwell_range1 sized at 4.3 um2 and 9 um until the mux is drawn, and the output balanced:
+       the upper RANGE device's drain on the output is drawn 0.92 um long, so its p+ push-in
+       (about 35 fA at ss, 70 C) matches the n-wells of the lower RANGE device and of the
+       assist's Smain on the output (note mux-rails).
+     - leakage_nwell_doubled_range1 (5.85 mV at ss_cold, build/r10_n2_ss_cold) and the function
+       rows at ss_cold; drawn diode with the mux layout
    * - R4
      - With the wells D0 over n0, the taps near n0 get the full p+ push-in (n1 to n30: 0.45 to
        0.69 pA at ss, 70 C), so the plan's statement that the push-in is unchanged by the rails

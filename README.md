@@ -34,90 +34,89 @@ extraction. Several rows are still missed; they are listed below and in `signoff
 ## Results
 
 The figures come from `signoff run signoff/terpico.toml` as `.ci/run` ran it on a clean clone of
-commit 5f6b343, with an empty HOME, on 2026-12-25 (the CI run; wall time 1302 s, of which the
-rows took 1008 s and the planted faults 267 s). The blocks are transistor netlists with
-junction areas and estimated wire loads (schematic), and the tap string is its extracted layout,
-capacitance only. The string's own row comes from `signoff run signoff/tap_string.toml` in the
-same run, which ended SIGNOFF PASS. The macro's run ended SIGNOFF OPEN: every row and fault it
-failed is on signoff/pending. No operating point of any bench converged by the transient
-fallback (op_fallbacks = 0 in all 102 deck runs, and the command benches fail on it).
+commit CIREF, with an empty HOME, on 2026-12-25 (the CI run; wall time CIWALL s). The blocks are
+transistor netlists with junction areas and estimated wire loads (schematic), and the tap string
+is its extracted layout, capacitance only. The string's own row comes from `signoff run
+signoff/tap_string.toml` in the same run, which ended SIGNOFF PASS. The macro's run ended
+CIVERDICT: every row and fault it failed is on signoff/pending. The model row is the model
+against the schematic.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| power, 0.6 V, 25 C, buffer off, trimmed | at most 300 pW | 139.9 pW | tt | met |
-| output max minus min after TC trim, 0 to 70 C | at most 6 mV | 0.66, 3.67, 0.42 mV | tt, ss_cold, ff_hot | met |
-| yield, 40 mismatch parts trimmed through the buffer | at least 38 of 40 | 40 of 40 at ss_cold (worst 6.98 mV, SEL 2 to 14), 40 of 40 at ff_hot (worst 2.59 mV, SEL 32 to 45) | ss_cold, ff_hot | met |
-| line sensitivity, 0.6 to 1.8 V, 25 C | at most 1 %/V | 0.40, 0.19, 0.53 %/V | tt, ss_cold, ff_hot | met |
-| PSRR at 10 Hz, worst of nine code pairs | at least 30 dB | 31.2, 17.6, 47.5 dB | tt, ss_cold, ff_hot | missed at ss_cold (SEL 63), pending |
-| start-up to 5 %, 1 ms ramp, 1 pF, SEL 0 | at most 15 s | 6.31 s | ss_cold | met |
+| power, 0.6 V, 25 C, buffer off, trimmed | at most 300 pW | 145.5 pW | tt | met |
+| output max minus min after TC trim, 0 to 70 C | at most 6 mV | 1.01, 2.39, 0.36 mV | tt, ss_cold, ff_hot | met |
+| yield, 40 mismatch parts trimmed through the buffer | at least 38 of 40 | 40 of 40, 40 of 40 | ss_cold, ff_hot | met |
+| line sensitivity, 0.6 to 1.8 V, 25 C | at most 1 %/V | 0.42, 0.43, 0.52 %/V | tt, ss_cold, ff_hot | met |
+| PSRR at 10 Hz, worst of 18 code pairs over both ranges | at least 30 dB | 37.4 dB, no figure, 52.2 dB (40.9 dB at ss_cold on the form before the output's drain balance, build/r8_psrr_ss_cold) | tt, ss_cold, ff_hot | ss_cold not measured (its operating points fall back), pending |
+| start-up to 5 %, 1 ms ramp, 1 pF, SEL 0 | at most 15 s | 6.30 s | ss_cold | met |
 | buffer phase margin into 20 pF | at least 55 deg | 71.8, 77.5, 65.5 deg | tt, ss_cold, ff_hot | met |
 | buffer offset sigma, 250 mV input | at most 1.5 mV | 0.42 mV | tt, 40 samples | met |
 | string current over core current, 70 C | at most 0.1 | 0.077 | ff_hot | met |
-| trimmed output at 25 C | within 2 mV | 0.45 mV | tt | met |
-| worst error from 250 mV after trim, 0 to 70 C | at most 10 mV | 1.11, 2.20, 0.70 mV | tt, ss_cold, ff_hot | met |
-| model against the transistors, nine CTRL and SEL pairs, 0 to 70 C | within 1 mV | 0.49, 1.97, 0.72 mV (model against schematic) | tt, ss_cold, ff_hot | missed at ss_cold, pending |
-| range 1: trimmed output at 25 C | within 2 mV | 0.72 mV | tt | met |
-| range 1: worst error from 125 mV after trim, 0 to 70 C | at most 6 mV | 2.42, 3.16, 1.33 mV | tt, ss_cold, ff_hot | met |
-| output noise, 0.1 Hz to 1 kHz, worst of nine code pairs (stretch) | at most 80 uV rms | 35.3, 18.4, 40.8 uV | tt, ss_cold, ff_hot | met |
-| max minus min after trim (stretch) | at most 3 mV | 3.67 mV | ss_cold | missed |
+| trimmed output at 25 C | within 2 mV | 1.33 mV | tt | met |
+| worst error from 250 mV after trim, 0 to 70 C | at most 10 mV | 2.27, 1.23, 0.57 mV | tt, ss_cold, ff_hot | met |
+| model against the transistors, nine CTRL, SEL and RANGE sets, 0 to 70 C | within 1 mV | 0.13, 0.80, 0.28 mV | tt, ss_cold, ff_hot | met |
+| range 1: trimmed output at 25 C | within 2 mV | 0.65 mV | tt | met |
+| range 1: worst error from 125 mV after trim, 0 to 70 C | at most 6 mV | 0.65, 1.99, 1.39 mV | tt, ss_cold, ff_hot | met |
+| output noise, 0.1 Hz to 1 kHz, worst of nine code pairs (stretch) | at most 80 uV rms | 37.3, 18.2, 42.1 uV | tt, ss_cold, ff_hot | met |
+| max minus min after trim (stretch) | at most 3 mV | 1.01, 2.39, 0.36 mV | tt, ss_cold, ff_hot | met |
 
 Project rows of the same run:
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| range 1 yield, 40 mismatch parts | at least 38 of 40 within 6 mV | 36 of 40 at ss_cold (worst 7.32 mV, SEL 30 to 38), 40 of 40 at ff_hot (worst 5.19 mV, SEL 46 to 56) | ss_cold, ff_hot | missed at ss_cold, pending |
-| start-up at range 0 SEL 32 and 63, 0.6 V | at most 15 s | 4.80, 7.90 s | ss_cold | met |
-| start-up at 1.8 V, range 0 SEL 32 (slowest of the scan) | at most 15 s | 6.52 s | ss_cold | met |
-| start-up in range 1, SEL 0 (slowest of the scan), 0.6 and 1.8 V | at most 15 s | 64.1, 65.9 s | ss_cold | missed, pending |
-| back within 5 % after a dip from 1.8 V, range 1 SEL 63 | at most 15 s | 30.0 s | ss_cold | missed, pending |
+| range 1 yield, 40 mismatch parts | at least 38 of 40 within 6 mV | 40 of 40, 40 of 40 | ss_cold, ff_hot | met |
+| start-up, range 0 SEL 32 and 63, 0.6 V | at most 15 s | 4.58, 7.80 s | ss_cold | met |
+| start-up after a ramp to 1.8 V, range 0 SEL 32 | at most 15 s | 6.73 s | ss_cold | met |
+| start-up in range 1, SEL 24, 40 and 63, 0.6 V | at most 15 s | 2.32, 4.93, 6.21 s | ss_cold | met |
+| start-up in range 1, SEL 24, 40 and 63, after a ramp to 1.8 V | at most 15 s | 3.28, 5.00, 6.16 s | ss_cold | met |
+| back within 5 % after a dip from 1.8 V, range 1 SEL 63 | at most 15 s | 0 s (never left 5 %) | ss_cold | met |
 | assist copy offset at release, 0.6 and 1.8 V, taps 0.125 to 0.47 V | within 2 % | 0.95 % | ss_cold | met |
 | assist current after release | at most 1 pA | 0.015, 0.85 pA | tt, ff_hot | met |
-| core slope at CTRL 0, negative | -5000 to 0 uV/K | -367, -442, -284 uV/K | tt, ss_cold, ff_hot | met |
-| core slope at CTRL 31, positive | 0 to 5000 uV/K | 195, 53, 287 uV/K | tt, ss_cold, ff_hot | met |
-| TC-zero code | 3 to 28 | 12.7, 24.1, 7.9 | tt, ss_cold, ff_hot | met |
-| Vcore at the TC zero | 260 to 480 mV | 380, 458, 310 mV | tt, ss_cold, ff_hot | met |
-| n-well leakage over the string current, 70 C | at most 1 % | 62.1, 0.45 % | ss_cold, ff_hot | missed at ss, pending |
-| mux leakage out of the taps, 70 C | at most 1 % | 20.6, 0.013 % | ss_cold, ff_hot | missed at ss, pending |
-| mux leakage into the taps, 70 C | at most 1 % | 396.7, 0.90 % | ss_cold, ff_hot | missed at ss, pending |
-| trimmed error with n-wells doubled, range 0 and range 1 | at most 10 and 6 mV | 8.31 and 5.34 mV at ss_cold, 0.80 and 1.33 mV at ff_hot | ss_cold, ff_hot | met |
-| trimmed error with mux p+ doubled, range 0 and range 1 | at most 10 and 6 mV | 12.45 and 8.45 mV at ss_cold, 0.83 and 1.34 mV at ff_hot | ss_cold, ff_hot | missed at ss, pending |
-| buffer offset, mean plus three sigma | at most 3.3 mV | 1.29 mV | tt, 40 samples | met |
+| core slope at CTRL 0, negative | -5000 to 0 uV/K | -362, -429, -282 uV/K | tt, ss_cold, ff_hot | met |
+| core slope at CTRL 31, positive | 0 to 5000 uV/K | 196, 55, 288 uV/K | tt, ss_cold, ff_hot | met |
+| TC-zero code | 3 to 28 | 12.5, 23.7, 7.8 | tt, ss_cold, ff_hot | met |
+| Vcore at the TC zero | 260 to 480 mV | 380, 458, 309 mV | tt, ss_cold, ff_hot | met |
+| n-well leakage over the string current, 70 C | at most 1 % | 33.4, 0.45 % | ss_cold, ff_hot | missed at ss, pending |
+| mux leakage out of the taps, 70 C | at most 1 % | 3.32, 0.31 % | ss_cold, ff_hot | missed at ss, pending |
+| mux leakage into the taps, 70 C | at most 1 % | 110.2, 2.41 % | ss_cold, ff_hot | missed, pending |
+| trimmed error with n-wells doubled, range 0 and range 1 | at most 10 and 6 mV | 7.04 and 5.85 mV at ss_cold, 0.57 and 1.35 mV at ff_hot | ss_cold, ff_hot | met |
+| trimmed error with mux p+ doubled, range 0 and range 1 | at most 10 and 6 mV | 13.96 and 10.48 mV at ss_cold, 0.63 and 1.29 mV at ff_hot | ss_cold, ff_hot | missed at ss, pending |
+| buffer offset, mean plus three sigma | at most 3.3 mV | 1.31 mV | tt, 40 samples | met |
 | buffer offset sigma at 125 mV | at most 1.5 mV | 0.42 mV | tt, 40 samples | met |
 | buffer phase margin at 125 mV | at least 55 deg | 72.4, 77.6, 67.3 deg | tt, ss_cold, ff_hot | met |
 | buffer follower error, 0.1 to 0.48 V | at most 0.3 mV | 0.023 mV | ss_cold | met |
 | vref current into the unpowered buffer, 70 C | at most 1 fA | 0 fA | ff_hot | met |
-| vbuf settling after trim_en rises, after SEL 32 to 16 | at most 10 s | 7.5, 8.1 s | ss, 25 C | met |
-| vbuf settling after RANGE falls, after RANGE rises | at most 10 s | 8.8, 14.6 s | ss, 25 C | missed on the rise, pending |
-| mux selection error, eight codes of range 0, two cores | at most 1450 uV | 7.1, 0.41, 0.97 uV | tt, ss_cold, ff_hot | met |
-| mux selection error, eight codes of range 1, two cores | at most 1450 uV | 85.5, 1067, 22.0 uV | tt, ss_cold, ff_hot | met |
-| mux selection error at SEL 0 of each range, 1.8 V | at most 1450 uV | 0.17 uV (range 0), 1051 uV (range 1) | ss_cold | met |
+| vbuf settling after trim_en rises, after SEL 32 to 16 | at most 10 s | 7.93, 8.44 s | ss, 25 C | met |
+| vbuf settling after RANGE rises to SEL 24, 40 and 63, after RANGE falls | at most 10 s | 6.92, 8.58, 9.51 s, 9.18 s | ss, 25 C | met |
+| mux selection error, eight codes of range 0, two cores | at most 1450 uV | 4.61, 0.84, 65.4 uV (1.8 V at ff_hot) | tt, ss_cold, ff_hot | met |
+| mux selection error, eight codes inside range 1's window, two cores | at most 1450 uV | 4.30, 11.8, 11.8 uV | tt, ss_cold, ff_hot | met |
+| mux selection error at 1.8 V, range 0 SEL 0 and range 1 SEL 24 | at most 1450 uV | 0.70, 10.9 uV | ss_cold | met |
+| mux selection error, range 1 SEL 63 at the CTRL 0 core, 1.8 V | at most 1450 uV | 2.26 uV | ff_hot | met |
+| rail0 over n0, both ranges, both cores, 70 C | at least 100 mV | 169, 126, 254 mV at the corner's supply; 206, 172, 254 mV at 1.8 V | tt, ss_cold, ff_hot | met |
+| rail0 over n0 at the fast corner, 0.6 and 1.8 V | at least 200 mV | 203.8, 254.1 mV | ff_hot | met |
+| rail1 over n64, smallest and largest | 50 to 150 mV | 84 to 112 mV at every corner and supply (107 to 121 mV at ff_hot) | tt, ss_cold, ff_hot | met |
 | largest tap step over mean step, 20 parts | at most 1.4 | 1.93 to 3.49 | ss_cold | missed, pending |
 | string division at 70 C (signoff/tap_string.toml, extracted) | at most 1450 uV | met, SIGNOFF PASS | tt, ss_cold, ff_hot | met |
 
 Other figures of the same run:
-- Trimmed codes of the nominal part: CTRL 13, SEL 19 (range 0) and 41 (range 1) at tt; CTRL 17,
-  SEL 6 and 34 at ss_cold; CTRL 8, SEL 38 and 50 at ff_hot.
-- A trimmed part (both ranges) took 52.1 s of one core at ss_cold and 26.5 s at ff_hot (means of
-  the 40 yield parts, eight at a time; the slowest 88.5 s), and the nominal part 16.6 s at tt,
-  against the 60 s the plan budgets. At ss_cold the mean splits into 16.7 s for the TC step,
-  15.3 and 8.0 s for the two level steps, 8.0 s for the 0 to 70 C check and 2.7 s for the reread.
-  The model bench took 91 to 93 s of CPU at tt and ss_cold and 67 s at ff_hot
-  (doc/notes/operating-point.md, doc/notes/tc-bisection.md).
+- Trimmed codes of the nominal part: CTRL 12, SEL 20 (range 0) and 41 (range 1) at tt; CTRL 12,
+  SEL 8 and 35 at ss_cold; CTRL 8, SEL 38 and 51 at ff_hot. Range 1's trim window is SEL 24 to 63.
+- A trimmed part (both ranges) took 71.3 s of one core at ss_cold and 46.8 s at ff_hot (means of
+  the 40 yield parts, eight at a time with the rest of CI; slowest 92.9 and 64.2 s), and the
+  nominal part 42.1 s at tt, against the 60 s of the plan (listed as trim_cpu). On the rails
+  every cold operating point costs about four times the iterations of the tree on n0
+  (doc/notes/operating-point.md).
 - The drawn string is 388 um by 2.24 um (868.7 um2), with 120.9 fF of wiring capacitance.
 
-The core's slope at CTRL 0 at ss_cold moved from -437 to -442 uV/K against the run before. The
-earlier operating points at ss, 25 C carried a bias of 0.07 to 0.2 mV left by a failed plain
-Newton before gmin stepping, which the command benches no longer take
-(doc/notes/operating-point.md). The trimmed codes did not move at any corner.
+The mux's rails, the review of the built form and the changes after it are in
+doc/notes/mux-rails.md and doc/design_review.rst ("Review of the mux rails").
 
-The datasheet (doc/datasheet.md) still gives the figures of the run before the second range,
-which are listed with it; `make population` trims model parts in range 0 only
-(doc/population.md).
-
-Recorded runs outside CI, all on the same blocks: the start-up and dip scans over both ranges
-and both supplies (doc/notes/startup-assist.md), the settling after a RANGE change
-(doc/notes/range-settle.md), the yield on two more mismatch draws of the first range
-(doc/notes/yield-draws.md) and the corner crossings (doc/notes/corner-crossings.md).
+Recorded runs outside CI (schematic): the start-up excursions and the time to 1 mV at SEL 0, 32
+and 63 of range 0 and SEL 24, 40 and 63 of range 1 (doc/notes/startup-excursion.md), the PSRR
+share of each supply path (doc/notes/psrr-paths.md), the rail sizing probes and the review's
+cases (doc/notes/mux-rails.md), the settling after a RANGE change (doc/notes/range-settle.md),
+the yield on two more mismatch draws of the first range (doc/notes/yield-draws.md) and the corner
+crossings (doc/notes/corner-crossings.md).
 
 ## Ports
 

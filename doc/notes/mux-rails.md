@@ -106,3 +106,32 @@ from them, with the runs on the macro (schematic, `signoff sim signoff/terpico.t
 | PSRR worst pair, tt / ss_cold / ff_hot | 32.2 / 40.9 / 52.2 dB (range 1, CTRL 31, SEL 63 at tt) | 37.4 / 40.9 / 52.2 dB (build/r8_psrr_CORNER) |
 | mux selection, ff_hot 0.6 V, range 0 / range 1 | 109 / 187 uV | 112 / 14.7 uV (build/r8_mux_ff06) |
 | settling after RANGE rises to SEL 24 / 40 / 63, ss, 25 C | 6.95 / 8.54 / 8.98 s | 6.97 / 8.67 / 9.56 s (copy with the final form, build/s) |
+
+## Regression on the doubled n-wells and the output's balance
+
+The clean-clone CI run of f28a389 gave 6.055 mV for range 1's trimmed error with the
+string n-wells doubled at ss_cold, against 6 mV (5.34 mV with the wells on n0). The trim ends
+at CTRL 31 there, vref sits 1.58 mV low at 25 C (the nearest code) and falls 5.5 mV from 45 to
+70 C. Two attempts on copies: Xp6_1 at L 1.5 and at L 1.0 both read 6.20 mV (and both left the
+slow tail on vbuf after trim_en rises, 16.7 and 15.1 s).
+
+Cause: the output carries its own leakage. At ss, 70 C the n-wells of the lower RANGE device (on
+tap, 4.3 um2 as drawn, case R3) and of the assist's Smain (on vref) take about 32 fA out of it,
+and the only push-in is the upper RANGE device's drain in well0 (0.29 um2, 19.1 fA). A probe at
+ss, 70 C gave 19.4 fA out of the 4.3 um2 well and 13.4 fA per um2 and 5.9 fA per um of edge into
+a p+ drain in a well at 0.6 V.
+
+Fix: the upper RANGE device's drain is drawn 0.92 um long (0.92 um2, 3.84 um of edge), which
+pushes in about 35 fA and balances the output in both ranges. Trim bench at ss_cold, schematic
+(build/r10_n2_ss_cold, build/r10_trim_CORNER):
+
+| figure | before | after |
+|---|---|---|
+| range 1 error, n-wells doubled, ss_cold | 6.055 mV | 5.85 mV |
+| range 0 error, n-wells doubled, ss_cold | 7.29 mV | 7.04 mV |
+| nominal part, ss_cold, range 0 / range 1 | 2.96 / 2.80 mV | 1.23 / 1.99 mV |
+| nominal part, tt / ff_hot, range 1 | 0.70 / 1.10 mV | 0.65 / 1.39 mV |
+| trim cpu_s, tt / ss_cold / ff_hot | | 42.5 / 59.9 / 42.8 s |
+
+The mux p+ doubled trims did not move (13.96 and 10.48 mV at ss_cold, build/r10_p2); they end at
+CTRL 31 as before.

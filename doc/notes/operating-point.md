@@ -167,3 +167,14 @@ gave, on the trim bench with the guess (single runs, 2026-12-25, shared machine)
 Fixes: the macro deck carries the rail guess (terpico/bench.py), the command benches step gmin by
 3, and the range 0 level step walks from the code that the TC step's reading at SEL 32 predicts,
 as range 1 already does (level step at tt from 23.6 to 7.4 s).
+
+## The psrr deck at ss_cold
+
+Each code pair of the psrr deck takes two cold operating points (the `op` and the AC sweep's
+own). On the rails with the output's drain balance, the clean-clone CI run of fb1851a met the
+transient fallback at six of them at ss_cold (range 1, CTRL 16, SEL 24), so the corner gave no
+figure. The same deck before the drain balance had none with `noopiter gminfactor=3` and the rail
+guess (build/r8_psrr_ss_cold, 40.9 dB). On copies of the final form, at ss_cold: gmin factors of
+10 (2 fallbacks) and 30 (4), factor 3 without the guess (6), and factor 3 with XSPICE's DC path
+added, with and without the guess (6 each). The row stays listed until the deck's operating
+points are found without the fallback.
