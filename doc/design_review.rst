@@ -423,9 +423,11 @@ the built netlists and notes. Its cases M0 to M4 are below, M0 to M2 with the ra
        units and reaching its wells through 1 kOhm. Fourteen select inverters on rail0 drive every
        gate, dummies included. Rmuxwell and Dmuxwell left n0; the wells' diodes sit on the rails
        in the top level.
-     - locked psrr row over both ranges with each path's share (psrr bench, run psrr of the CI
-       run; 40.8 dB at ss_cold on range 0 before range 1 was added, build/r1_psrr_ss_cold); locked
-       model row over both ranges; the rail margin rows of the tap_mux bench; leakage rows
+     - locked psrr row over both ranges with each path's share: 37.4 dB at tt and 52.2 dB at
+       ff_hot in the CI run; at ss_cold 40.9 dB on the form before the output's drain balance
+       (build/r8_psrr_ss_cold), and no figure in the CI run, where six of the deck's operating
+       points fell back (pending list); locked model row over both ranges (0.13, 0.80 and
+       0.28 mV in the CI run); the rail margin rows of the tap_mux bench; leakage rows
    * - M1
      - ss, 25 C, 0.6 V, range 0 SEL 16 to range 1 SEL 39: the lower RANGE device in rail0's well
        would see 0.42 to 0.46 V of body bias, and an unbounded D1 on rail1 would weaken the six

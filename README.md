@@ -34,11 +34,11 @@ extraction. Several rows are still missed; they are listed below and in `signoff
 ## Results
 
 The figures come from `signoff run signoff/terpico.toml` as `.ci/run` ran it on a clean clone of
-commit CIREF, with an empty HOME, on 2026-12-25 (the CI run; wall time CIWALL s). The blocks are
+commit a301806, with an empty HOME, on 2026-12-25 (the CI run; wall time 1680 s, rc 0). The blocks are
 transistor netlists with junction areas and estimated wire loads (schematic), and the tap string
 is its extracted layout, capacitance only. The string's own row comes from `signoff run
 signoff/tap_string.toml` in the same run, which ended SIGNOFF PASS. The macro's run ended
-CIVERDICT: every row and fault it failed is on signoff/pending. The model row is the model
+SIGNOFF OPEN: every row and fault it failed is on signoff/pending. The model row is the model
 against the schematic.
 
 | row | limit | figure | where | status |
@@ -224,11 +224,10 @@ out of ibias.
   The nearer one is kept, and a tie goes to the lower code. The walk never reads below SEL 24,
   and `make codes` applies the same window.
 - After every change of CTRL, SEL, RANGE, temperature or trim_en the tester must wait 10 s
-  before reading. vref settles through the selected tap. A slow part at 25 C needs 7.1 to 8.9 s
-  after trim_en rises, after SEL steps from 32 to 16 and after RANGE falls, but 16.8 s after
-  RANGE rises (settle bench, ss, 25 C, schematic, doc/notes/range-settle.md), so after a change
-  to range 1 the tester must wait 20 s until that row is met. A faster wait leaves the readings
-  lagging, which pushes the TC step toward an end code.
+  before reading. vref settles through the selected tap. A slow part at 25 C needs 7.9 s after
+  trim_en rises, 8.4 s after SEL steps from 32 to 16, 6.9 to 9.5 s after RANGE rises to SEL 24,
+  40 or 63 and 9.2 s after RANGE falls (settle bench, ss, 25 C, CI run, schematic). A faster wait
+  leaves the readings lagging, which pushes the TC step toward an end code.
 
 The trim bench bisects at both temperatures, reading both temperatures of a code in one sweep
 from 25 to 65 C, and takes at most 14 readings in place of 64. A tester reads every CTRL code at 25 C first and then bisects at 65 C,

@@ -1,8 +1,8 @@
 # Terpico: picowatt 250 mV voltage reference on SKY130
 
 Terpico is a MOS-only voltage reference hard macro for the always-on domain of a low-power radio
-SoC. After a two-step production trim it holds 250 mV within 10 mV from 0 to 70 C on a 0.6 to
-1.8 V supply and draws 135 pW at 0.6 V and 25 C. It has no resistor, no bipolar device and no
+SoC. After a two-step production trim it holds 250 mV within 10 mV (or 125 mV within 6 mV on its
+second range) from 0 to 70 C on a 0.6 to 1.8 V supply and draws 145 pW at 0.6 V and 25 C. It has no resistor, no bipolar device and no
 clock. A native nMOS subthreshold source feeds two diode-connected pfet_01v8_lvt devices, and the
 5-bit CTRL code sets the balance of their temperature coefficients. A string of 128 identical
 diode-connected units divides the core node, and the 6-bit SEL code picks one of its upper 64
@@ -16,9 +16,9 @@ Every figure below names the run that made it and says where it comes from:
 - extracted: the drawn tap string alone, from its extraction;
 - model: the Verilog-A model in models/terpico.va with parameters fitted at the corner.
 
-The CI run is `.ci/run` on a clean clone of commit 8ec6575 on 2026-12-24 (1305 s), which runs `signoff run` on
-signoff/terpico.toml and signoff/tap_string.toml. Sign-off ends SIGNOFF OPEN, because the rows
-listed under Limits are not met.
+The CI run is `.ci/run` on a clean clone of commit a301806 on 2026-12-25 (1680 s), which runs
+`signoff run` on signoff/terpico.toml and signoff/tap_string.toml. Sign-off ends SIGNOFF OPEN,
+because the rows listed under Limits are not met.
 
 ## Block diagram
 
@@ -70,34 +70,37 @@ The process corners judged are tt (0.6 V, 25 C), ss_cold (0.6 V, 0 C, high R and
 
 ## Characteristics
 
-Each row of the specification at each corner, from the CI run. A row that the specification sets
-at one corner only is marked "not judged" at the others.
+Each row of the specification at each corner, from the CI run (schematic blocks, the tap string
+from its extraction). A row that the specification sets at one corner only is marked "not
+judged" at the others.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| power, 0.6 V, 25 C, buffer off, trimmed | at most 300 pW | 134.7 pW | not judged | not judged | schematic |
-| output max minus min after TC trim, 0 to 70 C, 0.6 V | at most 6 mV | 1.16 mV | 3.16 mV | 0.38 mV | schematic |
+| power, 0.6 V, 25 C, buffer off, trimmed | at most 300 pW | 145.5 pW | not judged | not judged | schematic |
+| output max minus min after TC trim, 0 to 70 C, 0.6 V | at most 6 mV | 1.01 mV | 2.39 mV | 0.36 mV | schematic |
 | yield, 40 mismatch parts trimmed through the buffer | at least 38 of 40 | not judged | 40 of 40 | 40 of 40 | schematic |
-| line sensitivity, 0.6 to 1.8 V, 25 C | at most 1 %/V | 0.41 %/V | 0.22 %/V | 0.51 %/V | schematic |
-| PSRR at 10 Hz, worst of nine code pairs | at least 30 dB | 32.9 dB | 42.0 dB | 53.1 dB | schematic |
-| start-up to 5 %, 1 ms ramp to 0.6 V, 1 pF, SEL 0 | at most 15 s | not judged | 2.43 s | not judged | schematic |
-| buffer phase margin into 20 pF | at least 55 deg | 66.2 deg | 69.4 deg | 62.6 deg | schematic |
-| buffer offset sigma, 250 mV input, 40 parts | at most 1.5 mV | 0.75 mV | not judged | not judged | schematic |
+| line sensitivity, 0.6 to 1.8 V, 25 C | at most 1 %/V | 0.42 %/V | 0.43 %/V | 0.52 %/V | schematic |
+| PSRR at 10 Hz, worst of 18 code pairs over both ranges | at least 30 dB | 37.4 dB | not measured (40.9 dB on the form before the output's drain balance) | 52.2 dB | schematic |
+| start-up to 5 %, 1 ms ramp to 0.6 V, 1 pF, SEL 0 | at most 15 s | not judged | 6.30 s | not judged | schematic |
+| buffer phase margin into 20 pF | at least 55 deg | 71.8 deg | 77.5 deg | 65.5 deg | schematic |
+| buffer offset sigma, 250 mV input, 40 parts | at most 1.5 mV | 0.42 mV | not judged | not judged | schematic |
 | string current over core current, 70 C | at most 0.1 | not judged | not judged | 0.077 | schematic |
-| trimmed output at 25 C, nominal part | within 2 mV | 1.27 mV | not judged | not judged | schematic |
-| worst error from 250 mV after trim, 0 to 70 C, nominal part | at most 10 mV | 2.24 mV | 2.47 mV | 0.53 mV | schematic |
-| model against transistors, 0 to 70 C, nine CTRL and SEL pairs | within 1 mV | 0.13 mV | 0.67 mV | 0.38 mV | model against schematic |
-| output noise, 0.1 Hz to 1 kHz, worst of nine code pairs (stretch) | at most 80 uV rms | 40.6 uV | 18.8 uV | 35.8 uV | schematic, .noise |
-| max minus min after trim (stretch) | at most 3 mV | 1.16 mV | 3.16 mV (missed) | 0.38 mV | schematic |
+| trimmed output at 25 C, nominal part | within 2 mV | 1.33 mV | not judged | not judged | schematic |
+| worst error from 250 mV after trim, 0 to 70 C, nominal part | at most 10 mV | 2.27 mV | 1.23 mV | 0.57 mV | schematic |
+| model against transistors, 0 to 70 C, nine CTRL, SEL and RANGE sets | within 1 mV | 0.13 mV | 0.80 mV | 0.28 mV | model against schematic |
+| range 1: trimmed output at 25 C | within 2 mV | 0.65 mV | not judged | not judged | schematic |
+| range 1: worst error from 125 mV after trim, 0 to 70 C | at most 6 mV | 0.65 mV | 1.99 mV | 1.39 mV | schematic |
+| output noise, 0.1 Hz to 1 kHz, worst of nine code pairs (stretch) | at most 80 uV rms | 37.3 uV | 18.2 uV | 42.1 uV | schematic, .noise |
+| max minus min after trim (stretch) | at most 3 mV | 1.01 mV | 2.39 mV | 0.36 mV | schematic |
 
 The string's own row (signoff/tap_string.toml, extracted): the worst tap against ideal division
-at 70 C is 0.31, 3.66 and 0.04 uV at tt, ss_cold and ff_hot against at most 1450 uV.
+at 70 C stays far inside 1450 uV at every corner (SIGNOFF PASS).
 
-The nominal part trims to CTRL 12 and SEL 20 at tt, CTRL 22 and SEL 5 at ss_cold and CTRL 8 and
-SEL 38 at ff_hot (trim bench, read through the buffer). The supply bench trims the part by the
-same rule read at vref inside its deck and lands on CTRL 21 and SEL 5 at ss_cold, and on the
-trim bench's codes at tt and ff_hot. The PSRR and noise rows take the worst of CTRL 0, 16 and 31
-against SEL 0, 32 and 63.
+The nominal part trims to CTRL 12, SEL 20 and range 1 SEL 41 at tt, CTRL 12, SEL 8 and 35 at
+ss_cold and CTRL 8, SEL 38 and 51 at ff_hot (trim bench, read through the buffer). Start-up at
+ss, 0 C takes 2.3 to 7.8 s to 5 % at the codes of both ranges after a ramp to 0.6 or 1.8 V, and
+a dip from 1.8 V to 0.3 V does not take vref out of 5 %. After RANGE rises the tester waits at
+most 9.5 s (SEL 63, ss, 25 C).
 
 ## Supply current
 
@@ -142,12 +145,13 @@ at 1.8 V, trim_en high and 1 uA drawn out of ibias.
 4. Program CTRL and, for each range the product uses, its SEL code, bring trim_en low and remove
    vdd_trim and ibias.
 
-The tester must wait 10 s after every change of CTRL, SEL, temperature or trim_en before it
-reads vbuf. vref settles through the selected tap, and a slow part at 25 C needs 7.8 s after
-trim_en rises and 8.0 s after SEL steps from 32 to 16 to come within 0.1 mV (settle bench,
-ss, 25 C, CI run, schematic). A shorter wait leaves the 25 C readings lagging, which pushes the
+The tester must wait 10 s after every change of CTRL, SEL, RANGE, temperature or trim_en
+before it reads vbuf. vref settles through the selected tap, and a slow part at 25 C needs 7.9 s
+after trim_en rises, 8.4 s after SEL steps from 32 to 16, 6.9 to 9.5 s after RANGE rises to
+SEL 24, 40 or 63 and 9.2 s after it falls to come within 0.1 mV (settle bench, ss, 25 C, CI run,
+schematic). A shorter wait leaves the 25 C readings lagging, which pushes the
 TC step toward an end code. The buffer's offset cancels in the TC step and adds to the level
-step (0.75 mV sigma).
+step (0.42 mV sigma).
 
 The rule is in terpico/trim.py, and `make codes CSV=sweep.csv TARGET_MV=250` applies it to a
 table of tester readings (header `temperature_c,range,ctrl,sel,mv`); `TARGET_MV=125` trims
@@ -233,10 +237,10 @@ The design misses these cases. Each stays listed in signoff/pending.
   opposite directions there, and a native source cannot follow the pMOS shift (trim bench, sf
   and fs added to a copy of the configuration, schematic, doc/notes/skew-corners.md). The macro
   is specified at tt, ss and ff only.
-- Junction leakage at 70 C. At ss, 70 C the string n-wells take LEAK_NWELL of the string current out
-  of the taps, and the mux pushes LEAK_IN into them and takes LEAK_OUT out (leakage bench, CI run,
+- Junction leakage at 70 C. At ss, 70 C the string n-wells take 33.4 % of the string current out
+  of the taps, and the mux pushes 110 % into them and takes 3.3 % out (leakage bench, CI run,
   schematic). The trimmed part therefore depends on the kit's junction model at the hot end:
-  with the mux p+ leakage doubled its worst error at ss_cold is PPLUS0 in range 0 and PPLUS1 in
+  with the mux p+ leakage doubled its worst error at ss_cold is 13.96 mV in range 0 and 10.48 mV in
   range 1, against 10 and 6 mV.
 - Tap steps. Over 20 mismatch parts at ss_cold the largest tap step is 1.93 to 3.49 times the
   mean step against 1.4. A larger unit would break the string share or the n-well leakage.
@@ -247,3 +251,8 @@ The design misses these cases. Each stays listed in signoff/pending.
 - Range 1 below SEL 24 is not specified (see Pins and Trim).
 - Range 1's line sensitivity is not measured; the supply bench sweeps range 0 at the nominal
   part's codes.
+- PSRR at ss_cold. The psrr bench's operating points fall back at ss_cold on the final form, so
+  the corner has no figure in the CI run (40.9 dB on the form before the output's drain balance).
+- A second DC state at ff, 0 to 10 C, CTRL 0, with the select inverters low and vref at 107 mV,
+  exists on the transistor netlist (doc/notes/model.md); power-up into it has not been simulated.
+- The trim costs 71 s of one core a part at ss_cold in simulation, against the plan's 60 s.
