@@ -183,7 +183,7 @@ Verilog-A compiler), `signoff` (the sign-off command), `make`, `git` and Python 
 and numpy (`requirements.txt`). `make plots` and `make population` also need matplotlib
 (`doc/plots/requirements.txt`). The kit is sky130A under `$PDK_ROOT`.
 `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
-The last clean-clone run (commit 5f6b343, see Results) ended `SIGNOFF OPEN`, with every row it
+The last clean-clone run (commit a301806, see Results) ended `SIGNOFF OPEN`, with every row it
 missed listed in `signoff/pending`, so the macro is not signed off.
 
 ```
