@@ -51,7 +51,7 @@ isolates itself. The 2 pF MIM capacitor on vref is inside the macro.
 | trim_en | input | vdd_trim | readout buffer enable, active high |
 | vdd_trim | supply | | 1.8 V ±10 % on the tester, 0 V in the application |
 | ibias | input | vdd_trim | 1 uA drawn out of the pin by the tester |
-| vbuf | output | vdd_trim | buffer output to the tester, at most 20 pF |
+| vbuf | output | vdd_trim | buffer output to the tester, 20 pF load; the buffer is compensated for that load and oscillates with a light one |
 
 ## Operating conditions
 
